@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Conversion error of the convert bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.4
+RECORD = 256
+RECORDS = 3
+INPUTS = (-0.5, 0.0, 0.5)
+TYPICAL_CORNER = "tt_1p20V_27C"
+# replica R1 segment and DAC capacitor at tt_1p20V_27C, from the convert bench
+TYPICAL_REPLICA_R = None
+TYPICAL_REPLICA_C = None
+REPLICA_TOLERANCE = 1e-3
+SETTLE_CM = 0.05
+SETTLE_DIFFERENTIAL = 0.5
+
+
+def read_params(path):
+    """Name and value pairs written by the deck."""
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"unparsed line in {path}: {line!r}")
+        params[fields[0]] = float(fields[1])
+    for name in ("replica_r_ohm", "replica_c_f", "tclk", "tclock0", "tstart", "tramp"):
+        if name not in params:
+            raise ValueError(f"{path} lacks {name}")
+    return params
+
+
+def read_wave(path):
+    """Columns of wrdata with a single time scale and vector names."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 10:
+        raise ValueError(f"{path} holds {data.shape} for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def triangular_mean(values):
+    """Mean with a triangular weight, which halves the record-edge error of a plain mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 4:
+        raise ValueError("record too short")
+    k = np.arange(values.size)
+    weight = np.minimum(k + 1, values.size - k).astype(float)
+    return float(np.sum(weight * values) / np.sum(weight))
+
+
+def full_scale_ratio(corner, replica_r, replica_c, typical_r, typical_c):
+    """Corner full scale over the specified one: 1 at typical, else the R1 C_D ratio."""
+    ratio = replica_r * replica_c / (typical_r * typical_c)
+    if corner == TYPICAL_CORNER:
+        if abs(ratio - 1.0) > REPLICA_TOLERANCE:
+            raise ValueError(f"replica reads {ratio:.5f} of its typical value at {corner}")
+        return 1.0
+    return ratio
+
+
+def sample(time, values, at):
+    """Values at the given times, linearly interpolated."""
+    if np.min(at) < time[0] or np.max(at) > time[-1]:
+        raise ValueError("sample time outside the waveform")
+    return np.interp(at, time, values)
+
+
+def analyse(wave, params, corner, typical_r, typical_c):
+    """Figures of one convert run."""
+    time = wave["time"]
+    tclk, tclock0, tstart = params["tclk"], params["tclock0"], params["tstart"]
+    vdd = float(np.median(wave["v(vdd)"][time > params["tramp"]]))
+
+    # decisions: rising edge d, registered bit read one clock later
+    count = RECORDS * RECORD
+    first = int(round((tstart - tclock0) / tclk))
+    edges = tclock0 + 50e-12 + (first + np.arange(count)) * tclk
+    bits = np.where(sample(time, wave["v(dout)"], edges + tclk) > vdd / 2, 1.0, -1.0)
+
+    ratio = full_scale_ratio(corner, params["replica_r_ohm"], params["replica_c_f"], typical_r, typical_c)
+    figures = {}
+    errors = []
+    for index, level in enumerate(INPUTS):
+        mean = triangular_mean(bits[index * RECORD : (index + 1) * RECORD])
+        expected = level / ratio
+        figures[f"mean_{index}"] = mean
+        errors.append(100.0 * abs(mean - expected))
+    figures["err_pct"] = max(errors)
+
+    # first integrator at the record edges
+    x1 = wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"]
+    record_edges = tstart + np.arange(RECORDS + 1) * RECORD * tclk
+    figures["x1_edge_v"] = float(np.max(np.abs(sample(time, x1, record_edges))))
+
+    # settle: integrators near vcm and in range from then on
+    x2 = wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"]
+    cm1 = (wave["v(xdut.x1p)"] + wave["v(xdut.x1n)"]) / 2
+    cm2 = (wave["v(xdut.x2p)"] + wave["v(xdut.x2n)"]) / 2
+    vcm = 0.6
+    bad = (np.abs(cm1 - vcm) > SETTLE_CM) | (np.abs(cm2 - vcm) > SETTLE_CM) \
+        | (np.abs(x1) > SETTLE_DIFFERENTIAL) | (np.abs(x2) > SETTLE_DIFFERENTIAL)
+    bad &= time > params["tramp"]
+    if np.any(bad[time > tstart]):
+        raise ValueError("integrators leave their range during the records")
+    last_bad = time[bad][-1] if np.any(bad) else params["tramp"]
+    figures["settle_ns"] = (last_bad - params["tramp"]) * 1e9
+
+    # phi2 switch state against dout in mid phi2
+    middle = edges + 0.75 * tclk
+    dout = sample(time, wave["v(dout)"], middle) > vdd / 2
+    straight = sample(time, wave["v(xdut.p2s)"], middle) > vdd / 2
+    crossed = sample(time, wave["v(xdut.p2c)"], middle) > vdd / 2
+    figures["phase_mismatch_clocks"] = int(np.sum((straight != dout) | (crossed == dout)))
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SystemExit("SIGNOFF_CORNER is not set")
+    if TYPICAL_REPLICA_R is None or TYPICAL_REPLICA_C is None:
+        raise SystemExit("typical replica values are not recorded")
+    params = read_params(folder / "convert_params.txt")
+    wave = read_wave(folder / "convert_wave.txt")
+    figures = analyse(wave, params, corner, TYPICAL_REPLICA_R, TYPICAL_REPLICA_C)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError) as error:
+        print(f"convert_post: {error}", file=sys.stderr)
+        sys.exit(1)

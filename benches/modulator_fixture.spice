@@ -1,0 +1,44 @@
+* whole-modulator fixture shared by convert and power
+* Needs .param wide, tclk, tramp, tclock0 and the input levels from the deck.
+
+.include ip/sulcus_int1.spice
+.include ip/sulcus_int2.spice
+.include ip/sulcus_mod.spice
+
+* supply ramp and references
+Vsupply vdd_source 0 PWL(0 0 {tramp} {vdd})
+Rsupply vdd_source vdd 0.5
+Vrefp_source vrefp_source 0 PWL(0 0 {tramp} 1.0)
+Rrefp vrefp_source vrefp 10
+Vrefn_source vrefn_source 0 0.2
+Rrefn vrefn_source vrefn 10
+Vcm_source vcm_source 0 PWL(0 0 {tramp} 0.6)
+Rcm vcm_source vcm 100
+Ibias vdd ibias 10u
+Vwide_source wide_source 0 PWL(0 0 {tramp} {wide*vdd})
+Rwide wide_source wide 1k
+
+* clock from a 50 ohm source with 100 ps edges
+Vclock clock_source 0 PULSE(0 {vdd} {tclock0} 100p 100p {tclk/2-100p} {tclk})
+Rclock clock_source clk 50
+
+* differential input through 25 ohm a side
+Vinp inp_source 0 PWL(0 0 {tramp} 0.6 {tstep1} {0.6+vin0/2} {tstep1+1n} {0.6+vin1/2} {tstep2} {0.6+vin1/2} {tstep2+1n} {0.6+vin2/2})
+Vinn inn_source 0 PWL(0 0 {tramp} 0.6 {tstep1} {0.6-vin0/2} {tstep1+1n} {0.6-vin1/2} {tstep2} {0.6-vin1/2} {tstep2+1n} {0.6-vin2/2})
+Rinp inp_source vinp 25
+Rinn inn_source vinn 25
+
+* device under test
+XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod
+
+* decimator input and wiring on dout
+XLOAD dout_q dout_qb dout_clock dout vdd_load vdd 0 sg13g2_dfrbp_1
+Vload_clock dout_clock 0 0
+Rload_reset vdd_load vdd 1
+XCLOAD dout 0 cparasitic c=20f
+
+* replicas of one R1 segment and of the DAC capacitor, for the corner's full scale
+Vreplica_r replica_r 0 1
+XREPLICA_R replica_r 0 0 rppd w=2u l=14.28u b=0
+Vreplica_c replica_c 0 PULSE(0 0.8 {tramp} 100p 100p 1 2)
+XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u

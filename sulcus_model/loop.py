@@ -1,0 +1,133 @@
+"""Continuous-time loop filter, sampled exactly once per clock.
+
+Time is in clock periods and every state is in units of the differential full
+scale (0.4 V).  The first integrator sums the input and the DAC charge and
+feeds the second; the resonator returns the second integrator's output to the
+first; the comparator sees both outputs through the summing network's pole:
+
+    dx1/dt = k1 (u - v p(t)) - kg x2
+    dx2/dt = k2 x1
+    dy/dt  = (w1 x1 + w2 x2 - y) / tau_s
+
+The DAC pulse p(t) is the phi2 dump: zero in the first half period, then an
+exponential of time constant tau_d from t = 1/2, scaled to unit area.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    matrix = np.asarray(matrix, dtype=float)
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0**squarings
+    result = np.eye(matrix.shape[0])
+    term = np.eye(matrix.shape[0])
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+@dataclass
+class Loop:
+    k1: float
+    k2: float
+    kg: float
+    w1: float
+    w2: float
+    tau_s: float
+    tau_d: float = 0.1
+    pulse_start: float = 0.5
+
+    def matrices(self):
+        """State matrix and input vectors of (x1, x2, y)."""
+        a = np.array([
+            [0.0, -self.kg, 0.0],
+            [self.k2, 0.0, 0.0],
+            [self.w1 / self.tau_s, self.w2 / self.tau_s, -1.0 / self.tau_s],
+        ])
+        b_input = np.array([self.k1, 0.0, 0.0])
+        b_dac = np.array([-self.k1, 0.0, 0.0])
+        return a, b_input, b_dac
+
+    def sampled(self):
+        """Per-clock transition, input and DAC vectors of the exact discretisation."""
+        a, b_input, b_dac = self.matrices()
+        size = a.shape[0]
+
+        # hold the input over one clock
+        block = np.zeros((size + 1, size + 1))
+        block[:size, :size] = a
+        block[:size, size] = b_input
+        full = expm(block)
+        phi, gamma_input = full[:size, :size], full[:size, size]
+
+        # phi2 pulse: a decaying source state of unit area
+        first = expm(a * self.pulse_start)
+        area = self.tau_d * (1.0 - np.exp(-(1.0 - self.pulse_start) / self.tau_d))
+        block = np.zeros((size + 1, size + 1))
+        block[:size, :size] = a
+        block[:size, size] = b_dac
+        block[size, size] = -1.0 / self.tau_d
+        start = np.zeros(size + 1)
+        start[size] = 1.0 / area
+        second = expm(block * (1.0 - self.pulse_start))
+        gamma_dac = (second @ start)[:size]
+        del first
+        return phi, gamma_input, gamma_dac
+
+    def impulse(self, count):
+        """Comparator input at clocks 1..count after a unit DAC decision at clock 0."""
+        phi, _, gamma_dac = self.sampled()
+        response = []
+        state = gamma_dac.copy()
+        for _ in range(count):
+            response.append(state[2])
+            state = phi @ state
+        return np.array(response)
+
+    def run(self, inputs, start=None):
+        """Bitstream (+1/-1) and states for one input sample per clock."""
+        phi, gamma_input, gamma_dac = self.sampled()
+        state = np.zeros(3) if start is None else np.asarray(start, dtype=float)
+        inputs = np.asarray(inputs, dtype=float)
+        bits = np.empty(inputs.size)
+        states = np.empty((inputs.size, 3))
+        for index, value in enumerate(inputs):
+            bit = 1.0 if state[2] >= 0.0 else -1.0
+            bits[index] = bit
+            states[index] = state
+            state = phi @ state + gamma_input * value + gamma_dac * bit
+        return bits, states
+
+
+def ntf_impulse(omega0, count):
+    """Impulse response of L = (1 - NTF)/NTF for NTF = 1 - 2 cos(w0) z^-1 + z^-2."""
+    c = np.cos(omega0)
+    response = np.zeros(count + 3)
+    # L(z) (1 - 2c z^-1 + z^-2) = 2c z^-1 - z^-2
+    drive = np.zeros(count + 3)
+    drive[1], drive[2] = 2 * c, -1.0
+    for n in range(count + 3):
+        response[n] = drive[n] + (2 * c * response[n - 1] if n >= 1 else 0.0) - (response[n - 2] if n >= 2 else 0.0)
+    return response[1 : count + 1]
+
+
+def run_ntf(omega0, inputs):
+    """Ideal discrete-time loop with NTF = 1 - 2 cos(w0) z^-1 + z^-2 and a 1-bit quantiser."""
+    c = np.cos(omega0)
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.empty(inputs.size)
+    error_1 = error_2 = 0.0
+    for index, value in enumerate(inputs):
+        wanted = value - 2 * c * error_1 + error_2
+        bit = 1.0 if wanted >= 0.0 else -1.0
+        bits[index] = bit
+        error_1, error_2 = bit - wanted, error_1
+    return bits
