@@ -1,0 +1,140 @@
+* pm_ota2 loop margins of the second integrator
+.param wide=1
+.include ip/sulcus_int1.spice
+.include ip/sulcus_int2.spice
+
+* supply, references and common mode
+Vdd vdd 0 {vdd}
+Vcm_source vcm_source 0 0.6
+Rcm vcm_source vcm 100
+Vrefp_source vrefp_source 0 1.0
+Rrefp vrefp_source vrefp 10
+Vrefn_source vrefn_source 0 0.2
+Rrefn vrefn_source vrefn 10
+
+* range pins
+Vwide_source wide_source 0 {wide*vdd}
+Rwide wide_source wide 1k
+Vwideb_source wideb_source 0 {(1-wide)*vdd}
+Rwideb wideb_source wideb 1k
+
+* DAC held in phi2, straight dump
+Vp1_source p1_source 0 0
+Rp1 p1_source p1 100
+Vp1b_source p1b_source 0 {vdd}
+Rp1b p1b_source p1b 100
+Vp2s_source p2s_source 0 {vdd}
+Rp2s p2s_source p2s 100
+Vp2sb_source p2sb_source 0 0
+Rp2sb p2sb_source p2sb 100
+Vp2c_source p2c_source 0 0
+Rp2c p2c_source p2c 100
+Vp2cb_source p2cb_source 0 {vdd}
+Rp2cb p2cb_source p2cb 100
+
+* bias sinks from a bench mirror, halved in the narrow range
+Iref1 vdd nref1 {10u*(1+wide)}
+XMR1 nref1 nref1 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMS1 ib1 nref1 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+Iref2 vdd nref2 {10u*(1+wide)}
+XMR2 nref2 nref2 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMS2 ib2 nref2 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* input held at vcm through the source resistance
+Rinp vcm vinp 25
+Rinn vcm vinn 25
+
+* loop under test, opened by the probes
+XINT1 vinp vinn x1p x1n x1p x1n cm1 cm1 vg1p vg1n vrefp vrefn p1 p1b p2s p2sb p2c p2cb vcm ib1 wide wideb vdd 0 sulcus_int1
+XINT2 x1p x1n ox2p ox2n x2p x2n cmo2 cmi2 vg1p vg1n vcm ib2 wide wideb vdd 0 sulcus_int2
+XSUM x1p x1n x2p x2n sp sn vdd 0 sulcus_sum
+XCCOMP_P sp 0 cparasitic c=20f
+XCCOMP_N sn 0 cparasitic c=20f
+
+* Tian probes: voltage in series, current into the load side
+Vprobe_p x2p ox2p dc 0 ac 0
+Iprobe_p 0 x2p dc 0 ac 0
+Vprobe_n x2n ox2n dc 0 ac 0
+Iprobe_n 0 x2n dc 0 ac 0
+Vprobe_c cmi2 cmo2 dc 0 ac 0
+Iprobe_c 0 cmi2 dc 0 ac 0
+
+.control
+save all
+op
+if v(vdd) < 0.5
+  echo "operating point failed"
+  quit 1
+end
+echo "op_x2p = $&v(x2p)"
+echo "op_x2n = $&v(x2n)"
+
+* stop on a latched or off-centre loop
+let common_error = abs((v(x2p) + v(x2n)) / 2 - 0.6)
+let offset = abs(v(x2p) - v(x2n))
+if common_error > 0.1
+  echo "output common mode off by $&common_error V"
+  quit 1
+end
+if offset > 0.1
+  echo "differential output offset $&offset V"
+  quit 1
+end
+
+* differential voltage injection
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = 1
+alter @vprobe_n[acphase] = 180
+ac dec 40 1k 10g
+let vx = (v(x2p) - v(x2n)) / 2
+let vy = (v(ox2p) - v(ox2n)) / 2
+wrdata pm_dm_voltage.txt real(vx) imag(vx) real(vy) imag(vy)
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+
+* differential current injection
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = 1
+alter @iprobe_n[acphase] = 180
+ac dec 40 1k 10g
+let id = (i(vprobe_p) - i(vprobe_n)) / 2
+wrdata pm_dm_current.txt real(id) imag(id)
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+alter @iprobe_n[acphase] = 0
+alter @vprobe_n[acphase] = 0
+
+* common-mode voltage injection at the outputs
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = 1
+ac dec 40 1k 10g
+let vx = (v(x2p) + v(x2n)) / 2
+let vy = (v(ox2p) + v(ox2n)) / 2
+wrdata pm_cm_voltage.txt real(vx) imag(vx) real(vy) imag(vy)
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+
+* common-mode current injection at the outputs
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = 1
+ac dec 40 1k 10g
+let id = (i(vprobe_p) + i(vprobe_n)) / 2
+wrdata pm_cm_current.txt real(id) imag(id)
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 0
+
+* voltage injection between cmo and cmi
+alter @vprobe_c[acmag] = 1
+ac dec 40 1k 10g
+let vx = v(cmi2)
+let vy = v(cmo2)
+wrdata pm_cmfb_voltage.txt real(vx) imag(vx) real(vy) imag(vy)
+alter @vprobe_c[acmag] = 0
+
+* current injection between cmo and cmi
+alter @iprobe_c[acmag] = 1
+ac dec 40 1k 10g
+let id = i(vprobe_c)
+wrdata pm_cmfb_current.txt real(id) imag(id)
+.endc
+.end

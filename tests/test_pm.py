@@ -1,0 +1,146 @@
+"""Tests of the phase-margin extraction"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pm_post  # noqa: E402
+
+POST = Path(__file__).resolve().parent.parent / "benches" / "pm_post.py"
+FREQUENCY = np.logspace(3, 10, 281)
+
+
+def two_pole(unity_hz, pole_hz, sign=1.0):
+    """Integrator with one extra pole: unity_hz/s times 1/(1 + s/pole)."""
+    s = 2j * np.pi * FREQUENCY
+    return sign * (2 * np.pi * unity_hz / s) / (1 + s / (2 * np.pi * pole_hz))
+
+
+def expected_margin(unity_hz, pole_hz):
+    ratio = unity_hz / pole_hz
+    crossing = pole_hz * np.sqrt((-1 + np.sqrt(1 + 4 * ratio**2)) / 2)
+    return 90 - np.degrees(np.arctan(crossing / pole_hz)), crossing
+
+
+def probe_data(gain, ratio=3.0):
+    """Probe voltages and current that a driver of impedance Z and a load of ratio*Z would give."""
+    forward = gain * (1 + ratio) / ratio
+    voltage_gain = forward + 1 / ratio
+    current_gain = (1 + forward) * ratio
+    load_side = 1 / (1 + voltage_gain)
+    driver_side = -voltage_gain / (1 + voltage_gain)
+    into_driver = current_gain / (1 + current_gain)
+    return load_side, driver_side, into_driver
+
+
+def write_probe(folder, prefix, gain):
+    load_side, driver_side, into_driver = probe_data(gain)
+    voltage = np.column_stack([FREQUENCY, load_side.real, FREQUENCY, load_side.imag,
+                               FREQUENCY, driver_side.real, FREQUENCY, driver_side.imag])
+    current = np.column_stack([FREQUENCY, into_driver.real, FREQUENCY, into_driver.imag])
+    np.savetxt(folder / f"{prefix}_voltage.txt", voltage)
+    np.savetxt(folder / f"{prefix}_current.txt", current)
+
+
+def write_run(folder, dm, cmfb, cm_out):
+    write_probe(folder, "pm_dm", dm)
+    write_probe(folder, "pm_cmfb", cmfb)
+    write_probe(folder, "pm_cm", cm_out)
+
+
+def test_tian_combination_recovers_loop_gain():
+    print("checking the Tian combination on a synthetic loop")
+    gain = two_pole(100e6, 150e6)
+    assert np.allclose(pm_post.loop_gain(*probe_data(gain)), gain, rtol=1e-9)
+
+
+def test_known_margin():
+    print("checking a two-pole loop of known margin")
+    for unity, pole in [(100e6, 100e6), (100e6, 300e6), (200e6, 100e6)]:
+        expected, crossing = expected_margin(unity, pole)
+        degrees, hertz = pm_post.margin(FREQUENCY, two_pole(unity, pole))
+        assert degrees == pytest.approx(expected, abs=0.3)
+        assert hertz == pytest.approx(crossing, rel=0.01)
+
+
+def test_swapped_sign_moves_the_margin():
+    print("checking that a swapped loop sign gives another margin")
+    expected, _ = expected_margin(100e6, 300e6)
+    degrees, _ = pm_post.margin(FREQUENCY, two_pole(100e6, 300e6, sign=-1.0))
+    assert degrees == pytest.approx(180 - expected, abs=0.3)
+    assert abs(degrees - expected) > 30
+
+
+def test_phase_winding_past_180():
+    print("checking a loop whose phase winds above +180 degrees")
+    # two right-half-plane open-loop poles wind the phase up before the crossing
+    s = 2j * np.pi * FREQUENCY
+    right = 2 * np.pi * 1e6
+    gain = 1e4 / (1 - s / right) ** 2 / (1 + s / (2 * np.pi * 1e9))
+    degrees, _ = pm_post.margin(FREQUENCY, gain)
+    at = np.argmin(np.abs(np.abs(gain) - 1))
+    assert degrees == pytest.approx(180 - abs(np.degrees(np.angle(gain[at]))), abs=1.0)
+
+
+def test_no_crossing_fails():
+    print("checking that a loop below unity gives no margin")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.margin(FREQUENCY, 0.5 * two_pole(1e3, 1e9))
+
+
+def test_worst_in_both_orders():
+    print("checking the worst pick in both orders")
+    assert pm_post.worst([("a", 50.0), ("b", 60.0)]) == ("a", 50.0)
+    assert pm_post.worst([("b", 60.0), ("a", 50.0)]) == ("a", 50.0)
+    with pytest.raises(pm_post.MarginError):
+        pm_post.worst([])
+
+
+def test_common_mode_worst_of_both_probes(tmp_path):
+    print("checking cm_deg against both common-mode probes")
+    low, _ = expected_margin(100e6, 100e6)
+    high, _ = expected_margin(100e6, 300e6)
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 100e6), two_pole(100e6, 300e6))
+    figures = dict(pm_post.evaluate(tmp_path))
+    assert figures["cm_deg"] == pytest.approx(low, abs=0.3)
+    assert figures["dm_deg"] == pytest.approx(high, abs=0.3)
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 300e6), two_pole(100e6, 100e6))
+    figures = dict(pm_post.evaluate(tmp_path))
+    assert figures["cm_deg"] == pytest.approx(low, abs=0.3)
+    # an output probe below unity leaves the CMFB probe alone
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 300e6), 0.1 * two_pole(1e3, 1e9))
+    figures = dict(pm_post.evaluate(tmp_path))
+    assert figures["cm_deg"] == pytest.approx(high, abs=0.3)
+    assert "cm_out_deg" not in figures
+
+
+def test_missing_and_garbled_input(tmp_path):
+    print("checking missing and garbled probe files")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.evaluate(tmp_path)
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 300e6), two_pole(1e3, 1e9))
+    (tmp_path / "pm_cmfb_current.txt").write_text("1e3 0.5 1e3\nnot a number\n")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.evaluate(tmp_path)
+    (tmp_path / "pm_cmfb_current.txt").write_text("")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.evaluate(tmp_path)
+
+
+def test_script_exit_status(tmp_path):
+    print("checking the script's exit status and output")
+    result = subprocess.run([sys.executable, str(POST)], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "dm_deg" not in result.stdout
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 100e6), two_pole(1e3, 1e9))
+    result = subprocess.run([sys.executable, str(POST)], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["dm_deg"]) == pytest.approx(expected_margin(100e6, 300e6)[0], abs=0.3)
+    assert float(lines["cm_deg"]) == pytest.approx(expected_margin(100e6, 100e6)[0], abs=0.3)
