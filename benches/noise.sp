@@ -74,7 +74,7 @@ alter Vp1b dc=$&vdd
 alter Vp2s dc=$&vdd
 alter Vp2sb dc=0
 op
-noise v(xint1.xdac.ta, xint1.xdac.tb) Vdiff dec 20 1k 100g
+noise v(xint1.xdac.a1, xint1.xdac.b1) Vdiff dec 20 1k 100g
 setplot noise2
 print onoise_total > noise_dump.txt
 .endc
