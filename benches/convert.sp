@@ -19,7 +19,7 @@
 
 .control
 save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) i(vreplica_c)
-tran 20p $&tstop 0 50p
+tran 20p $&tstop 0 200p
 meas tran replica_r_a find i(vreplica_r) at=$&tstart
 meas tran replica_q integ i(vreplica_c) from=$&tramp to=$&tstart
 let replica_r_ohm = -1/replica_r_a

@@ -8,7 +8,6 @@
 .csparam tstop={tstop}
 .csparam wide={wide}
 
-.include ip/sulcus_int1.spice
 .include ip/sulcus_int2.spice
 
 * supply, references, bias
@@ -50,14 +49,16 @@ XCOMP sp sn ck cq cqb vdd 0 sulcus_comp
 .control
 save v(x1p) v(x1n) v(vg1p) v(vg1n) v(p1) v(p2s) v(clk)
 tran 5p $&tstop 0 20p
+let x1d = v(x1p) - v(x1n)
+let vgd = v(vg1p) - v(vg1n)
 let tmid1 = tclock0 + 1.25*tclk
 let tmid2 = tclock0 + 2.25*tclk
 let tphi2a = tclock0 + 1.5*tclk
 let tphi2b = tclock0 + 2*tclk
-meas tran x1a find v(x1p,x1n) at=$&tmid1
-meas tran x1b find v(x1p,x1n) at=$&tmid2
-meas tran vg_peak max v(vg1p,vg1n) from=$&tphi2a to=$&tphi2b
-meas tran vg_low min v(vg1p,vg1n) from=$&tphi2a to=$&tphi2b
+meas tran x1a find x1d at=$&tmid1
+meas tran x1b find x1d at=$&tmid2
+meas tran vg_peak max vgd from=$&tphi2a to=$&tphi2b
+meas tran vg_low min vgd from=$&tphi2a to=$&tphi2b
 meas tran cm_peak max v(vg1p) from=$&tphi2a to=$&tphi2b
 let step_v = x1b - x1a
 let step_spec = 2*(0.4/(2*7.5e3*(48e6*(1+wide))))/(4e-12*(2-wide))

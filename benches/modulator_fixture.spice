@@ -1,7 +1,6 @@
 * whole-modulator fixture shared by convert and power
 * Needs .param wide, tclk, tramp, tclock0 and the input levels from the deck.
 
-.include ip/sulcus_int1.spice
 .include ip/sulcus_int2.spice
 .include ip/sulcus_mod.spice
 

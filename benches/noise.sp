@@ -7,7 +7,6 @@
 .csparam flow={flow}
 .csparam fhigh={fhigh}
 
-.include ip/sulcus_int1.spice
 .include ip/sulcus_int2.spice
 
 * supply, references and bias

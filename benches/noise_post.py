@@ -13,7 +13,7 @@ GROUPS = (
     ("ota1", re.compile(r"xint1\.xota\.")),
     ("int2", re.compile(r"xint2\.")),
 )
-LINE = re.compile(r"^\s*([A-Za-z0-9_.#:]+)\s*=\s*([-+0-9.eE]+)\s*$")
+LINE = re.compile(r"^\s*(\S.*?)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def read_values(path):

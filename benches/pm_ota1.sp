@@ -1,6 +1,5 @@
 * pm_ota1 loop margins of the first integrator
 .param wide=1
-.include ip/sulcus_int1.spice
 .include ip/sulcus_int2.spice
 
 * supply, references and common mode

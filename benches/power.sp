@@ -14,7 +14,7 @@
 
 .control
 save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
-tran 20p $&tstop 0 50p
+tran 20p $&tstop 0 200p
 meas tran supply_a avg i(vsupply) from=$&tstart to=$&tstop
 meas tran refp_a avg i(vrefp_source) from=$&tstart to=$&tstop
 meas tran refn_a avg i(vrefn_source) from=$&tstart to=$&tstop

@@ -1,0 +1,104 @@
+# sulcus-modulator
+
+sulcus-modulator is a second-order, 1-bit continuous-time delta-sigma modulator for one I or Q path
+of a low-IF ISDB-T one-segment and three-segment receiver, on IHP SG13G2 with sg13_lv MOS devices
+only. One range pin selects a 432 kHz band at a 48 MHz clock or a 1296 kHz band at 96 MHz. Full
+scale is 0.8 V peak-to-peak differential in both ranges, and the circuit runs from 1.08 V to 1.32 V
+over -20 C to 85 C.
+
+The loop filter is a feed-forward cascade of two active-RC integrators with a local resonator. The
+feed-forward sum is formed by a passive RC current-summing network at the comparator input, so no
+summing amplifier is needed. The feedback DAC is switched-capacitor, so the charge fed back each
+clock does not depend on the clock edge position. The design follows the IF section (section 4-3) of
+the report "Research and development of an ultra-low-power terrestrial digital broadcast tuner and
+OFDM demodulator LSI for mobile TV" (research report for FY2005), and the summing technique of "A
+1.2V 3.5mW delta-sigma modulator with a passive current summing network and a variable gain
+function" (ISSCC 2005).
+
+```
+ vinp/vinn --R1--+--[OTA1]-- x1 --R2--+--[OTA2]-- x2
+                 |  C1 bank           |  C2 bank    |
+   SC DAC -------+                    |             |
+     ^           +----- R_g (resonator, crossed) ---+
+     |            x1 --Ra--+
+     |            x2 --Rb--+-- s -- C_s --[StrongARM + SR latch]--[flop, falling edge]-- q -- dout
+     +-------- phase decode (clkgen) <-----------------------------------------------------+
+ clk -- clkgen: buffer, non-overlapping phases, DAC decode, range inverter
+ ibias -- bias: cascode distribution, output currents halved when wide = 0
+```
+
+## Quick start
+
+Two commands set up and run everything on a fresh machine that has the tools listed below:
+
+```
+make convert     # main job: the whole modulator converting at typical, both ranges
+bash .ci/run     # installs the Python packages, then runs the tests (make test)
+```
+
+`make convert` simulates the transistor-level modulator at tt_1p20V_27C in both ranges and writes
+`doc/convert_tt.png`, the averaged bitstream against the input. `make test` runs the pytest tests,
+then `signoff run signoff/sulcus.toml`, then prints the pending list.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every circuit bench |
+| `signoff` | the project's sign-off: corners, rows, faults |
+| Python 3 with numpy, pytest and matplotlib (`requirements.txt`) | coefficients, post scripts, tests, plots |
+
+`signoff` is a tool the project needs and does not contain. It runs the benches at the locked corners
+and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list
+(`signoff/pending`), which CI prints.
+
+## Ports of sulcus_mod
+
+| Port | Direction | Nominal | Function |
+|---|---|---|---|
+| vinp, vinn | in | vcm +/- 0.2 V at full scale | analog input, from a 25 Ohm source a side |
+| clk | in | 96 or 48 MHz, 0 to vdd | clock |
+| wide | in | 0 or vdd | range select, static during a conversion |
+| vrefp, vrefn | in | 1.0 V, 0.2 V | DAC reference |
+| vcm | in | 0.6 V | input and output common mode |
+| ibias | in | 10 uA into the pin | bias reference current |
+| dout | out | 0 or vdd | bitstream, changes after the falling clock edge |
+| vdd, vss | supply | 1.08 to 1.32 V | one analog supply |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| sulcus_mod | `ip/sulcus_mod.spice` | top level |
+| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (4 x 1.875 kOhm a side), C1 bank (4 pF, 8 pF narrow), OTA1, DAC |
+| sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, class-AB output, resistive-sensing CMFB |
+| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 347 fF (694 fF narrow), charge and dump switches, series rppd |
+| sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (1 pF, 2 pF narrow), OTA2, resonator R_g per range |
+| sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, class-A output |
+| sulcus_sum | `ip/sulcus_sum.spice` | Ra, Rb and C_s, the passive summing network |
+| sulcus_comp | `ip/sulcus_comp.spice` | StrongARM, NAND SR latch, falling-edge flip-flop |
+| sulcus_clkgen | `ip/sulcus_clkgen.spice` | clock buffer, non-overlapping phases, DAC decode, dout driver |
+| sulcus_bias | `ip/sulcus_bias.spice` | cascode bias distribution from ibias |
+
+The OTA outputs and the integrator outputs of sulcus_int1 and sulcus_int2 are separate pins, as are
+each OTA's CMFB amplifier output (cmo) and the node it drives (cmi). The top level joins them. The
+phase-margin benches insert their probes there, in the same subcircuits.
+
+## Loop
+
+`make coefficients` prints the loop coefficients and the component values of both ranges. The target
+noise transfer function is 1 - 2 cos(w0) z^-1 + z^-2 with zeros at f_B/sqrt(3). The summing weights
+are fitted to it by the impulse-invariant transform, with the DAC charge arriving in phi2 (the second
+half of the clock) and the summing pole at 0.1 clock. R·C and C_D·f_clk are held between ranges, so
+the normalised coefficients and the full scale are the same in both.
+
+| Value | Wide (96 MHz) | Narrow (48 MHz) |
+|---|---|---|
+| k1 = 1/(R1 C1 fs) | 0.347 | 0.347 |
+| k2 = 1/(R2 C2 fs) | 0.5 | 0.5 |
+| R1, C1 | 7.5 kOhm, 4 pF | 7.5 kOhm, 8 pF |
+| C_D | 347 fF | 694 fF |
+| R2, C2 | 20.8 kOhm, 1 pF | 20.8 kOhm, 2 pF |
+| R_g | 543 kOhm | 1.22 MOhm |
+| Ra, Rb, C_s | 22.5 kOhm, 19.4 kOhm, 100 fF | same |
