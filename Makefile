@@ -4,13 +4,14 @@ CONFIG := signoff/sulcus.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all convert test pytest signoff pending coefficients power ron clean
+.PHONY: all convert test pytest signoff pending coefficients power dump ron overload range-change clean
 
 all: convert
 
 # whole modulator converting at typical, both ranges
 convert:
-	signoff sim $(CONFIG) convert --corner $(TYPICAL) --at wide=0,1 | tee build/convert_tt.log
+	mkdir -p build
+	signoff sim $(CONFIG) convert --corner $(TYPICAL) --at wide=0,1 -j 2 | tee build/convert_tt.log
 	$(PYTHON) scripts/plot_convert.py build/signoff/sulcus.sim.convert/spec/convert doc/convert_tt.png
 
 test: pytest signoff pending
@@ -31,8 +32,24 @@ coefficients:
 power:
 	signoff sim $(CONFIG) power --corner $(TYPICAL)
 
+CORNERS := tt_1p20V_27C ss_1p08V_85C ss_1p08V_m20C ff_1p32V_m20C
+
+# DAC charge and virtual-ground excursion of one dump, every corner, both ranges
+dump:
+	mkdir -p build
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) dump --corner $$corner --at wide=0,1 -j 2 || exit 1; \
+	done | tee build/dump.log
+
+# on-resistance of the vcm switches at the slow cold corner
 ron:
-	signoff sim $(CONFIG) ron --corner ss_1p08V_m20C
+	signoff sim $(CONFIG) ron --corner ss_1p08V_m20C | tee build/ron.log
+
+overload:
+	signoff sim $(CONFIG) overload --corner $(TYPICAL) --at wide=0,1 -j 2 | tee build/overload.log
+
+range-change:
+	signoff sim $(CONFIG) range_change --corner $(TYPICAL) | tee build/range_change.log
 
 clean:
 	rm -rf build

@@ -18,12 +18,13 @@
 .include benches/modulator_fixture.spice
 
 .control
-save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) i(vreplica_c)
+save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c)
 tran 20p $&tstop 0 200p
 meas tran replica_r_a find i(vreplica_r) at=$&tstart
-meas tran replica_q integ i(vreplica_c) from=$&tramp to=$&tstart
+meas tran replica_v find v(replica_c) at=$&tstart
 let replica_r_ohm = -1/replica_r_a
-let replica_c_f = -replica_q/0.8
+* 1 uA for 100 ns puts 100 fC on the replica
+let replica_c_f = 1e-13/replica_v
 echo "replica_r_ohm $&replica_r_ohm" > convert_params.txt
 echo "replica_c_f $&replica_c_f" >> convert_params.txt
 echo "tclk $&tclk" >> convert_params.txt

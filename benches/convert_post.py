@@ -12,12 +12,13 @@ RECORD = 256
 RECORDS = 3
 INPUTS = (-0.5, 0.0, 0.5)
 TYPICAL_CORNER = "tt_1p20V_27C"
-# replica R1 segment and DAC capacitor at tt_1p20V_27C, from the convert bench
-TYPICAL_REPLICA_R = None
-TYPICAL_REPLICA_C = None
+# replica R1 segment and DAC capacitor read by the convert bench at tt_1p20V_27C
+TYPICAL_REPLICA_R = 1875.2
+TYPICAL_REPLICA_C = 348.99e-15
 REPLICA_TOLERANCE = 1e-3
 SETTLE_CM = 0.05
 SETTLE_DIFFERENTIAL = 0.5
+VCM = 0.6
 
 
 def read_params(path):
@@ -100,18 +101,18 @@ def analyse(wave, params, corner, typical_r, typical_c):
     record_edges = tstart + np.arange(RECORDS + 1) * RECORD * tclk
     figures["x1_edge_v"] = float(np.max(np.abs(sample(time, x1, record_edges))))
 
-    # settle: integrators near vcm and in range from then on
-    x2 = wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"]
-    cm1 = (wave["v(xdut.x1p)"] + wave["v(xdut.x1n)"]) / 2
-    cm2 = (wave["v(xdut.x2p)"] + wave["v(xdut.x2n)"]) / 2
-    vcm = 0.6
-    bad = (np.abs(cm1 - vcm) > SETTLE_CM) | (np.abs(cm2 - vcm) > SETTLE_CM) \
-        | (np.abs(x1) > SETTLE_DIFFERENTIAL) | (np.abs(x2) > SETTLE_DIFFERENTIAL)
-    bad &= time > params["tramp"]
-    if np.any(bad[time > tstart]):
+    # settle: integrators near vcm and in range at every decision from then on
+    everything = tclock0 + 50e-12 + np.arange(first + count) * tclk
+    x1_at = sample(time, x1, everything)
+    x2_at = sample(time, wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"], everything)
+    cm1 = sample(time, (wave["v(xdut.x1p)"] + wave["v(xdut.x1n)"]) / 2, everything)
+    cm2 = sample(time, (wave["v(xdut.x2p)"] + wave["v(xdut.x2n)"]) / 2, everything)
+    bad = (np.abs(cm1 - VCM) > SETTLE_CM) | (np.abs(cm2 - VCM) > SETTLE_CM) \
+        | (np.abs(x1_at) > SETTLE_DIFFERENTIAL) | (np.abs(x2_at) > SETTLE_DIFFERENTIAL)
+    if np.any(bad[first:]):
         raise ValueError("integrators leave their range during the records")
-    last_bad = time[bad][-1] if np.any(bad) else params["tramp"]
-    figures["settle_ns"] = (last_bad - params["tramp"]) * 1e9
+    settled = int(np.nonzero(bad)[0][-1]) + 1 if np.any(bad) else 0
+    figures["settle_ns"] = (everything[settled] - params["tramp"]) * 1e9
 
     # phi2 switch state against dout in mid phi2
     middle = edges + 0.75 * tclk
@@ -127,8 +128,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SystemExit("SIGNOFF_CORNER is not set")
-    if TYPICAL_REPLICA_R is None or TYPICAL_REPLICA_C is None:
-        raise SystemExit("typical replica values are not recorded")
     params = read_params(folder / "convert_params.txt")
     wave = read_wave(folder / "convert_wave.txt")
     figures = analyse(wave, params, corner, TYPICAL_REPLICA_R, TYPICAL_REPLICA_C)

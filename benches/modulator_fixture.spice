@@ -22,13 +22,16 @@ Vclock clock_source 0 PULSE(0 {vdd} {tclock0} 100p 100p {tclk/2-100p} {tclk})
 Rclock clock_source clk 50
 
 * differential input through 25 ohm a side
-Vinp inp_source 0 PWL(0 0 {tramp} 0.6 {tstep1} {0.6+vin0/2} {tstep1+1n} {0.6+vin1/2} {tstep2} {0.6+vin1/2} {tstep2+1n} {0.6+vin2/2})
-Vinn inn_source 0 PWL(0 0 {tramp} 0.6 {tstep1} {0.6-vin0/2} {tstep1+1n} {0.6-vin1/2} {tstep2} {0.6-vin1/2} {tstep2+1n} {0.6-vin2/2})
+Vinp inp_source 0 PWL(0 0 {tramp} {0.6+vin0/2} {tstep1} {0.6+vin0/2} {tstep1+1n} {0.6+vin1/2} {tstep2} {0.6+vin1/2} {tstep2+1n} {0.6+vin2/2})
+Vinn inn_source 0 PWL(0 0 {tramp} {0.6-vin0/2} {tstep1} {0.6-vin0/2} {tstep1+1n} {0.6-vin1/2} {tstep2} {0.6-vin1/2} {tstep2+1n} {0.6-vin2/2})
 Rinp inp_source vinp 25
 Rinn inn_source vinn 25
 
 * device under test
 XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod
+
+* comparator latch from a defined state
+.ic v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
 
 * decimator input and wiring on dout
 XLOAD dout_q dout_qb dout_clock dout vdd_load vdd 0 sg13g2_dfrbp_1
@@ -38,6 +41,6 @@ XCLOAD dout 0 cparasitic c=20f
 
 * replicas of one R1 segment and of the DAC capacitor, for the corner's full scale
 Vreplica_r replica_r 0 1
-XREPLICA_R replica_r 0 0 rppd w=2u l=14.28u b=0
-Vreplica_c replica_c 0 PULSE(0 0.8 {tramp} 100p 100p 1 2)
+XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0
+Ireplica_c 0 replica_c PWL(0 0 {tramp} 0 {tramp+100p} 1u {tramp+100n} 1u {tramp+100.1n} 0)
 XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u

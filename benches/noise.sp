@@ -47,7 +47,7 @@ XSUM x1p x1n x2p x2n sp sn vdd 0 sulcus_sum
 
 * replicas for the corner's R1 and C_D
 Vreplica_r replica_r 0 1
-XREPLICA_R replica_r 0 0 rppd w=2u l=14.28u b=0
+XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0
 Vreplica_c replica_c 0 dc 0 ac 1
 XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u
 

@@ -2,8 +2,8 @@
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
-XC1A a1 b1 cap_cmim w=10.3u l=10.3u $ trimmed for 0.8 V x 347 fF delivered at tt
-XC1B b1 a1 cap_cmim w=10.3u l=10.3u
+XC1A a1 b1 cap_cmim w=10.22u l=10.22u $ trimmed on the converting loop at tt: full scale 0.8 V in both ranges
+XC1B b1 a1 cap_cmim w=10.22u l=10.22u
 
 * slice 1 charge switches
 XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ 7 tau of phi1 at ss cold
@@ -24,8 +24,8 @@ XMC1B b1 p2cb dp dp sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u p
 XMNC1B b1 p2c dp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
 
 * slice 2 capacitor, narrow range only
-XC2A a2 b2 cap_cmim w=10.3u l=10.3u
-XC2B b2 a2 cap_cmim w=10.3u l=10.3u
+XC2A a2 b2 cap_cmim w=10.22u l=10.22u
+XC2B b2 a2 cap_cmim w=10.22u l=10.22u
 
 * slice 2 gating
 * While wide is high, slice 2 holds both plates at vrefn, which keeps every dump-switch junction

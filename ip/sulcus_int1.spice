@@ -2,14 +2,14 @@
 .subckt sulcus_int1 vinp vinn ox1p ox1n x1p x1n cmo1 cmi1 vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb vcm ib1 wide wideb vdd vss
 
 * input resistors, four segments a side for a common-centroid row
-XR1P1 vinp r1p1 vss rppd w=2u l=14.28u b=0   $ R1 = 7.5k: sets k1 = 0.347 with C1 and full scale with C_D
-XR1P2 r1p1 r1p2 vss rppd w=2u l=14.28u b=0
-XR1P3 r1p2 r1p3 vss rppd w=2u l=14.28u b=0
-XR1P4 r1p3 vgp vss rppd w=2u l=14.28u b=0
-XR1N1 vinn r1n1 vss rppd w=2u l=14.28u b=0
-XR1N2 r1n1 r1n2 vss rppd w=2u l=14.28u b=0
-XR1N3 r1n2 r1n3 vss rppd w=2u l=14.28u b=0
-XR1N4 r1n3 vgn vss rppd w=2u l=14.28u b=0
+XR1P1 vinp r1p1 vss rppd w=2u l=14.24u b=0   $ R1 = 7.5k: sets k1 = 0.347 with C1 and full scale with C_D
+XR1P2 r1p1 r1p2 vss rppd w=2u l=14.24u b=0
+XR1P3 r1p2 r1p3 vss rppd w=2u l=14.24u b=0
+XR1P4 r1p3 vgp vss rppd w=2u l=14.24u b=0
+XR1N1 vinn r1n1 vss rppd w=2u l=14.24u b=0
+XR1N2 r1n1 r1n2 vss rppd w=2u l=14.24u b=0
+XR1N3 r1n2 r1n3 vss rppd w=2u l=14.24u b=0
+XR1N4 r1n3 vgn vss rppd w=2u l=14.24u b=0
 
 * integrating capacitors, top plate on the virtual ground
 XC1P1 vgp x1p cap_cmim w=25.75u l=25.75u   $ 4 x 1 pF = C1 in the wide range
