@@ -44,3 +44,4 @@ Vreplica_r replica_r 0 1
 XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0
 Ireplica_c 0 replica_c PWL(0 0 {tramp} 0 {tramp+100p} 1u {tramp+100n} 1u {tramp+100.1n} 0)
 XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u
+Rreplica_c replica_c 0 1T

@@ -2,10 +2,8 @@
 .subckt sulcus_int2 x1p x1n ox2p ox2n x2p x2n cmo2 cmi2 vg1p vg1n vcm ib2 wide wideb vdd vss
 
 * input resistors
-XR2P1 x1p r2p vss rppd w=1u l=40.28u b=0   $ R2 = 20.8k: k2 = 0.5 with C2
-XR2P2 r2p vg2p vss rppd w=1u l=40.28u b=0
-XR2N1 x1n r2n vss rppd w=1u l=40.28u b=0
-XR2N2 r2n vg2n vss rppd w=1u l=40.28u b=0
+XR2P x1p vg2p vss rppd w=1u l=80.83u b=0   $ R2 = 20.8k: k2 = 0.5 with C2
+XR2N x1n vg2n vss rppd w=1u l=80.83u b=0
 
 * integrating capacitors
 XC2P1 vg2p x2p cap_cmim w=25.75u l=25.75u   $ C2 = 1 pF in the wide range
@@ -21,28 +19,14 @@ XMRN2 c2bn wide vg2n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.68p ad=0.68p ps=8.6
 XOTA vg2n vg2p ox2p ox2n vcm ib2 cmo2 cmi2 wide vdd vss sulcus_ota2
 
 * resonator, crossed into the first virtual grounds
-XRGP1 x2n rgp1 vss rppd w=0.5u l=265.5u b=0   $ 4 x 136k = R_g: NTF zeros at f_B/sqrt(3), wide range
-XRGP2 rgp1 rgp2 vss rppd w=0.5u l=265.5u b=0
-XRGP3 rgp2 rgp3 vss rppd w=0.5u l=265.5u b=0
-XRGP4 rgp3 rgp4 vss rppd w=0.5u l=265.5u b=0
-XRGP5 rgp4 rgp5 vss rppd w=0.5u l=265.5u b=0   $ 5 more segments make 2.25 R_g for the narrow range
-XRGP6 rgp5 rgp6 vss rppd w=0.5u l=265.5u b=0
-XRGP7 rgp6 rgp7 vss rppd w=0.5u l=265.5u b=0
-XRGP8 rgp7 rgp8 vss rppd w=0.5u l=265.5u b=0
-XRGP9 rgp8 vg1p vss rppd w=0.5u l=265.5u b=0
-XMGP1 rgp4 wide vg1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ bypass of the narrow segments; a few kohm is nothing beside R_g
-XMGP2 rgp4 wideb vg1p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRGN1 x2p rgn1 vss rppd w=0.5u l=265.5u b=0
-XRGN2 rgn1 rgn2 vss rppd w=0.5u l=265.5u b=0
-XRGN3 rgn2 rgn3 vss rppd w=0.5u l=265.5u b=0
-XRGN4 rgn3 rgn4 vss rppd w=0.5u l=265.5u b=0
-XRGN5 rgn4 rgn5 vss rppd w=0.5u l=265.5u b=0
-XRGN6 rgn5 rgn6 vss rppd w=0.5u l=265.5u b=0
-XRGN7 rgn6 rgn7 vss rppd w=0.5u l=265.5u b=0
-XRGN8 rgn7 rgn8 vss rppd w=0.5u l=265.5u b=0
-XRGN9 rgn8 vg1n vss rppd w=0.5u l=265.5u b=0
-XMGN1 rgn4 wide vg1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN2 rgn4 wideb vg1n vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRGP1 x2n rgp vss rppd w=0.5u l=1062u b=0   $ R_g = 543k: NTF zeros at f_B/sqrt(3), wide range
+XRGP2 rgp vg1p vss rppd w=0.5u l=1327.5u b=0   $ 679k more make 2.25 R_g for the narrow range
+XMGP1 rgp wide vg1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ bypass of the narrow segment; a few kohm is nothing beside R_g
+XMGP2 rgp wideb vg1p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRGN1 x2p rgn vss rppd w=0.5u l=1062u b=0
+XRGN2 rgn vg1n vss rppd w=0.5u l=1327.5u b=0
+XMGN1 rgn wide vg1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGN2 rgn wideb vg1n vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wiring estimates
 XCWVP vg2p vss cparasitic c=15f
