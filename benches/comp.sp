@@ -54,13 +54,13 @@ XLD dout vss cparasitic c=20f
 .ic v(xcomp.set)={latch * vdd} v(xcomp.reset)={(1 - latch) * vdd}
 
 .control
-* find the offset by bisection over 2^steps input codes
+* find the offset by bisection over 2^steps input codes, 10 uV apart
 * Each step reads the sign of the StrongARM outputs 1.6 ns after ck rises, which is
 * valid before the outputs have fully regenerated and keeps each step short. Steps
 * alter the sources in place, since alterparam and reset would parse the deck again.
 let vmin = -0.04
 let vmax = 0.04
-let steps = 17
+let steps = 13
 let lsb = (vmax - vmin) / 2^steps
 echo "range $&vmin $&vmax $&steps" > search.txt
 let lo = 0

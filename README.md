@@ -102,3 +102,37 @@ the normalised coefficients and the full scale are the same in both.
 | R2, C2 | 20.8 kOhm, 1 pF | 20.8 kOhm, 2 pF |
 | R_g | 543 kOhm | 1.22 MOhm |
 | Ra, Rb, C_s | 22.5 kOhm, 19.4 kOhm, 100 fF | same |
+
+## Verification
+
+`signoff/sulcus.toml` (kind models) includes the locked limits `signoff/sulcus.limits.toml` and
+lists the leaf cells, the benches and the planted faults. The rows run at the four locked corners
+(tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C, ff_1p32V_m20C), and those with `wide` at both ranges.
+Every bench feeds its signals through a source impedance with real edges and loads each block with
+its next stage. Schematics are simulated with junction areas and `cparasitic` wire loads.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges and the clocks where the phi2 switch state disagrees with dout. |
+| power | `benches/power.sp` | analog_mw: supply and reference power over 64 clocks in the wide range |
+| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. |
+| noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` of the first integrator in the band 10 kHz to 1296 kHz, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. |
+| comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV |
+
+The measurement code of the post scripts has its own tests in `tests/`. One planted fault
+(`tests/faults/ota2_miller_crossed.patch`, Miller capacitors of OTA2 returned to the wrong output)
+must fail the row pm_ota2_dm.
+
+Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (DAC charge and
+virtual-ground excursion at every corner), `make ron` (switch on-resistance at ss_1p08V_m20C),
+`make overload` and `make range-change`. `doc/cpu_time.rst` gives the CPU time of each bench.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/design_review.rst` | the review table: each finding, its severity, the fix and the run that covers it |
+| `doc/failures/` | one short note for each design failure met, with its cause and fix |
+| `doc/bench_records.rst` | results of the make targets |
+| `doc/cpu_time.rst` | CPU time of each bench |
+| `signoff/pending` | every row not met and every part not built yet, with the reason |
