@@ -41,7 +41,8 @@ def main():
         bits, levels = decisions(folder)
         weight = np.convolve(np.ones(WINDOW // 2), np.ones(WINDOW // 2))
         weight /= weight.sum()
-        average = np.convolve(bits, weight, mode="same")
+        # normalise at the record edges, where the window is cut short
+        average = np.convolve(bits, weight, mode="same") / np.convolve(np.ones(bits.size), weight, mode="same")
         clocks = np.arange(bits.size)
         axis.step(clocks, levels, where="post", color="black", linewidth=1, label="input (FS)")
         axis.plot(clocks, average, color="tab:blue", linewidth=1, label=f"bitstream, {WINDOW}-clock triangle")

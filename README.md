@@ -55,6 +55,10 @@ The comparator decides in 0.70 to 0.76 ns at 1 mV at typical and in 1.26 ns at s
 sampled on C_D 15.1, OTA1 times the DAC noise gain 33.7, second integrator 15.2 and the rest
 1.3 nV/rtHz.
 
+![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
+
+`doc/convert_tt.png` was made by `make convert` from the convert runs of commit 3482f59.
+
 ## Quick start
 
 Two commands set up and run everything on a fresh machine that has the tools listed below:
