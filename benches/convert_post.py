@@ -21,8 +21,8 @@ SETTLE_DIFFERENTIAL = 0.5
 VCM = 0.6
 
 
-def read_params(path):
-    """Name and value pairs written by the deck."""
+def read_params(path, names=("replica_r_ohm", "replica_c_f", "tclk", "tclock0", "tstart", "tramp")):
+    """Name and value pairs written by the deck, which must hold every name given."""
     params = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip():
@@ -31,7 +31,7 @@ def read_params(path):
         if len(fields) != 2:
             raise ValueError(f"unparsed line in {path}: {line!r}")
         params[fields[0]] = float(fields[1])
-    for name in ("replica_r_ohm", "replica_c_f", "tclk", "tclock0", "tstart", "tramp"):
+    for name in names:
         if name not in params:
             raise ValueError(f"{path} lacks {name}")
     return params

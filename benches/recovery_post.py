@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from convert_post import read_wave, triangular_mean
+from convert_post import read_params, read_wave, triangular_mean
 
 # running mean of the bitstream, triangular so that its steps are finer than 2/32
 WINDOW = 32
@@ -21,22 +21,6 @@ AGREEMENT = 1.0
 FINAL = 64
 PERIOD_TOLERANCE = 0.02
 NODES = ("time", "v(clk)", "v(dout)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(vdd)")
-
-
-def read_params(path, names):
-    """Name and value pairs written by the deck."""
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"unparsed line in {path}: {line!r}")
-        params[fields[0]] = float(fields[1])
-    for name in names:
-        if name not in params:
-            raise ValueError(f"{path} lacks {name}")
-    return params
 
 
 def rising_edges(time, clock, threshold):

@@ -35,32 +35,37 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The DAC dump slews OTA1 and about 5 % of each packet leaves through R1.
      - serious
      - Series rppd in each dump path, tau near T_phi2/5, and a class-AB output on OTA1.
-     - ``benches/int1_dump.sp`` (``make dump``) prints the delivered charge and the peak virtual-ground
-       excursion.
+     - ``benches/int1_dump.sp`` (``make dump``), recorded in ``doc/bench_records.rst``. Open: the
+       virtual grounds still move by 0.2 to 0.4 V, because the switches and not the resistor set
+       tau, and the narrow range rings after each dump (``doc/failures/ota1_dump_slewing.md``).
    * - R4
      - The narrow range loses about 10 degrees of phase margin in every OTA loop.
      - serious
      - Each OTA is compensated in the narrow configuration.
-     - pm_ota1 and pm_ota2 rows at wide = 0 and 1.
+     - pm_ota1 and pm_ota2 rows at wide = 0 and 1. The differential margins hold at every corner
+       (71 deg or more); the common-mode margins miss at ff_1p32V_m20C in the narrow range
+       (53.7 deg) and are pending.
    * - R5
      - No conversion-error budget. A plain 256-clock mean is off by up to 1.2 % of full scale.
      - serious
      - Triangular weighting, the first record 64 clocks after the supply settles, C_D sized from the
        delivered charge, a 25 Ohm source.
-     - ``benches/convert_post.py`` and ``tests/test_convert_post.py``; the convert rows.
+     - ``benches/convert_post.py`` and ``tests/test_convert_post.py``; convert_tt is met in both
+       ranges (0.28 % and 0.38 %), convert_corners is pending.
    * - R6
      - Switches that pass vcm were sized on typical thresholds.
      - moderate
      - Transmission gates sized at the slow cold thresholds, with the series resistor setting tau.
-     - ``benches/ron.sp`` (``make ron``) at ss_1p08V_m20C.
+     - ``benches/ron.sp`` (``make ron``): 615 Ohm a dump switch at ss_1p08V_m20C. The range switches
+       inside the integrators are not reached by the bench yet.
    * - R7
      - An undecided StrongARM can reach the DAC as an invalid state, and the comparator was budgeted at
        the wrong corner.
      - moderate
      - A falling-edge flip-flop registers the bit for both the DAC decode and dout; non-minimum lengths
        in the input pair and latch.
-     - comp bench (1 mV and 10 uV decision times); the convert bench counts clocks where the phi2
-       switch state disagrees with dout.
+     - comp bench: 1.26 ns at 1 mV at ss_1p08V_m20C; the convert bench counts 0 clocks where the
+       phi2 switch state disagrees with dout at typical.
    * - R8
      - The 13-bit signed decimator output wraps near full scale.
      - moderate
@@ -75,7 +80,8 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The CPU budget did not close.
      - moderate
      - One trim search a comparator sample, faults on short benches, the convert run timed.
-     - ``doc/cpu_time.rst``.
+     - ``doc/cpu_time.rst``. Open: a convert run takes 20 to 40 CPU minutes against the planned 6,
+       and the comparator sample about 20 s.
    * - S1
      - The common-mode phase-margin probe at the OTA outputs leaves the CMFB loop closed, so it reads a
        large margin or none.
