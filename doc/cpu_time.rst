@@ -52,6 +52,10 @@ convert runs and the number of cores.
      - 8 to 14 min
      - A few hundred clocks of the whole modulator.
 
+The whole ``signoff run`` of ``.ci/run`` on a clean clone took 47 minutes of wall time and
+363 CPU minutes. Its eight convert runs ran together, which slowed each to 38 to 60 minutes, and
+the slow cold corner's runs set the length of the run.
+
 The plan budgeted 6 minutes a convert run. The first netlist needs about 3.5 times that, because
 the kit's PSP and r3_cmc models are compiled Verilog-A and each costs about 10 us an evaluation.
 The convert rows alone are about 170 CPU minutes, so on 8 cores a whole ``signoff run`` takes at

@@ -29,31 +29,32 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with
-`signoff sim signoff/sulcus.toml BENCH --corner CORNER`. The convert and power figures come from the
-netlists of commit 3482f59, the others from those of commit 9e5beab, which differ only in the
-second integrator's resistor segmentation and the comparator bench's search length. A whole
-`signoff run` is made by CI. No model or extracted figure exists yet.
+Every figure below is from the schematic (no block is drawn yet), from the whole `signoff run` that
+`.ci/run` made on a clean clone of commit 4bc4a68 (47 minutes on 8 cores). No model or extracted
+figure exists yet.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
 | convert_tt, wide | at most 1.5 % FS | 0.28 % FS (-0.4977, -0.0005, +0.4972 at -0.5, 0, +0.5 FS) | tt_1p20V_27C | met |
 | convert_tt, narrow | at most 1.5 % FS | 0.38 % FS (-0.5028, +0.0001, +0.5038) | tt_1p20V_27C | met |
-| convert_corners | at most 3 % FS | met at tt; the ss_1p08V_m20C run did not finish in 40 minutes | ss_1p08V_m20C | pending |
-| pm_ota1_dm | at least 55 deg | 80.9 deg | ff_1p32V_m20C, narrow | met |
-| pm_ota1_cm | at least 55 deg | 53.7 deg | ff_1p32V_m20C, narrow | pending |
-| pm_ota2_dm | at least 55 deg | 71.3 deg | ff_1p32V_m20C, narrow | met |
-| pm_ota2_cm | at least 55 deg | 53.7 deg | ff_1p32V_m20C, narrow | pending |
-| noise (estimate) | at most 35 nV/rtHz | 46.1 nV/rtHz (41.3 at typical) | ss_1p08V_85C | pending |
-| power_tt | at most 2.0 mW | 1.285 mW (1.266 supply, 0.019 reference) | tt_1p20V_27C, wide | met |
-| comp_offset (reported) | none | sigma 6.97 mV, 30 samples, from a 17-step search | tt_1p20V_27C | reported |
+| convert_corners | at most 3 % FS | 0.03 to 0.79 % FS at tt, ss_1p08V_85C and ff_1p32V_m20C; at ss_1p08V_m20C the integrators leave their range | ss_1p08V_m20C | pending |
+| pm_ota1_dm | at least 55 deg | 80.2 deg (80.2 to 105.9) | ff_1p32V_m20C, narrow | met |
+| pm_ota1_cm | at least 55 deg | 53.4 deg (53.4 to 64.2) | ff_1p32V_m20C, narrow | pending |
+| pm_ota2_dm | at least 55 deg | 69.3 deg (69.3 to 88.0) | ff_1p32V_m20C, narrow | met |
+| pm_ota2_cm | at least 55 deg | 52.9 deg (52.9 to 60.8) | ff_1p32V_m20C, narrow | pending |
+| noise (estimate) | at most 35 nV/rtHz | 45.7 nV/rtHz (35.1 to 45.7) | ss_1p08V_85C | pending |
+| power_tt | at most 2.0 mW | 1.300 mW | tt_1p20V_27C, wide | met |
+| comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | reported |
 | dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | pending |
 | decimator rows | | decimator not built | | pending |
 
-The comparator decides in 0.70 to 0.76 ns at 1 mV at typical and in 1.26 ns at ss_1p08V_m20C
-(two samples). The noise estimate's lines at ss_1p08V_85C are R1 18.1, DAC kT/C 14.2, OTA1 noise
-sampled on C_D 15.1, OTA1 times the DAC noise gain 33.7, second integrator 15.2 and the rest
-1.3 nV/rtHz.
+At the corners the convert bench compares the bitstream with the full scale that the corner's R1
+and C_D set (0.8 V times 1.23 at ss_1p08V_85C and 0.81 at ff_1p32V_m20C, from replicas in the same
+run). The comparator decides in 0.70 to 0.76 ns at 1 mV at typical and in 1.26 ns at
+ss_1p08V_m20C (two samples, `signoff sim` of the comp bench). The noise estimate's lines at
+ss_1p08V_85C are R1 18.1, DAC kT/C 14.2, OTA1 noise sampled on C_D 15.1, OTA1 times the DAC noise
+gain 33.7, second integrator 15.2 and the rest 1.3 nV/rtHz (`signoff sim` of the noise bench on the
+netlists of commit 9e5beab).
 
 ![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
 
