@@ -49,7 +49,7 @@ figure exists yet.
 | decimator rows | | decimator not built | | pending |
 
 At the corners the convert bench compares the bitstream with the full scale that the corner's R1
-and C_D set (0.8 V times 1.23 at ss_1p08V_85C and 0.81 at ff_1p32V_m20C, from replicas in the same
+and C_D set (0.8 V times 1.22 at ss_1p08V_85C and 0.81 at ff_1p32V_m20C, from replicas in the same
 run). The comparator decides in 0.70 to 0.76 ns at 1 mV at typical and in 1.26 ns at
 ss_1p08V_m20C (two samples, `signoff sim` of the comp bench). The noise estimate's lines at
 ss_1p08V_85C are R1 18.1, DAC kT/C 14.2, OTA1 noise sampled on C_D 15.1, OTA1 times the DAC noise
