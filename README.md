@@ -148,7 +148,7 @@ its next stage. Schematics are simulated with junction areas and `cparasitic` wi
 |---|---|---|
 | convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges and the clocks where the phi2 switch state disagrees with dout. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 64 clocks in the wide range |
-| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. |
+| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Both margins are read at the highest unity-gain crossing, because the resonator's own crossing near 670 kHz is the intended noise-transfer resonance and not an amplifier margin. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` of the first integrator in the band 10 kHz to 1296 kHz, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. |
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV |
 
