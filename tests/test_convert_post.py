@@ -15,8 +15,8 @@ POINTS = 8
 def bitstream(levels, start_state=0.0, clocks=post.RECORD):
     """Ideal second-order loop, one record a level."""
     bits = []
-    lead = np.full(64, levels[0])
-    inputs = np.concatenate([lead] + [np.full(clocks, level) for level in levels])
+    settling = np.full(64, levels[0])
+    inputs = np.concatenate([settling] + [np.full(clocks, level) for level in levels])
     out = run_ntf(0.0, inputs)
     return out[64:]
 
