@@ -61,6 +61,12 @@ def read_wave(path, count):
 
 def crossings(time, wave, level, rising):
     """Times at which wave crosses level in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave must be equal 1-D arrays of two points or more")
+    if not np.all(np.isfinite(wave)) or not np.all(np.diff(time) >= 0):
+        raise ValueError("wave not finite or time not ascending")
     below = wave < level
     if rising:
         index = np.nonzero(below[:-1] & ~below[1:])[0]

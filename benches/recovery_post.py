@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from comp_post import crossings
 from convert_post import read_params, read_wave, triangular_mean
 
 # running mean of the bitstream, triangular so that its steps are finer than 2/32
@@ -25,10 +26,7 @@ NODES = ("time", "v(clk)", "v(dout)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)
 
 def rising_edges(time, clock, threshold):
     """Times at which the clock crosses the threshold upwards, interpolated."""
-    below = clock < threshold
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossings(time, clock, threshold, rising=True)
 
 
 def first_at_or_after(edges, when):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """FO4 delay of sg13g2_inv_1 at the signoff corners"""
 
-import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,10 +8,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
+from comp_post import crossings  # noqa: E402
+from ngspice_run import MODELS, PDK, run_deck  # noqa: E402
+
 OUT = ROOT / "build" / "design" / "fo4"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 LIMITS = ROOT / "signoff" / "sulcus.limits.toml"
 
@@ -63,23 +63,6 @@ def deck(corner, data):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, wave, level, rising):
-    """Times at which wave crosses level in one direction, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise ValueError("time and wave must be equal 1-D arrays of two points or more")
-    if not np.all(np.isfinite(wave)) or not np.all(np.diff(time) >= 0):
-        raise ValueError("wave not finite or time not ascending")
-    below = wave < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def stage_delay(time, vin, vout, vdd, input_rising):
     """Delay from each 50% input edge of one sense to the next 50% output edge of an inverter."""
     level = vdd / 2
@@ -110,20 +93,8 @@ def fo4(data, vdd):
 
 def run(corner):
     folder = OUT / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        + "".join(f"osdi {OSDI}/{name}.osdi\n"
-                  for name in ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]))
     data = folder / "fo4.dat"
-    if data.exists():
-        data.unlink()
-    (folder / "fo4.sp").write_text(deck(corner, data))
-    result = subprocess.run(["ngspice", "-b", "fo4.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "fo4.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed at {corner['name']}, see {folder}/fo4.log")
+    run_deck(folder, "fo4", deck(corner, data), data)
     return fo4(data, corner["vdd"])
 
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID tables of the sg13_lv devices"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,9 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "design"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+sys.path.insert(0, str(ROOT / "design"))
+from ngspice_run import MODELS, run_deck  # noqa: E402
 
 CORNERS = {
     "tt_1p20V_27C": ("mos_tt", 1.2, 27),
@@ -60,20 +57,8 @@ def deck(kind, section, vdd, temp, data):
 def sweep(corner, kind):
     section, vdd, temp = CORNERS[corner]
     folder = OUT / "runs" / f"{corner}_{kind}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        + "".join(f"osdi {OSDI}/{name}.osdi\n"
-                  for name in ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]))
     data = folder / "sweep.dat"
-    if data.exists():
-        data.unlink()
-    (folder / "sweep.sp").write_text(deck(kind, section, vdd, temp, data))
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed for {corner} {kind}, see {folder}/sweep.log")
+    run_deck(folder, "sweep", deck(kind, section, vdd, temp, data), data)
     raw = np.loadtxt(data)
     vgs = raw[:, 0]
     table = {}
