@@ -13,12 +13,12 @@
 .csparam tstart={tstart}
 .csparam tclk={tclk}
 .csparam tclock0={tclock0}
-.csparam wide={wide}
+.csparam wide_pin={wide}
 
 .include benches/modulator_fixture.spice
 
 .control
-save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c)
+save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota.gnp) v(xdut.xint1.xota.gnn)
 tran 20p $&tstop 0 200p
 meas tran replica_r_a find i(vreplica_r) at=$&tstart
 meas tran replica_v find v(replica_c) at=$&tstart
@@ -31,9 +31,9 @@ echo "tclk $&tclk" >> convert_params.txt
 echo "tclock0 $&tclock0" >> convert_params.txt
 echo "tstart $&tstart" >> convert_params.txt
 echo "tramp $&tramp" >> convert_params.txt
-echo "wide $&wide" >> convert_params.txt
+echo "wide $&wide_pin" >> convert_params.txt
 set wr_singlescale
 set wr_vecnames
-wrdata convert_wave.txt v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd)
+wrdata convert_wave.txt v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota.gnp) v(xdut.xint1.xota.gnn)
 .endc
 .end

@@ -19,6 +19,11 @@ REPLICA_TOLERANCE = 1e-3
 SETTLE_CM = 0.05
 SETTLE_DIFFERENTIAL = 0.5
 VCM = 0.6
+# bias lines and OTA1's class-AB gates, read at the first record against the end of the run
+SETTLE_PROBES = {
+    "bias": ("v(xdut.ib1)", "v(xdut.ib2)"),
+    "classab": ("v(xdut.xint1.xota.gnp)", "v(xdut.xint1.xota.gnn)"),
+}
 
 
 def read_params(path, names=("replica_r_ohm", "replica_c_f", "tclk", "tclock0", "tstart", "tramp")):
@@ -74,6 +79,42 @@ def sample(time, values, at):
     return np.interp(at, time, values)
 
 
+def clock_mean(time, values, start, tclk, clocks=1):
+    """Mean over whole clocks from start, on a uniform grid of 64 points a clock."""
+    at = start + np.arange(64 * clocks) * tclk / 64
+    return float(np.mean(sample(time, values, at)))
+
+
+def settle_offsets(wave, tclk, tstart):
+    """Largest offset of each probe group at the first record from its mean over the last 8 clocks, mV."""
+    time = wave["time"]
+    end = time[-1] - 9 * tclk
+    figures = {}
+    for group, probes in SETTLE_PROBES.items():
+        offsets = []
+        for probe in probes:
+            if probe not in wave:
+                raise ValueError(f"the wave lacks {probe}")
+            early = clock_mean(time, wave[probe], tstart, tclk)
+            late = clock_mean(time, wave[probe], end, tclk, clocks=8)
+            offsets.append(abs(early - late))
+        figures[f"{group}_settle_mv"] = 1e3 * max(offsets)
+    return figures
+
+
+def swing(wave, start, stop):
+    """Largest excursion of either side of each integrator from vcm, V."""
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError("no samples inside the records")
+    figures = {}
+    for name in ("x1", "x2"):
+        sides = [wave[f"v(xdut.{name}{side})"][inside] for side in ("p", "n")]
+        figures[f"{name}_swing_v"] = float(max(np.max(np.abs(side - VCM)) for side in sides))
+    return figures
+
+
 def analyse(wave, params, corner, typical_r, typical_c):
     """Figures of one convert run."""
     time = wave["time"]
@@ -113,6 +154,9 @@ def analyse(wave, params, corner, typical_r, typical_c):
         raise ValueError("integrators leave their range during the records")
     settled = int(np.nonzero(bad)[0][-1]) + 1 if np.any(bad) else 0
     figures["settle_ns"] = (everything[settled] - params["tramp"]) * 1e9
+
+    figures.update(swing(wave, tstart, record_edges[-1]))
+    figures.update(settle_offsets(wave, tclk, tstart))
 
     # phi2 switch state against dout in mid phi2
     middle = edges + 0.75 * tclk

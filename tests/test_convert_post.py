@@ -48,6 +48,10 @@ def synthetic(bits, flip_phase_at=None):
         "v(xdut.p2s)": straight,
         "v(xdut.p2c)": crossed,
         "v(vdd)": np.full(time.size, 1.2),
+        "v(xdut.ib1)": np.full(time.size, 0.7),
+        "v(xdut.ib2)": np.full(time.size, 0.7),
+        "v(xdut.xint1.xota.gnp)": np.full(time.size, 0.4),
+        "v(xdut.xint1.xota.gnn)": np.full(time.size, 0.4),
     }
     params = {"replica_r_ohm": 1875.0, "replica_c_f": 347e-15, "tclk": TCLK,
               "tclock0": TCLOCK0, "tstart": TCLOCK0 + first * TCLK, "tramp": TRAMP}
@@ -127,3 +131,33 @@ def test_missing_param_fails(tmp_path):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(OSError):
         post.read_wave(tmp_path / "convert_wave.txt")
+
+
+def test_swing_reads_the_larger_side_in_both_orders():
+    wave, params = synthetic(bitstream(post.INPUTS))
+    time = wave["time"]
+    inside = time > params["tstart"] + 10 * TCLK
+    for first, second in (("p", "n"), ("n", "p")):
+        wave[f"v(xdut.x2{first})"] = np.where(inside, 0.84, 0.6)
+        wave[f"v(xdut.x2{second})"] = np.where(inside, 0.36, 0.6)
+        figures = post.analyse(wave, params, "tt_1p20V_27C", 1875.0, 347e-15)
+        assert figures["x2_swing_v"] == pytest.approx(0.24)
+        assert figures["x1_swing_v"] == pytest.approx(0.05)
+
+
+def test_settle_reads_a_late_gate():
+    wave, params = synthetic(bitstream(post.INPUTS))
+    time = wave["time"]
+    # gate 20 mV low at the first record, decaying with 100 ns
+    late = 0.4 - 0.02 * np.exp(-(time - params["tstart"]) / 100e-9)
+    wave["v(xdut.xint1.xota.gnn)"] = late
+    figures = post.analyse(wave, params, "tt_1p20V_27C", 1875.0, 347e-15)
+    assert figures["classab_settle_mv"] == pytest.approx(20 * 100e-9 / TCLK * (1 - np.exp(-TCLK / 100e-9)), rel=0.05)
+    assert figures["bias_settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_settle_probe_fails():
+    wave, params = synthetic(bitstream(post.INPUTS))
+    del wave["v(xdut.ib2)"]
+    with pytest.raises(ValueError):
+        post.analyse(wave, params, "tt_1p20V_27C", 1875.0, 347e-15)
