@@ -1,25 +1,31 @@
 # sulcus-modulator
 
 CONFIG := signoff/sulcus.toml
+CONFIG_INT1 := signoff/sulcus_int1.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all convert test pytest signoff pending coefficients power dump ron overload range-change clean
+.PHONY: all convert test pytest layout signoff pending coefficients power dump ron overload range-change clean
 
 all: convert
 
 # whole modulator converting at typical, both ranges
-convert:
+convert: layout
 	mkdir -p build
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --at wide=0,1 -j 2 | tee build/convert_tt.log
 	$(PYTHON) scripts/plot_convert.py build/signoff/sulcus.sim.convert/spec/convert doc/convert_tt.png
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# first integrator drawn from the kit's PCells
+layout:
+	$(PYTHON) layout/int1.py
+
+signoff: layout
+	signoff run $(CONFIG_INT1)
 	signoff run $(CONFIG)
 
 pending:

@@ -12,11 +12,8 @@ UNRESOLVED_NS = 99.0
 OVERDRIVE_V = {"p1m": 1e-3, "n1m": -1e-3, "p10u": 10e-6, "n10u": -10e-6}
 
 
-def read_search(path, columns=4):
-    """Check a bisection trace and return the input offset in volts.
-
-    Steps may carry more columns than the four that the replay reads.
-    """
+def read_search(path):
+    """Check a bisection trace and return the input offset in volts."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if not lines or len(lines[0]) != 4 or lines[0][0] != "range":
         raise ValueError(f"{path}: first line must be 'range VMIN VMAX STEPS'")
@@ -30,7 +27,7 @@ def read_search(path, columns=4):
     # replay the bisection
     low, high = 0, 2 ** steps
     for index, fields in enumerate(trace):
-        if len(fields) != columns or fields[0] != "search":
+        if len(fields) != 4 or fields[0] != "search":
             raise ValueError(f"{path}: garbled step {index}: {' '.join(fields)}")
         step, code, decision = int(fields[1]), float(fields[2]), float(fields[3])
         middle = (low + high) // 2

@@ -2,9 +2,8 @@
 .param wide=1
 .param tclk={1/(48e6*(1+wide))}
 .param tedge=0.3n
-.param clocks=17
+.param clocks=21
 .param tstop={tedge+clocks*tclk}
-.param isearch=0
 .csparam tclk={tclk}
 .csparam tedge={tedge}
 .csparam tstop={tstop}
@@ -42,15 +41,13 @@ Rinn inn_source inn_sense 25
 Vsense_p inp_sense vinp 0
 Vsense_n inn_sense vinn 0
 
-* current into the summing node for the comparator search
-Isearch xdut.sn xdut.sp {isearch}
-
 * decimator input on dout
 XCLOAD dout 0 cparasitic c=20f
 
-* comparator latch from a defined state
-.ic v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
+* operating point guesses, latch included
+* A nodeset and not an .ic holds the latch, because forced nodes defeat gmin stepping here.
 .nodeset v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
+.nodeset v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
 
 .control
 * first virtual grounds at zero input: OTA1 offset
@@ -74,42 +71,10 @@ echo "tedge $&tedge" >> mismatch_params.txt
 alter Vinp dc = 0.6
 alter Vinn dc = 0.6
 
-* comparator offset in place: bisect the current into the summing node
-* Each step reads the StrongARM 1.3 ns after the first rising edge, and the summing-node
-* difference at the start, which holds the integrators' own contribution too.
-setplot const
-let imin = -4u
-let imax = 4u
-let steps = 12
-let lsb = (imax - imin) / 2^steps
-echo "range $&imin $&imax $&steps" > search.txt
-let lo = 0
-let hi = 2^steps
-let step = 0
-let tread = tedge + 1.3n
-while step < steps
-  let mid = (lo + hi) / 2
-  let current = imin + mid * lsb
-  alter Isearch dc = $&current
-  tran 50p $&tread 0 100p
-  let last = length(time) - 1
-  let decision = v(xdut.xcomp.outp)[last] gt v(xdut.xcomp.outn)[last]
-  let vsum = v(xdut.sp)[0] - v(xdut.sn)[0]
-  echo "search $&step $&mid $&decision $&vsum" >> search.txt
-  if decision
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let step = step + 1
-  destroy all
-end
-alter Isearch dc = 0
-
-* DAC charge in both states: plate voltage before and after each dump
+* DAC charge in both states, plate voltage before and after each dump, and the summing node at each decision
 tran 20p $&tstop 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.xint1.xdac.a1) v(xdut.xint1.xdac.b1) v(xdut.xint1.xdac.a2) v(xdut.xint1.xdac.b2)
+wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac.a1) v(xdut.xint1.xdac.b1) v(xdut.xint1.xdac.a2) v(xdut.xint1.xdac.b2)
 .endc
 .end

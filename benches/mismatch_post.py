@@ -5,10 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+from functools import lru_cache
+
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.comp_post import read_search  # noqa: E402
 from benches.convert_post import read_params, read_wave  # noqa: E402
 from design.coefficients import design  # noqa: E402
 
@@ -38,8 +39,8 @@ def dump_steps(wave, tclk, tedge, vdd, wide):
     rising = tedge + clocks * tclk
     if rising[-1] > time[-1]:
         raise ValueError("last dump ends after the record")
-    before = np.interp(falling, time, plates)
-    after = np.interp(rising, time, plates)
+    before = np.interp(falling - tclk / 10, time, plates)
+    after = np.interp(rising - tclk / 20, time, plates)
     bits = np.interp(falling + tclk / 4, time, wave["v(dout)"]) > vdd / 2
     return bits, before - after
 
@@ -55,15 +56,30 @@ def state_means(bits, steps):
     return float(np.mean(steps[bits])), float(np.mean(steps[~bits]))
 
 
-def search_threshold(path):
-    """Summing-node voltage at which the comparator turns, from the bisection trace."""
-    read_search(path, columns=5)
-    steps = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
-    ones = [float(fields[4]) for fields in steps if float(fields[3]) == 1]
-    zeros = [float(fields[4]) for fields in steps if float(fields[3]) == 0]
-    if not ones or not zeros:
-        raise ValueError(f"{path}: the search never saw both decisions")
-    return (min(ones) + max(zeros)) / 2
+def decision_threshold(wave, tclk, tedge, vdd):
+    """Summing-node voltage at which the comparator turns, bracketed by its own decisions.
+
+    The summing node is read just before each rising edge and the decision from the bit that
+    the flip-flop registers on the next falling edge.
+    """
+    time = wave["time"]
+    clocks = np.arange(1, int((time[-1] - tedge) / tclk))
+    edges = tedge + clocks * tclk
+    vsum = np.interp(edges - 50e-12, time, wave["v(xdut.sp)"] - wave["v(xdut.sn)"])
+    bits = np.interp(edges + 0.75 * tclk, time, wave["v(dout)"]) > vdd / 2
+    if np.sum(bits) < 2 or np.sum(~bits) < 2:
+        raise ValueError("the comparator did not decide both ways")
+    low, high = np.max(vsum[~bits]), np.min(vsum[bits])
+    if low < high:
+        return (low + high) / 2, high - low
+    # decisions overlap: kickback or a slow decision; take the middle of the overlap
+    return (low + high) / 2, low - high
+
+
+@lru_cache(maxsize=None)
+def range_values(wide):
+    """Component values of one range from the loop design."""
+    return design()["values"][RANGES[wide]]
 
 
 def predicted_means(vos1, x1, comparator, r1, one_step, zero_step, wide):
@@ -74,7 +90,7 @@ def predicted_means(vos1, x1, comparator, r1, one_step, zero_step, wide):
     virtual-ground offset, and the resonator carries the comparator threshold back to the
     input through x2, whose mean the comparator holds at its threshold.
     """
-    values = design()["values"][RANGES[wide]]
+    values = range_values(wide)
     weight_1 = values["rb_ohm"] / (values["ra_ohm"] + values["rb_ohm"])
     weight_2 = values["ra_ohm"] / (values["ra_ohm"] + values["rb_ohm"])
     x2 = (comparator + weight_1 * x1) / weight_2
@@ -107,10 +123,11 @@ def main():
     wave = read_wave(folder / "mismatch_wave.txt")
     bits, steps = dump_steps(wave, params["tclk"], params["tedge"], vdd, wide)
     one_step, zero_step = state_means(bits, steps)
-    comparator = search_threshold(folder / "search.txt")
+    comparator, bracket = decision_threshold(wave, params["tclk"], params["tedge"], vdd)
     r1 = (params["r1p_ohm"] + params["r1n_ohm"]) / 2
     means, terms = predicted_means(params["vos1_v"], params["x1_v"], comparator, r1, one_step, zero_step, wide)
-    figures = {"vos1_mv": 1e3 * params["vos1_v"], "comp_offset_mv": 1e3 * comparator, "r1_ohm": r1}
+    figures = {"vos1_mv": 1e3 * params["vos1_v"], "comp_offset_mv": 1e3 * comparator,
+               "comp_bracket_mv": 1e3 * bracket, "r1_ohm": r1}
     figures.update(terms)
     figures.update({f"mean_{index}": mean for index, mean in enumerate(means)})
     figures["err_pct"] = worst_error(means)
