@@ -1,12 +1,12 @@
-* sulcus int1 dump: DAC charge into the first integrator over one clock
-.param wide=1
+* sulcus int1 dump: DAC charge into the first integrator over eight clocks
 .param tclk={1/(48e6*(1+wide))}
 .param tclock0=20n
-.param tstop={tclock0+8*tclk}
-.csparam tclk={tclk}
-.csparam tclock0={tclock0}
+.param tstop={tclock0+9*tclk}
+.param slope={1/tstop}
 .csparam tstop={tstop}
-.csparam wide={wide}
+.csparam vsupply={vdd}
+.csparam wide_pin={wide}
+.csparam slope={slope}
 
 .include ip/sulcus_int2.spice
 
@@ -21,7 +21,9 @@ Rcm vcm_source vcm 100
 Ibias vdd ibias 10u
 Vwide wide_source 0 {wide*vdd}
 Rwide wide_source wide 1k
-XBIAS ibias wide ib1 ib2 vdd 0 sulcus_bias
+XBIAS ibias wide ib1_bias ib2_bias vdd 0 sulcus_bias
+Vib1 ib1 ib1_bias 0
+Vib2 ib2 ib2_bias 0
 
 * clock, and a registered bit that alternates so x1 stays near zero
 Vclock clock_source 0 PULSE(0 {vdd} {tclock0} 100p 100p {tclk/2-100p} {tclk})
@@ -43,35 +45,42 @@ XINT2 x1p x1n x2p x2n x2p x2n cm2 cm2 vg1p vg1n vcm ib2 wide wideb vdd 0 sulcus_
 XSUM x1p x1n x2p x2n sp sn vdd 0 sulcus_sum
 XCOMP sp sn ck cq cqb vdd 0 sulcus_comp
 
+* corner capacitance: one C1 unit as drawn in sulcus_int1, on a voltage ramp
+Vreplica replica 0 PWL(0 0 {tstop} 1)
+XREPLICA replica 0 cap_cmim w=25.75u l=25.75u
+
 * start the integrators at zero
 .ic v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6
 .ic v(xcomp.set)=0 v(xcomp.reset)={vdd}
 
 .control
-save v(x1p) v(x1n) v(vg1p) v(vg1n) v(p1) v(p2s) v(clk)
+op
+let ib1_ua = 1e6*i(vib1)
+let ib2_ua = 1e6*i(vib2)
+echo "ib1_ua = $&ib1_ua"
+echo "ib2_ua = $&ib2_ua"
+
+save v(p1) v(p2s) v(p2c) v(x1p) v(x1n) v(vg1p) v(vg1n) i(vreplica)
+save v(xint1.xdac.a1) v(xint1.xdac.b1) v(xint1.xdac.a2) v(xint1.xdac.b2)
 tran 5p $&tstop 0 20p
-let x1d = v(x1p) - v(x1n)
-let vgd = v(vg1p) - v(vg1n)
-* mean step over dumps 4 to 7, read in mid phi1 before and after each
-let steps = 0
-let index = 4
-while index < 8
-  let ta = tclock0 + (index - 0.75)*tclk
-  let tb = tclock0 + (index + 0.25)*tclk
-  meas tran xa find x1d at=$&ta
-  meas tran xb find x1d at=$&tb
-  let steps = steps + abs(xb - xa)
-  let index = index + 1
-end
-let tphi2a = tclock0 + 3.5*tclk
-meas tran vg_peak max vgd from=$&tphi2a to=$&tstop
-meas tran vg_low min vgd from=$&tphi2a to=$&tstop
-let step_v = steps/4
-let step_spec = 2*(0.4/(2*7.5e3*(48e6*(1+wide))))/(4e-12*(2-wide))
-let dac_charge_ratio = step_v/step_spec
-let vg_excursion_mv = 1e3*max(abs(vg_peak), abs(vg_low))
-echo "x1_step_v = $&step_v"
-echo "dac_charge_ratio = $&dac_charge_ratio"
-echo "vg_excursion_mv = $&vg_excursion_mv"
+let time = time
+let p1 = v(p1)
+let p2s = v(p2s)
+let p2c = v(p2c)
+let x1p = v(x1p)
+let x1n = v(x1n)
+let vg1p = v(vg1p)
+let vg1n = v(vg1n)
+let a1 = v(xint1.xdac.a1)
+let b1 = v(xint1.xdac.b1)
+let a2 = v(xint1.xdac.a2)
+let b2 = v(xint1.xdac.b2)
+let replica_i = i(vreplica)
+set wr_singlescale
+set wr_vecnames
+wrdata dump_wave.txt p1 p2s p2c x1p x1n vg1p vg1n a1 b1 a2 b2 replica_i
+echo "vsupply $&vsupply" > dump_params.txt
+echo "wide $&wide_pin" >> dump_params.txt
+echo "slope $&slope" >> dump_params.txt
 .endc
 .end

@@ -58,6 +58,20 @@ Iprobe_n 0 x2n dc 0 ac 0
 Vprobe_c cmi2 cmo2 dc 0 ac 0
 Iprobe_c 0 cmi2 dc 0 ac 0
 
+* Start the operating point from the integrators' resting state. Without it gmin and
+* source stepping fail and ngspice falls back to a transient operating point.
+.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(ox2p)=0.6 v(ox2n)=0.6
+.nodeset v(xint1.xota.gnp)=0.45 v(xint1.xota.gnn)=0.45
+
+* tail replicas
+* Each replica copies the geometry of its tail in sulcus_ota2 and takes the tail's gate and
+* drain voltages through buffers, so only net probes reach inside the integrator.
+Ereplica_gate replica_gate 0 xint2.xota.nb 0 1
+Ereplica_tail replica_tail 0 xint2.xota.tail 0 1
+Ereplica_etail replica_etail 0 xint2.xota.etail 0 1
+XREPLICA_TAIL replica_tail replica_gate 0 0 sg13_lv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XREPLICA_ETAIL replica_etail replica_gate 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
 .control
 save all
 op
@@ -67,6 +81,12 @@ if v(vdd) < 0.5
 end
 echo "op_x2p = $&v(x2p)"
 echo "op_x2n = $&v(x2n)"
+
+* tail headroom, VDS minus VDSAT
+let tail_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tail.nsg13_lv_nmos[vdss])
+let etail_margin_mv = 1e3 * (v(replica_etail) - @n.xreplica_etail.nsg13_lv_nmos[vdss])
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "etail_margin_mv = $&etail_margin_mv"
 
 * stop on a latched or off-centre loop
 let common_error = abs((v(x2p) + v(x2n)) / 2 - 0.6)

@@ -1,33 +1,63 @@
 #!/usr/bin/env python3
-"""Loop coefficients and component values."""
+"""Loop coefficients and component values"""
 
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sulcus_model.loop import Loop, ntf_impulse  # noqa: E402
+from sulcus_model.loop import Loop, ntf_impulse, run_many  # noqa: E402
+from sulcus_model.sndr import coherent_bin, sndr_db  # noqa: E402
 
 FULL_SCALE = 0.4
 REFERENCE = 0.8
 R1 = 7.5e3
 C1 = 4e-12
-C2 = 1e-12
-C_SUM = 100e-15
+C2 = 2e-12
+K2 = 0.5
 TAU_SUM = 0.1
 TAU_DUMP = 0.1
 FIT_SAMPLES = 12
+
+# The comparator input (20 fF, as the benches load it) and the 10 fF wire estimate sit on the
+# summing node beside C_s, so they count in its pole.
+C_SUM_NODE = 100e-15
+C_SUM_PARASITIC = 30e-15
+
+# rppd: 260 Ohm/sq on W + 0.012 um, 35 Ohm um at each head; cap_cmim 1.5 fF/um2 and 0.04 fF/um
+RPPD_SHEET = 260.0
+RPPD_WIDTH_GAIN = 0.012e-6
+RPPD_HEAD = 35e-6
+CMIM_AREA = 1.5e-3
+CMIM_EDGE = 4e-11
 
 RANGES = {
     "wide": {"fs": 96e6, "band": 1296e3, "scale": 1},
     "narrow": {"fs": 48e6, "band": 432e3, "scale": 2},
 }
 
+# RC corners: k2, the resonator and the summing pole move together, C_D/C1 holds
+RC_SCALES = (0.81, 1.0, 1.21)
+CENTRE_CANDIDATES = (1.0, 1.05, 1.1, 1.15, 1.2)
+DR_LIMIT_DB = 63.0
+
+# amplitude sweep, noise averaged over two tones (fractions of the band)
+RECORD = 16384
+TONES_IN_BAND = (0.2, 0.13)
+FLOOR_LEVELS = np.arange(-50.0, -14.9, 5.0)
+PEAK_LEVELS = np.arange(-12.0, 0.01, 0.5)
+PEAK_SMOOTHING = 5
+
 
 def resonator_omega(band, fs):
     """Noise-transfer zeros at band/sqrt(3), in radians per clock."""
     return 2 * np.pi * band / np.sqrt(3) / fs
+
+
+def oversampling(setting):
+    return setting["fs"] / (2 * setting["band"])
 
 
 def fit_weights(k1, k2, kg, tau_s, omega0):
@@ -42,63 +72,235 @@ def fit_weights(k1, k2, kg, tau_s, omega0):
     return weights, float(np.max(np.abs(fit - target)) / np.max(np.abs(target)))
 
 
-def design(k2=0.5):
-    """Coefficients of the wide range and component values of both ranges."""
+def at_rc_scale(loop, scale):
+    """The loop with every RC product of the second integrator and the summing pole scaled."""
+    return Loop(loop.k1, loop.k2 / scale, loop.kg / scale, loop.w1, loop.w2,
+                loop.tau_s * scale, loop.tau_d, loop.pulse_start)
+
+
+def design_loops():
+    """Loops of both ranges at their design point, and the wide range's summing weights."""
     wide = RANGES["wide"]
     k1 = 1.0 / (R1 * C1 * wide["fs"])
     omega0 = resonator_omega(wide["band"], wide["fs"])
-    kg = omega0**2 / k2
-    weights, misfit = fit_weights(k1, k2, kg, TAU_SUM, omega0)
-    r_parallel = TAU_SUM / (wide["fs"] * C_SUM)
-
-    values = {}
+    weights, misfit = fit_weights(k1, K2, omega0**2 / K2, TAU_SUM, omega0)
+    loops = {}
     for name, setting in RANGES.items():
+        omega = resonator_omega(setting["band"], setting["fs"])
+        # the summing network is not switched, so its pole is half as many clocks narrow
+        tau_s = TAU_SUM * setting["fs"] / wide["fs"]
+        loops[name] = Loop(k1, K2, omega**2 / K2, weights[0], weights[1], tau_s, TAU_DUMP)
+    return loops, weights, misfit
+
+
+def dynamic_range_from_sweep(floor_levels, floor_sndr, peak_levels, peak_sndr,
+                             smoothing=PEAK_SMOOTHING):
+    """Level at peak SNDR minus the level at 0 dB SNR, both in dBFS.
+
+    Below the peak the in-band noise does not depend on the level, so the 0 dB level is the
+    mean of level minus SNDR over the floor levels. Near overload the noise is smoothed over
+    `smoothing` points of the fine peak grid before the peak is taken.
+    Returns (dynamic range, peak level, 0 dB level).
+    """
+    floor_levels, floor_sndr, peak_levels, peak_sndr = (
+        np.asarray(values, dtype=float)
+        for values in (floor_levels, floor_sndr, peak_levels, peak_sndr))
+    if floor_levels.shape != floor_sndr.shape or peak_levels.shape != peak_sndr.shape:
+        raise ValueError("levels and SNDR values differ in length")
+    if floor_levels.size < 3 or peak_levels.size < smoothing + 2:
+        raise ValueError("too few levels in the sweep")
+    for values in (floor_levels, floor_sndr, peak_levels, peak_sndr):
+        if not np.all(np.isfinite(values)):
+            raise ValueError("sweep holds non-finite values")
+    if np.any(np.diff(peak_levels) <= 0) or np.ptp(np.diff(peak_levels)) > 1e-9:
+        raise ValueError("peak levels must rise in equal steps")
+    if floor_levels.max() >= peak_levels.min():
+        raise ValueError("floor levels must lie below the peak levels")
+
+    zero_level = float(np.mean(floor_levels - floor_sndr))
+
+    noise = peak_levels - peak_sndr
+    half = smoothing // 2
+    smooth = np.convolve(noise, np.ones(smoothing) / smoothing, mode="valid")
+    levels = peak_levels[half: half + smooth.size]
+    index = int(np.argmax(levels - smooth))
+    if index in (0, smooth.size - 1):
+        raise ValueError(f"SNDR peaks at the edge of the sweep ({levels[index]:.2f} dBFS)")
+    peak_level = float(levels[index])
+    return peak_level - zero_level, peak_level, zero_level
+
+
+def sweep_sndr(loops, osr, levels):
+    """SNDR of every loop at every level, with the in-band noise averaged over the tones."""
+    band_bins = int(RECORD / (2 * osr))
+    rows = [loop for loop in loops for _ in TONES_IN_BAND for _ in levels]
+    inputs, bins = [], []
+    for _ in loops:
+        for tone in TONES_IN_BAND:
+            signal_bin = coherent_bin(tone * 0.5 / osr, 1.0, RECORD)
+            sine = np.sin(2 * np.pi * signal_bin * np.arange(RECORD) / RECORD)
+            inputs += [10 ** (level / 20) * sine for level in levels]
+            bins += [signal_bin] * levels.size
+    bits = run_many(rows, np.array(inputs))
+    sndr = np.array([sndr_db(row, signal_bin, band_bins) for row, signal_bin in zip(bits, bins)])
+    noise = 10 ** ((np.tile(levels, len(loops) * len(TONES_IN_BAND)) - sndr) / 10)
+    noise = noise.reshape(len(loops), len(TONES_IN_BAND), levels.size).mean(axis=1)
+    return levels - 10 * np.log10(noise)
+
+
+def dynamic_ranges(loops, osr):
+    """Dynamic range of each loop from its amplitude sweep."""
+    levels = np.concatenate([FLOOR_LEVELS, PEAK_LEVELS])
+    floor = FLOOR_LEVELS.size
+    return [dynamic_range_from_sweep(FLOOR_LEVELS, sndr[:floor], PEAK_LEVELS, sndr[floor:])[0]
+            for sndr in sweep_sndr(loops, osr, levels)]
+
+
+def worse_end(by_scale):
+    """Lower dynamic range of the fast and slow ends, as (scale, dB)."""
+    ends = [(scale, value) for scale, value in by_scale.items() if scale != 1.0]
+    if len(ends) != 2:
+        raise ValueError(f"expected two RC ends, got {sorted(by_scale)}")
+    return min(ends, key=lambda item: item[1])
+
+
+def balance_point(candidates, imbalance):
+    """Centre at which the fast-minus-slow imbalance crosses zero, from a straight-line fit."""
+    candidates, imbalance = np.asarray(candidates, float), np.asarray(imbalance, float)
+    if candidates.size < 2 or candidates.shape != imbalance.shape:
+        raise ValueError("need matching candidates and imbalances")
+    slope, offset = np.polyfit(candidates, imbalance, 1)
+    if slope <= 0:
+        raise ValueError("the fast end does not gain as the centre moves long")
+    centre = -offset / slope
+    if not candidates.min() <= centre <= candidates.max():
+        raise ValueError(f"balance at {centre:.3f} lies outside the candidates")
+    return float(centre)
+
+
+def centre_loop(loop, osr):
+    """RC product, relative to the design point, at which the fast and slow corners lose alike."""
+    fast, slow = RC_SCALES[0], RC_SCALES[-1]
+    loops = [at_rc_scale(loop, centre * scale)
+             for centre in CENTRE_CANDIDATES for scale in (fast, slow)]
+    values = dynamic_ranges(loops, osr)
+    imbalance = [values[2 * index] - values[2 * index + 1]
+                 for index in range(len(CENTRE_CANDIDATES))]
+    return balance_point(CENTRE_CANDIDATES, imbalance), imbalance
+
+
+def rppd_length(ohms, width):
+    return (ohms - 2 * RPPD_HEAD / width) * (width + RPPD_WIDTH_GAIN) / RPPD_SHEET
+
+
+def cmim_side(farads):
+    """Side of a square cap_cmim."""
+    area, edge = CMIM_AREA, CMIM_EDGE
+    return (-4 * edge + np.sqrt(16 * edge**2 + 4 * area * farads)) / (2 * area)
+
+
+def component_values(loops, weights, centre):
+    """R and C of both ranges with the second integrator and the summing pole `centre` long."""
+    values = {}
+    r_parallel = centre * TAU_SUM / (RANGES["wide"]["fs"] * C_SUM_NODE)
+    for name, setting in RANGES.items():
+        loop = loops[name]
         fs, scale = setting["fs"], setting["scale"]
-        omega = resonator_omega(setting["band"], fs)
         c1, c2 = C1 * scale, C2 * scale
-        c_dac = FULL_SCALE / (2 * R1 * REFERENCE * fs)
         values[name] = {
             "fs_hz": fs,
-            "k1": 1.0 / (R1 * c1 * fs),
-            "k2": k2,
-            "kg": omega**2 / k2,
+            "k1": loop.k1,
+            "k2": loop.k2 / centre,
+            "kg": loop.kg / centre,
             "r1_ohm": R1,
             "c1_f": c1,
-            "c_dac_f": c_dac,
-            "r2_ohm": 1.0 / (k2 * c2 * fs),
+            "c_dac_f": FULL_SCALE / (2 * R1 * REFERENCE * fs),
+            "r2_ohm": centre / (loop.k2 * c2 * fs),
             "c2_f": c2,
-            "rg_ohm": 1.0 / (omega**2 / k2 * c1 * fs),
+            "rg_ohm": centre / (loop.kg * c1 * fs),
             "ra_ohm": r_parallel / weights[0],
             "rb_ohm": r_parallel / weights[1],
-            "c_sum_f": C_SUM,
-            "tau_sum_clocks": r_parallel * C_SUM * fs,
+            "c_sum_f": C_SUM_NODE - C_SUM_PARASITIC,
+            "tau_sum_clocks": centre * loop.tau_s,
         }
-    return {"k1": k1, "k2": k2, "kg": kg, "weights": weights, "misfit": misfit, "values": values}
+    return values
 
 
-def loop_for(values, tau_s=None):
-    """Normalised loop of one range."""
+def design(report=None):
+    """Design point, centring, component values and the ideal dynamic range at the RC corners."""
+    say = report or (lambda text: None)
+    loops, weights, misfit = design_loops()
+
+    say("centring the loop between the fast and slow RC corners (wide range)")
+    centre, imbalance = centre_loop(loops["wide"], oversampling(RANGES["wide"]))
+
+    say(f"sweeping the dynamic range at RC scales {', '.join(f'{s:g}' for s in RC_SCALES)}")
+    dynamic_range = {}
+    for name, setting in RANGES.items():
+        corners = [at_rc_scale(loops[name], centre * scale) for scale in RC_SCALES]
+        dynamic_range[name] = dict(zip(RC_SCALES, dynamic_ranges(corners, oversampling(setting))))
+
+    return {
+        "k1": loops["wide"].k1, "k2": K2, "kg": loops["wide"].kg,
+        "weights": weights, "misfit": misfit,
+        "centre": centre, "imbalance": dict(zip(CENTRE_CANDIDATES, imbalance)),
+        "dynamic_range": dynamic_range,
+        "values": component_values(loops, weights, centre),
+    }
+
+
+def loop_for(values, scale=1.0):
+    """Normalised loop of one range from its component values, at an RC scale."""
     weights = (values["rb_ohm"] / (values["ra_ohm"] + values["rb_ohm"]),
                values["ra_ohm"] / (values["ra_ohm"] + values["rb_ohm"]))
-    return Loop(values["k1"], values["k2"], values["kg"], weights[0], weights[1],
-                values["tau_sum_clocks"] if tau_s is None else tau_s, TAU_DUMP)
+    loop = Loop(values["k1"], values["k2"], values["kg"], weights[0], weights[1],
+                values["tau_sum_clocks"], TAU_DUMP)
+    return at_rc_scale(loop, scale)
 
 
 def main():
-    result = design()
-    print(f"k1 = {result['k1']:.4f}  k2 = {result['k2']:.4f}  kg = {result['kg']:.5f}")
+    start = time.time()
+    result = design(report=lambda text: print(text, flush=True))
+
+    print(f"\nat the design point: k1 = {result['k1']:.4f}  k2 = {result['k2']:.4f}"
+          f"  kg = {result['kg']:.5f}")
     print(f"summing weights = {result['weights'][0]:.4f}, {result['weights'][1]:.4f}"
           f"  (impulse misfit {100 * result['misfit']:.2f} %)")
-    units = {"_ohm": ("kOhm", 1e-3), "_f": ("fF", 1e15), "_hz": ("MHz", 1e-6)}
+    print("fast minus slow dynamic range against the centre: "
+          + ", ".join(f"{c:.2f}: {d:+.1f} dB" for c, d in result["imbalance"].items()))
+    print(f"centre: RC products {result['centre']:.3f} times the design point")
+
+    print("\nideal dynamic range (dB) at RC scale " + "  ".join(f"{s:>5g}" for s in RC_SCALES))
+    for name, by_scale in result["dynamic_range"].items():
+        print(f"  {name:<8}" + " " * 21 + "  ".join(f"{by_scale[s]:5.1f}" for s in RC_SCALES))
+    scale, value = worse_end(result["dynamic_range"]["wide"])
+    print(f"worse end of the wide range: {value:.1f} dB at RC scale {scale:g}"
+          f" (at least {DR_LIMIT_DB:g})")
+
     for name, values in result["values"].items():
         print(f"\n{name} range")
         for key, value in values.items():
-            for suffix, (unit, factor) in units.items():
-                if key.endswith(suffix):
-                    print(f"  {key[: -len(suffix)]:<12} {value * factor:10.3f} {unit}")
-                    break
+            if key.endswith("_ohm"):
+                print(f"  {key[:-4]:<14} {value * 1e-3:10.3f} kOhm")
+            elif key.endswith("_f"):
+                print(f"  {key[:-2]:<14} {value * 1e15:10.2f} fF")
+            elif key.endswith("_hz"):
+                print(f"  {key[:-3]:<14} {value * 1e-6:10.3f} MHz")
             else:
-                print(f"  {key:<12} {value:10.4f}")
+                print(f"  {key:<14} {value:10.4f}")
+
+    print("\ndrawn sizes")
+    wide, narrow = result["values"]["wide"], result["values"]["narrow"]
+    for label, ohms, width in (("R2", wide["r2_ohm"], 1e-6),
+                               ("R_g wide", wide["rg_ohm"], 0.5e-6),
+                               ("R_g narrow extra", narrow["rg_ohm"] - wide["rg_ohm"], 0.5e-6),
+                               ("Ra", wide["ra_ohm"], 1e-6),
+                               ("Rb", wide["rb_ohm"], 1e-6)):
+        print(f"  {label:<18} rppd w={width * 1e6:g}u l={rppd_length(ohms, width) * 1e6:.2f}u")
+    for label, farads in (("C2 unit", wide["c2_f"]), ("C_s", wide["c_sum_f"])):
+        side = cmim_side(farads) * 1e6
+        print(f"  {label:<18} cap_cmim w={side:.2f}u l={side:.2f}u")
+    print(f"\ndone in {time.time() - start:.1f} s")
 
 
 if __name__ == "__main__":

@@ -2,70 +2,78 @@
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
-XC1A a1 b1 cap_cmim w=10.22u l=10.22u $ trimmed on the converting loop at tt: full scale 0.8 V in both ranges
-XC1B b1 a1 cap_cmim w=10.22u l=10.22u
+XC1A a1 b1 cap_cmim w=9.75u l=9.75u $ with the plate parasitics, 277.8 fC a dump at tt
+XC1B b1 a1 cap_cmim w=9.75u l=9.75u
 
 * slice 1 charge switches
 XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ 7 tau of phi1 at ss cold
 XMN1 b1 p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u $ as XMP1, strong at 0.2 V
 
+* slice 1 dump resistors, on the plate side
+* The resistors sit between each plate and its switches, so no IR drop ever lowers a switch's
+* gate drive: the switch side of the a resistor stays above the virtual ground and the switch
+* side of the b resistor below it.
+XRA1 a1 a1s vss rppd w=2u l=5u b=0 $ 0.68 kohm, sets tau: 5 tau in phi2 at ss cold
+XRB1 b1 b1s vss rppd w=2u l=5u b=0 $ as XRA1
+
 * slice 1 dump switches
-* Each dump switch is a transmission gate whose wide PMOS sits in its own n-well tied to the dump
-* node, so it has no body effect at 0.6 V and carries the tail of the dump at ss_1p08V_m20C. The
-* NMOS is kept small because it only lifts the low plate early in phi2 and would otherwise raise
-* the peak dump current at ff_1p32V_m20C.
-XMS1A a1 p2sb dp dp sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ 0.6 kohm as a gate at ss cold, well at dp
-XMNS1A a1 p2s dp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ pulls the low plate up early in phi2
-XMS1B b1 p2sb dn dn sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNS1B b1 p2s dn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC1A a1 p2cb dn dn sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNC1A a1 p2c dn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC1B b1 p2cb dp dp sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNC1B b1 p2c dp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
+* Each PMOS well sits on its own higher terminal (a1s on the a side, the virtual ground on the
+* b side), so no junction is forward-biased in either phase and the PMOS has no body effect.
+* The NMOS lifts b1s early in phi2, and its twin on the a side balances the charge injection.
+XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
+XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ injection twin of XMNS1B
+XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
+XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ pulls b1s up from 0.2 V
+XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
-XC2A a2 b2 cap_cmim w=10.22u l=10.22u
-XC2B b2 a2 cap_cmim w=10.22u l=10.22u
+XC2A a2 b2 cap_cmim w=9.75u l=9.75u
+XC2B b2 a2 cap_cmim w=9.75u l=9.75u
 
 * slice 2 gating
-* While wide is high, slice 2 holds both plates at vrefn, which keeps every dump-switch junction
-* reverse biased and leaves no floating plate.
+* While wide is high, slice 2 stays charged as in phi1 (a2 at vrefp, b2 at vrefn), which keeps
+* every dump switch junction reverse-biased and leaves no floating plate.
 X1 wideb wide vdd vss sg13g2_inv_1
 X2 g1n2 p1b wideb vdd vss sg13g2_nand2_1
-X3 g1p2 p1 wideb vdd vss sg13g2_nand2_1
+X3 g1p2 p1 wide vdd vss sg13g2_nor2_1
 X4 g2s2 p2s wideb vdd vss sg13g2_nand2_2
 X5 g2c2 p2c wideb vdd vss sg13g2_nand2_2
 X6 g2s2n p2s wideb vdd vss sg13g2_and2_1
 X7 g2c2n p2c wideb vdd vss sg13g2_and2_1
 
-* slice 2 charge switches and clamp
+* slice 2 charge switches
 XMP2 a2 g1p2 vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ as XMP1
 XMN2 b2 g1n2 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u $ as XMN1
-XMN3 a2 wide vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static clamp, minimum
+
+* slice 2 dump resistors
+* Twice the slice 1 value, so the narrow range draws 1.5 times the wide peak current and not twice.
+XRA2 a2 a2s vss rppd w=2u l=10u b=0 $ 1.33 kohm, 6 tau of the narrow phi2 at ss cold
+XRB2 b2 b2s vss rppd w=2u l=10u b=0 $ as XRA2
 
 * slice 2 dump switches
-XMS2A a2 g2s2 dp dp sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNS2A a2 g2s2n dp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMS2B b2 g2s2 dn dn sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNS2B b2 g2s2n dn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC2A a2 g2c2 dn dn sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNC2A a2 g2c2n dn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC2B b2 g2c2 dp dp sg13_lv_pmos w=28u l=0.18u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.0u $ as XMS1A
-XMNC2B b2 g2c2n dp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-
-* dump resistors, shared by both slices
-XR1 dp vgp vss rppd w=2u l=2u b=0 $ 0.3 kohm, sets tau with the switches
-XR2 dn vgn vss rppd w=2u l=2u b=0 $ as XR1
+XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
+XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
+XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
+XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
 
 * wire loads
 XCP1 a1 vss cparasitic c=6f
 XCP2 b1 vss cparasitic c=6f
 XCP3 a2 vss cparasitic c=6f
 XCP4 b2 vss cparasitic c=6f
-XCP5 dp vss cparasitic c=8f
-XCP6 dn vss cparasitic c=8f
-XCP7 vgp vss cparasitic c=10f
-XCP8 vgn vss cparasitic c=10f
-XCP9 g2s2 vss cparasitic c=5f
-XCP10 g2c2 vss cparasitic c=5f
+XCP5 a1s vss cparasitic c=8f
+XCP6 b1s vss cparasitic c=8f
+XCP7 a2s vss cparasitic c=8f
+XCP8 b2s vss cparasitic c=8f
+XCP9 vgp vss cparasitic c=10f
+XCP10 vgn vss cparasitic c=10f
+XCP11 g2s2 vss cparasitic c=5f
+XCP12 g2c2 vss cparasitic c=5f
 .ends

@@ -1,15 +1,11 @@
 * sulcus first integrator
 .subckt sulcus_int1 vinp vinn ox1p ox1n x1p x1n cmo1 cmi1 vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb vcm ib1 wide wideb vdd vss
 
-* input resistors, four segments a side for a common-centroid row
-XR1P1 vinp r1p1 vss rppd w=2u l=14.24u b=0   $ R1 = 7.5k: sets k1 = 0.347 with C1 and full scale with C_D
-XR1P2 r1p1 r1p2 vss rppd w=2u l=14.24u b=0
-XR1P3 r1p2 r1p3 vss rppd w=2u l=14.24u b=0
-XR1P4 r1p3 vgp vss rppd w=2u l=14.24u b=0
-XR1N1 vinn r1n1 vss rppd w=2u l=14.24u b=0
-XR1N2 r1n1 r1n2 vss rppd w=2u l=14.24u b=0
-XR1N3 r1n2 r1n3 vss rppd w=2u l=14.24u b=0
-XR1N4 r1n3 vgn vss rppd w=2u l=14.24u b=0
+* input resistors, two segments a side, drawn ABBA with dummies
+XR1P1 vinp r1p vss rppd w=2u l=28.75u b=0   $ R1 = 7.5k: sets k1 = 0.347 with C1 and full scale with C_D
+XR1P2 r1p vgp vss rppd w=2u l=28.75u b=0
+XR1N1 vinn r1n vss rppd w=2u l=28.75u b=0
+XR1N2 r1n vgn vss rppd w=2u l=28.75u b=0
 
 * integrating capacitors, top plate on the virtual ground
 XC1P1 vgp x1p cap_cmim w=25.75u l=25.75u   $ 4 x 1 pF = C1 in the wide range
@@ -30,10 +26,17 @@ XC1N5 c1bn x1n cap_cmim w=25.75u l=25.75u
 XC1N6 c1bn x1n cap_cmim w=25.75u l=25.75u
 XC1N7 c1bn x1n cap_cmim w=25.75u l=25.75u
 XC1N8 c1bn x1n cap_cmim w=25.75u l=25.75u
-XMRP1 c1bp wideb vgp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u   $ about 250 ohm at vcm, slow cold: zero well above the loop
-XMRP2 c1bp wide vgp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XMRN1 c1bn wideb vgn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XMRN2 c1bn wide vgn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+
+* range switch
+* The switch is a long NMOS alone: at 0.6 V and ss cold a PMOS with its well at vdd adds little.
+XMRP c1bp wideb vgp vss sg13_lv_nmos w=72u l=0.5u ng=8 ad=12.24p as=15.3p pd=2.72u ps=21.4u   $ 0.24 kohm at 0.6 V at ss cold: the bank redistributes in 1 ns
+XMRN c1bn wideb vgn vss sg13_lv_nmos w=72u l=0.5u ng=8 ad=12.24p as=15.3p pd=2.72u ps=21.4u   $ as XMRP
+
+* idle half of the bank
+* In the wide range the switched half is tied across itself to x1, so it carries no charge and
+* its plate has a DC path. Left floating, it stops the operating point at ss cold.
+XMKP c1bp wide x1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum, only sets the DC level
+XMKN c1bn wide x1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ as XMKP
 
 * amplifier, inverting from each virtual ground to its own output
 XOTA vgn vgp ox1p ox1n vcm ib1 cmo1 cmi1 wide vdd vss sulcus_ota1

@@ -116,7 +116,7 @@ def kit_cells(devices):
         static.name = "dev_" + "_".join(f"{value}" for _, value in key[1:]).replace(".", "p") + f"_{kind}"
         names[key] = static.name
     for kind in ("ptap1", "ntap1"):
-        cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": "0.5u"})
+        cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
         static = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
         static.name = f"dev_{kind}"
         names[(kind,)] = static.name
@@ -192,14 +192,19 @@ class Drawing:
     def place(self, cell, x, y):
         self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
-    def via(self, lower, x, y):
+    def via(self, lower, x, y, reach=0.0):
         """Stack of vias from Metal<lower> up to Metal3 at (x, y)."""
         metals = {1: METAL1, 2: METAL2, 3: METAL3}
         cuts = {1: VIA1, 2: VIA2}
         for level in range(lower, 3):
-            self.square(metals[level], x, y, 0.29)
+            self.pad(metals[level], x, y, reach)
             self.square(cuts[level], x, y, 0.19)
-            self.square(metals[level + 1], x, y, 0.29)
+            self.pad(metals[level + 1], x, y, reach)
+
+    def pad(self, layer, x, y, reach=0.0):
+        """Landing pad of a via, 0.29 by 0.5 um for the minimum metal area, shifted by reach."""
+        x, y = snap(x), snap(y + reach)
+        self.box(layer, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
     def free_x(self, start):
         """Smallest x on the half-micron grid at or after start that no stub uses."""
@@ -208,12 +213,12 @@ class Drawing:
             x += 0.5
         return snap(x)
 
-    def stub(self, net, x, y, lower):
+    def stub(self, net, x, y, lower, reach=0.0):
         """Terminal on Metal<lower> at (x, y), carried on Metal3 to its net's track."""
         if any(abs(x - used) < 0.49 for used in self.used_x):
             raise ValueError(f"stub of {net} at x = {x} collides")
         self.used_x.append(x)
-        self.via(lower, x, y)
+        self.via(lower, x, y, reach)
         self.stubs.append((net, snap(x), snap(y)))
 
     def tracks(self, bottom, top, ports):
@@ -225,9 +230,10 @@ class Drawing:
         for net in nets:
             xs = [x for n, x, _ in self.stubs if n == net]
             y = level[net]
-            self.box(METAL4, min(xs) - 0.145, y - TRACK_WIDTH / 2, max(xs) + 0.145, y + TRACK_WIDTH / 2)
+            left, right = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)
+            self.box(METAL4, left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
             if net in ports:
-                self.box((50, 2), min(xs) - 0.145, y - TRACK_WIDTH / 2, max(xs) + 0.145, y + TRACK_WIDTH / 2)
+                self.box((50, 2), left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
                 self.cell.add(gdstk.Label(net, (min(xs), y), layer=50, texttype=25))
         for net, x, y in self.stubs:
             end = level[net]
@@ -244,6 +250,8 @@ def mos(drawing, cell, taps, x, nets, kind):
     """A transistor at x on the row, with its gate, source, drain and body brought out."""
     activ = max(shapes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
     stripes = sorted(set(box for box in shapes(cell, METAL1) if box[0] >= activ[0] and box[2] <= activ[2]))
+    if activ[3] - activ[1] < 0.5:
+        raise ValueError(f"fingers of {cell.name} are narrower than the 0.5 um that the straps need")
     top = max(activ[3], max(box[3] for box in stripes))
     gates = sorted(set(box for box in shapes(cell, GATPOLY)))
     drain, gate, source, body = nets
@@ -255,8 +263,11 @@ def mos(drawing, cell, taps, x, nets, kind):
     # body tap on the left, in its own well for a PMOS
     tap_x = x + 0.4
     if kind == "pmos":
-        drawing.box(NWELL, x - 0.1, -0.9, origin + activ[2] + 0.31, top + 0.31)
-    drawing.place(taps["ntap1" if kind == "pmos" else "ptap1"], tap_x, 0.2)
+        drawing.box(NWELL, x - 0.1, -0.9, origin + activ[2] + 0.31, max(top + 0.31, 1.6))
+    tap = taps["ntap1" if kind == "pmos" else "ptap1"]
+    drawing.place(tap, tap_x, -0.05)
+    tap_metal = max(shapes(tap, METAL1), key=lambda box: box[2] - box[0])
+    tap_y = -0.05 + (tap_metal[1] + tap_metal[3]) / 2
 
     # gate strap over a poly bar above the fingers
     gx0, gx1 = origin + gates[0][0], origin + gates[-1][2]
@@ -278,14 +289,14 @@ def mos(drawing, cell, taps, x, nets, kind):
     middle = (activ[1] + top) / 2
     for box in drains:
         centre = origin + (box[0] + box[2]) / 2
-        drawing.box(METAL1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
+        drawing.box(METAL1, centre - 0.105, middle - 0.225, centre + 0.105, middle + 0.225)
         drawing.square(VIA1, centre, middle, 0.19)
         drawing.square(METAL2, centre, middle, 0.29)
 
     # stubs to the right of the device
     stub_s = drawing.free_x(max(right, gx1) + 0.6)
     drawing.box(METAL1, origin + sources[0][0], -0.5, stub_s + 0.145, -0.2)
-    drawing.stub(source, stub_s, -0.35, 1)
+    drawing.stub(source, stub_s, -0.35, 1, reach=-0.1)
     stub_d = drawing.free_x(stub_s + 0.5)
     first = origin + (drains[0][0] + drains[0][2]) / 2
     drawing.box(METAL2, first - 0.145, middle - 0.145, stub_d + 0.145, middle + 0.145)
@@ -293,7 +304,7 @@ def mos(drawing, cell, taps, x, nets, kind):
     stub_g = drawing.free_x(stub_d + 0.5)
     drawing.box(METAL1, gx0, top + 0.23, stub_g + 0.145, top + 0.53)
     drawing.stub(gate, stub_g, top + 0.38, 1)
-    drawing.stub(body, tap_x + 0.5, 0.45, 1)
+    drawing.stub(body, tap_x + 0.5, tap_y, 1)
     return stub_g + 1.0
 
 
@@ -323,7 +334,7 @@ def capacitor(drawing, cell, x, y, nets):
     stub_bottom = drawing.free_x(x + width + 1.0)
     drawing.box(METAL5, x + width, y + 0.3, stub_bottom + 0.3, y + 1.3)
     drawing.square(VIA4, stub_bottom, y + 0.8, 0.19)
-    drawing.square(METAL4, stub_bottom, y + 0.8, 0.29)
+    drawing.pad(METAL4, stub_bottom, y + 0.8)
     drawing.square(VIA3, stub_bottom, y + 0.8, 0.19)
     drawing.stub(bottom_net, stub_bottom, y + 0.8, 3)
 
@@ -335,7 +346,7 @@ def capacitor(drawing, cell, x, y, nets):
     drawing.box(METAL5, island, tab_top - 1.64, stub_top + 0.5, tab_top)
     drawing.square(TOPVIA1, island + 0.85, tab_top - 0.82, 0.42)
     drawing.square(VIA4, stub_top, tab_top - 0.82, 0.19)
-    drawing.square(METAL4, stub_top, tab_top - 0.82, 0.29)
+    drawing.pad(METAL4, stub_top, tab_top - 0.82)
     drawing.square(VIA3, stub_top, tab_top - 0.82, 0.19)
     drawing.stub(top_net, stub_top, tab_top - 0.82, 3)
     return stub_top + 0.5 + 0.6 + 0.6

@@ -68,8 +68,7 @@ class Loop:
         full = expm(block)
         phi, gamma_input = full[:size, :size], full[:size, size]
 
-        # phi2 pulse: a decaying source state of unit area
-        first = expm(a * self.pulse_start)
+        # phi2 pulse: a decaying source state of unit area, silent before pulse_start
         area = self.tau_d * (1.0 - np.exp(-(1.0 - self.pulse_start) / self.tau_d))
         block = np.zeros((size + 1, size + 1))
         block[:size, :size] = a
@@ -79,7 +78,6 @@ class Loop:
         start[size] = 1.0 / area
         second = expm(block * (1.0 - self.pulse_start))
         gamma_dac = (second @ start)[:size]
-        del first
         return phi, gamma_input, gamma_dac
 
     def impulse(self, count):
@@ -105,6 +103,40 @@ class Loop:
             states[index] = state
             state = phi @ state + gamma_input * value + gamma_dac * bit
         return bits, states
+
+
+def run_many(loops, inputs):
+    """Bitstreams (+1/-1) of several loops at once, one loop and one input record a row.
+
+    The rows step together, so a sweep of levels and loops costs about one record.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 2 or inputs.shape[0] != len(loops):
+        raise ValueError(f"inputs of shape {inputs.shape} for {len(loops)} loops")
+    cache = {}
+    rows = []
+    for loop in loops:
+        if id(loop) not in cache:
+            cache[id(loop)] = loop.sampled()
+        rows.append(cache[id(loop)])
+    phi = np.array([row[0] for row in rows])
+    gamma_input = np.array([row[1] for row in rows]).T
+    gamma_dac = np.array([row[2] for row in rows]).T
+    a = [[phi[:, i, j].copy() for j in range(3)] for i in range(3)]
+    x0 = np.zeros(len(loops))
+    x1 = np.zeros(len(loops))
+    x2 = np.zeros(len(loops))
+    columns = np.ascontiguousarray(inputs.T)
+    bits = np.empty_like(columns)
+    for index, u in enumerate(columns):
+        bit = np.where(x2 >= 0.0, 1.0, -1.0)
+        bits[index] = bit
+        x0, x1, x2 = (
+            a[0][0] * x0 + a[0][1] * x1 + a[0][2] * x2 + gamma_input[0] * u + gamma_dac[0] * bit,
+            a[1][0] * x0 + a[1][1] * x1 + a[1][2] * x2 + gamma_input[1] * u + gamma_dac[1] * bit,
+            a[2][0] * x0 + a[2][1] * x1 + a[2][2] * x2 + gamma_input[2] * u + gamma_dac[2] * bit,
+        )
+    return bits.T
 
 
 def ntf_impulse(omega0, count):
