@@ -17,8 +17,12 @@
 
 .include benches/modulator_fixture.spice
 
+* looser tolerance for the long transient, measured in doc/cpu_time.rst
+.options reltol=1e-3
+
+* The drawn first integrator is flat, so its inner nets are named as extracted (xota/gnp is xota_gnp).
 .control
-save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota.gnp) v(xdut.xint1.xota.gnn)
+save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota_gnp) v(xdut.xint1.xota_gnn)
 tran 20p $&tstop 0 200p
 meas tran replica_r_a find i(vreplica_r) at=$&tstart
 meas tran replica_v find v(replica_c) at=$&tstart
@@ -34,6 +38,6 @@ echo "tramp $&tramp" >> convert_params.txt
 echo "wide $&wide_pin" >> convert_params.txt
 set wr_singlescale
 set wr_vecnames
-wrdata convert_wave.txt v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota.gnp) v(xdut.xint1.xota.gnn)
+wrdata convert_wave.txt v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota_gnp) v(xdut.xint1.xota_gnn)
 .endc
 .end

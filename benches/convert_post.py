@@ -22,7 +22,7 @@ VCM = 0.6
 # bias lines and OTA1's class-AB gates, read at the first record against the end of the run
 SETTLE_PROBES = {
     "bias": ("v(xdut.ib1)", "v(xdut.ib2)"),
-    "classab": ("v(xdut.xint1.xota.gnp)", "v(xdut.xint1.xota.gnn)"),
+    "classab": ("v(xdut.xint1.xota_gnp)", "v(xdut.xint1.xota_gnn)"),
 }
 
 
@@ -86,9 +86,12 @@ def clock_mean(time, values, start, tclk, clocks=1):
 
 
 def settle_offsets(wave, tclk, tstart):
-    """Largest offset of each probe group at the first record from its mean over the last 8 clocks, mV."""
+    """Largest offset of each probe group at the first record from its mean over that record's last 8 clocks, mV.
+
+    Both means are taken at the same input level, because the class-AB gates follow the signal.
+    """
     time = wave["time"]
-    end = time[-1] - 9 * tclk
+    end = tstart + (RECORD - 8) * tclk
     figures = {}
     for group, probes in SETTLE_PROBES.items():
         offsets = []

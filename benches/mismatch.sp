@@ -71,10 +71,11 @@ echo "tedge $&tedge" >> mismatch_params.txt
 alter Vinp dc = 0.6
 alter Vinn dc = 0.6
 
+* The drawn first integrator is flat, so its inner nets are named as extracted (xdac/a1 is xdac_a1).
 * DAC charge in both states, plate voltage before and after each dump, and the summing node at each decision
 tran 20p $&tstop 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac.a1) v(xdut.xint1.xdac.b1) v(xdut.xint1.xdac.a2) v(xdut.xint1.xdac.b2)
+wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
 .endc
 .end

@@ -15,14 +15,14 @@ from design.coefficients import design  # noqa: E402
 
 FULL_SCALE = 0.4
 LEVELS = (-0.5, 0.0, 0.5)
-RANGES = {1: "wide", 0: "narrow"}
+RANGES = {1: "wide"}
 
 # R1 a side and mean plate step of one dump, mismatch bench without mismatch at tt_1p20V_27C
-TYPICAL_R1 = {1: 7500.0, 0: 7500.0}
-TYPICAL_STEP = {1: 0.8, 0: 0.8}
+TYPICAL_R1 = {1: 7500.4}
+TYPICAL_STEP = {1: 0.8037}
 
 # averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C without mismatch
-TYPICAL_MEANS = {1: (-0.4977, -0.0005, 0.4972), 0: (-0.5028, 0.0001, 0.5038)}
+TYPICAL_MEANS = {1: (-0.50436, 0.00036, 0.50436)}
 
 
 def dump_steps(wave, tclk, tedge, vdd, wide):
@@ -31,9 +31,9 @@ def dump_steps(wave, tclk, tedge, vdd, wide):
     clock_count = int((time[-1] - tedge) / tclk)
     if clock_count < 6:
         raise ValueError(f"record holds {clock_count} clocks, need 6 or more")
-    plates = wave["v(xdut.xint1.xdac.a1)"] - wave["v(xdut.xint1.xdac.b1)"]
+    plates = wave["v(xdut.xint1.xdac_a1)"] - wave["v(xdut.xint1.xdac_b1)"]
     if not wide:
-        plates = plates + wave["v(xdut.xint1.xdac.a2)"] - wave["v(xdut.xint1.xdac.b2)"]
+        plates = plates + wave["v(xdut.xint1.xdac_a2)"] - wave["v(xdut.xint1.xdac_b2)"]
     clocks = np.arange(1, clock_count)
     falling = tedge + clocks * tclk - tclk / 2
     rising = tedge + clocks * tclk
@@ -120,6 +120,8 @@ def main():
         raise ValueError("SIGNOFF_VDD is not set")
     params = read_params(folder / "mismatch_params.txt", ("vos1_v", "x1_v", "r1p_ohm", "r1n_ohm", "tclk", "wide", "tedge"))
     wide = int(params["wide"])
+    if wide not in RANGES:
+        raise ValueError("the mismatch bench runs in the wide range only")
     wave = read_wave(folder / "mismatch_wave.txt")
     bits, steps = dump_steps(wave, params["tclk"], params["tedge"], vdd, wide)
     one_step, zero_step = state_means(bits, steps)

@@ -8,6 +8,9 @@
 .csparam fhigh={fhigh}
 
 .include ip/sulcus_int2.spice
+.include ip/sulcus_ota2.spice
+.include ip/sulcus_sum.spice
+.include ip/sulcus_bias.spice
 
 * supply, references and bias
 Vsupply vdd 0 {vdd}
@@ -20,7 +23,7 @@ Rcm vcm_source vcm 100
 Ibias vdd ibias 10u
 Vwide wide 0 {wide*vdd}
 XBIAS ibias wide ib1 ib2 vdd 0 sulcus_bias
-XINV wide wideb vdd 0 sg13g2_inv_1
+XINV wideb wide vdd 0 sg13g2_inv_1
 
 * DAC controls held in phi1 through 50 ohm
 Vp1 p1_source 0 {vdd}
@@ -45,11 +48,16 @@ XINT1 vinp vinn x1p x1n x1p x1n cm1 cm1 vg1p vg1n vrefp vrefn p1 p1b p2s p2sb p2
 XINT2 x1p x1n x2p x2n x2p x2n cm2 cm2 vg1p vg1n vcm ib2 wide wideb vdd 0 sulcus_int2
 XSUM x1p x1n x2p x2n sp sn vdd 0 sulcus_sum
 
-* replicas for the corner's R1 and C_D
+* replicas for the corner's R1 and C_D, drawn as in sulcus_int1 and sulcus_dac
 Vreplica_r replica_r 0 1
 XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0
 Vreplica_c replica_c 0 dc 0 ac 1
-XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u
+XREPLICA_CA replica_c 0 cap_cmim w=9.75u l=9.75u
+XREPLICA_CB 0 replica_c cap_cmim w=9.75u l=9.75u
+
+* operating point guess at the integrators' resting state
+.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6
+.nodeset v(xint1.xota.gnp)=0.45 v(xint1.xota.gnn)=0.45
 
 .control
 op
@@ -61,7 +69,7 @@ let replica_c_f = abs(imag(i(vreplica_c)))/(2*pi*1meg)
 echo "c_dac_f $&replica_c_f" >> noise_params.txt
 
 * phi1: in-band noise at the integrator output, each device referred to the input
-noise v(x1p,x1n) Vdiff lin 200 $&flow $&fhigh 1
+noise v(sp,sn) Vdiff lin 200 $&flow $&fhigh 1
 setplot noise2
 print all > noise_inband.txt
 setplot noise1
@@ -73,8 +81,8 @@ alter Vp1b dc=$&vdd
 alter Vp2s dc=$&vdd
 alter Vp2sb dc=0
 op
-noise v(xint1.xdac.a1, xint1.xdac.b1) Vdiff dec 20 1k 100g
+noise v(xint1.xdac.a1, xint1.xdac.b1) Vdiff dec 20 1k 100g 1
 setplot noise2
-print onoise_total > noise_dump.txt
+print all > noise_dump.txt
 .endc
 .end

@@ -13,6 +13,10 @@ GROUPS = (
     ("ota1", re.compile(r"xint1\.xota\.")),
     ("int2", re.compile(r"xint2\.")),
 )
+# extracted first integrator: flat instances, grouped by the nets they touch
+EXTRACTED = re.compile(r"\.xint1\.(x\d+)(?:\.|_|$)")
+R1_NETS = {"vinp", "vinn", "vgp", "vgn"}
+OTA1_PORTS = {"ox1p", "ox1n", "cmo1", "cmi1"}
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -61,12 +65,61 @@ def sampled_term(r1, c_dac, fclk, dump_v2):
     return math.sqrt(8 * r1**2 * fclk * c_dac**2 * dump_v2)
 
 
+def sampled_excess(total_v2, c_dac, kelvin):
+    """Noise across C_D at the end of phi2 beyond the dump path's own kT/C.
+
+    The kT/C of phi2 is already in the DAC kT/C line, so only what the amplifier and the
+    rest of the circuit add is sampled here. A total below kT/C means a broken run.
+    """
+    passive = BOLTZMANN * kelvin / c_dac
+    if total_v2 < 0.97 * passive:
+        raise ValueError(f"noise across C_D ({total_v2:.3e} V2) is below its own kT/C ({passive:.3e} V2)")
+    return max(total_v2 - passive, 0.0)
+
+
 def noise_gain(r1, c_dac, fclk):
     """C_D returns -C_D v_vg every clock, a conductance across the virtual grounds."""
     return 1 + 2 * r1 * c_dac * fclk
 
 
-def group_totals(values, low, high):
+def extracted_groups(text):
+    """Group of each device of an extracted sulcus_int1, from the nets that it touches.
+
+    R1 is the poly resistors on the input and virtual-ground nets; OTA1 is every device on an
+    inner net of the amplifier or on its own ports.
+    """
+    groups = {}
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == "sulcus_int1"
+            continue
+        if fields[0].lower() == ".ends" or not inside or not fields[0].lower().startswith("x"):
+            continue
+        words = [word for word in fields if "=" not in word]
+        model, nodes = words[-1], words[1:-1]
+        if model == "rppd" and R1_NETS & set(nodes):
+            groups[fields[0].lower()] = "r1"
+        elif any(node.startswith("xota_") or node in OTA1_PORTS for node in nodes):
+            groups[fields[0].lower()] = "ota1"
+    return groups
+
+
+def group_of(name, extracted):
+    """Device group of one noise generator name."""
+    match = EXTRACTED.search(name)
+    if match and match.group(1) in extracted:
+        return extracted[match.group(1)]
+    for group, pattern in GROUPS:
+        if pattern.search(name):
+            return group
+    return "other"
+
+
+def group_totals(values, low, high, extracted=None):
     """In-band input-referred density of each device group, from ngspice's integrated totals."""
     totals = {name: 0.0 for name, _ in GROUPS}
     totals["other"] = 0.0
@@ -76,13 +129,7 @@ def group_totals(values, low, high):
         raise ValueError("no inoise_total")
     leaves = _leaves(devices)
     for name in leaves:
-        squared = values[name] ** 2
-        for group, pattern in GROUPS:
-            if pattern.search(name):
-                totals[group] += squared
-                break
-        else:
-            totals["other"] += squared
+        totals[group_of(name, extracted or {})] += values[name] ** 2
     grouped = sum(totals.values())
     total = values["inoise_total"] ** 2
     if not 0.9 * total <= grouped <= 1.1 * total:
@@ -95,16 +142,20 @@ def _leaves(devices):
     return [name for name in devices if not any(name.startswith(other + "_") for other in devices if other != name)]
 
 
-def budget(inband, dump, params, kelvin, low, high):
+def budget(inband, dump, params, kelvin, low, high, extracted=None):
     """Lines of the noise budget in nV/rtHz."""
-    groups = group_totals(inband, low, high)
+    groups = group_totals(inband, low, high, extracted)
+    for name in ("r1", "ota1"):
+        if groups[name] <= 0:
+            raise ValueError(f"no device of the {name} group was found")
     r1, c_dac, fclk = params["r1_ohm"], params["c_dac_f"], params["fclk"]
     if "onoise_total" not in dump:
         raise ValueError("no onoise_total for the dump path")
     lines = {
         "r1_nv": groups["r1"],
         "dac_ktc_nv": kt_c_term(r1, c_dac, fclk, kelvin),
-        "dac_sampled_nv": sampled_term(r1, c_dac, fclk, dump["onoise_total"] ** 2),
+        "dac_sampled_nv": sampled_term(r1, c_dac, fclk,
+                                       sampled_excess(dump["onoise_total"] ** 2, c_dac, kelvin)),
         "ota1_nv": groups["ota1"] * noise_gain(r1, c_dac, fclk),
         "int2_nv": groups["int2"],
         "other_nv": groups["other"],
@@ -122,7 +173,9 @@ def main():
     params = read_params(folder / "noise_params.txt")
     inband = read_values(folder / "noise_inband.txt")
     dump = read_values(folder / "noise_dump.txt")
-    lines = budget(inband, dump, params, float(temperature) + 273.15, 10e3, 1296e3)
+    cells = folder / "cells.spice"
+    extracted = extracted_groups(cells.read_text()) if cells.exists() else {}
+    lines = budget(inband, dump, params, float(temperature) + 273.15, 10e3, 1296e3, extracted)
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
 

@@ -58,6 +58,21 @@ Iprobe_n 0 x1n dc 0 ac 0
 Vprobe_c cmi1 cmo1 dc 0 ac 0
 Iprobe_c 0 cmi1 dc 0 ac 0
 
+* operating point guess at the integrators' resting state
+.nodeset v(x1p)=0.6 v(x1n)=0.6 v(ox1p)=0.6 v(ox1n)=0.6 v(x2p)=0.6 v(x2n)=0.6
+.nodeset v(xint1.xota.gnp)=0.45 v(xint1.xota.gnn)=0.45
+
+* tail replicas
+* Each replica copies the geometry of its tail in sulcus_ota1 and takes the tail's gate and
+* drain voltages through buffers, so only net probes reach inside the integrator.
+Ereplica_bias replica_bias 0 xint1.xota.nb 0 1
+Ereplica_cmi replica_cmi 0 cmi1 0 1
+Ereplica_tail replica_tail 0 xint1.xota.tail 0 1
+Ereplica_etail replica_etail 0 xint1.xota.etail 0 1
+XREPLICA_TAIL replica_tail replica_bias 0 0 sg13_lv_nmos w=66u l=1u ng=11 as=12.2p ad=12.2p ps=76.1u pd=76.1u
+XREPLICA_TAILC replica_tail replica_cmi 0 0 sg13_lv_nmos w=8u l=0.5u ng=5 as=1.632p ad=1.632p ps=11.2u pd=11.2u
+XREPLICA_ETAIL replica_etail replica_bias 0 0 sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u
+
 .control
 save all
 op
@@ -67,6 +82,14 @@ if v(vdd) < 0.5
 end
 echo "op_x1p = $&v(x1p)"
 echo "op_x1n = $&v(x1n)"
+
+* tail headroom, VDS minus VDSAT
+let tail_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tail.nsg13_lv_nmos[vdss])
+let tailc_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tailc.nsg13_lv_nmos[vdss])
+let etail_margin_mv = 1e3 * (v(replica_etail) - @n.xreplica_etail.nsg13_lv_nmos[vdss])
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "tailc_margin_mv = $&tailc_margin_mv"
+echo "etail_margin_mv = $&etail_margin_mv"
 
 * stop on a latched or off-centre loop
 let common_error = abs((v(x1p) + v(x1n)) / 2 - 0.6)
@@ -88,6 +111,11 @@ ac dec 40 1k 10g
 let vx = (v(x1p) - v(x1n)) / 2
 let vy = (v(ox1p) - v(ox1n)) / 2
 wrdata pm_dm_voltage.txt real(vx) imag(vx) real(vy) imag(vy)
+
+* open-loop gain of OTA1 with its real load, at the first point (1 kHz)
+let ota_gain = abs((v(ox1p) - v(ox1n)) / (v(vg1p) - v(vg1n)))
+let a0_db = 20 * log10(ota_gain[0])
+echo "a0_db = $&a0_db"
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
 

@@ -12,6 +12,9 @@
 
 .include benches/modulator_fixture.spice
 
+* looser tolerance for the long transient, measured in doc/cpu_time.rst
+.options reltol=1e-3
+
 .control
 save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
 tran 20p $&tstop 0 200p

@@ -20,13 +20,13 @@ XRB1 b1 b1s vss rppd w=2u l=5u b=0 $ as XRA1
 * Each PMOS well sits on its own higher terminal (a1s on the a side, the virtual ground on the
 * b side), so no junction is forward-biased in either phase and the PMOS has no body effect.
 * The NMOS lifts b1s early in phi2, and its twin on the a side balances the charge injection.
-XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
+XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
 XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ injection twin of XMNS1B
-XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ pulls b1s up from 0.2 V
-XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
@@ -54,26 +54,13 @@ XRA2 a2 a2s vss rppd w=2u l=10u b=0 $ 1.33 kohm, 6 tau of the narrow phi2 at ss 
 XRB2 b2 b2s vss rppd w=2u l=10u b=0 $ as XRA2
 
 * slice 2 dump switches
-XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
-XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=10 ad=11.9p as=14.28p pd=3.4u ps=18.08u $ as XMS1A
+XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
 
-* wire loads
-XCP1 a1 vss cparasitic c=6f
-XCP2 b1 vss cparasitic c=6f
-XCP3 a2 vss cparasitic c=6f
-XCP4 b2 vss cparasitic c=6f
-XCP5 a1s vss cparasitic c=8f
-XCP6 b1s vss cparasitic c=8f
-XCP7 a2s vss cparasitic c=8f
-XCP8 b2s vss cparasitic c=8f
-XCP9 vgp vss cparasitic c=10f
-XCP10 vgn vss cparasitic c=10f
-XCP11 g2s2 vss cparasitic c=5f
-XCP12 g2c2 vss cparasitic c=5f
 .ends

@@ -29,8 +29,8 @@ XC1N8 c1bn x1n cap_cmim w=25.75u l=25.75u
 
 * range switch
 * The switch is a long NMOS alone: at 0.6 V and ss cold a PMOS with its well at vdd adds little.
-XMRP c1bp wideb vgp vss sg13_lv_nmos w=72u l=0.5u ng=8 ad=12.24p as=15.3p pd=2.72u ps=21.4u   $ 0.24 kohm at 0.6 V at ss cold: the bank redistributes in 1 ns
-XMRN c1bn wideb vgn vss sg13_lv_nmos w=72u l=0.5u ng=8 ad=12.24p as=15.3p pd=2.72u ps=21.4u   $ as XMRP
+XMRP c1bp wideb vgp vss sg13_lv_nmos w=72u l=0.5u ng=4 ad=12.24p as=18.36p pd=1.36u ps=38.04u   $ 0.24 kohm at 0.6 V at ss cold: the bank redistributes in 1 ns
+XMRN c1bn wideb vgn vss sg13_lv_nmos w=72u l=0.5u ng=4 ad=12.24p as=18.36p pd=1.36u ps=38.04u   $ as XMRP
 
 * idle half of the bank
 * In the wide range the switched half is tied across itself to x1, so it carries no charge and
@@ -44,9 +44,4 @@ XOTA vgn vgp ox1p ox1n vcm ib1 cmo1 cmi1 wide vdd vss sulcus_ota1
 * feedback DAC, pins crossed so a one bit lowers the first integrator
 XDAC vgn vgp vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss sulcus_dac
 
-* wiring estimates
-XCWVP vgp vss cparasitic c=20f
-XCWVN vgn vss cparasitic c=20f
-XCWXP x1p vss cparasitic c=40f
-XCWXN x1n vss cparasitic c=40f
 .ends sulcus_int1

@@ -1,57 +1,69 @@
 * OTA1 class-AB two-stage
 .subckt sulcus_ota1 inp inn outp outn vcm ib cmo cmi wide vdd vss
 
-* bias from the ib sink
-XMB ib ib vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 20 uA diode, gm/ID 16, keeps ib above 0.5 V
-XMBN nb ib vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 1:1 into the NMOS reference
-XMBA nab ib vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=43.4u pd=20.8u $ half current into the class-AB reference
-XMNB nb nb vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 20 uA NMOS reference, gm/ID 13
-XMNA nab nab vss vss sg13_lv_nmos w=0.8u l=0.25u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 1/10 replica of the output NMOS, same L
+* bias references from the ib sink
+XMB ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.06p ps=37.4u pd=18.7u $ ib diode at gm/ID 8, keeps ib near 0.45 V at ss_1p08V_m20C for the sink's cascode
+XMBN nb ib vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u $ ib/2 into the NMOS unit
+XMBA nab ib vdd vdd sg13_lv_pmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ ib/4 into the class-AB reference
+XMNB nb nb vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ NMOS unit at gm/ID 15, so every tail keeps a low VDSAT
+XMNL pl nb vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half unit into the load reference
+XMPL pl pl spl vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/20 of XM3 with its degeneration
+XRPL vdd spl vdd rppd w=0.5u l=77u b=0 $ 40 kohm, 20 x XRS3
+XMNA nab nab vss vss sg13_lv_nmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1/12 of XMON by width, 1/17 in current because of its narrow channel
 
-* input pair
-XMT tail nb vss vss sg13_lv_nmos w=64u l=1u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u $ 8x reference, about 180 uA at its low VDS
-XM1 ap inp tail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ gm/ID 17 for noise, L for flicker and gain
-XM2 an inn tail vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ matched to XM1
-XM3 ap cmi vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ 80 uA load, gm/ID 8 to keep its noise low
-XM4 an cmi vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ matched to XM3
+* input pair and its tail
+* The pm_ota1 testbench holds replicas of XMT, XMTC and XME0 for their headroom, so change them
+* together.
+* The pair is NMOS because the kit's NMOS has about 1.7 times less input-referred flicker noise
+* per root gate area than its PMOS (design/flicker.py: about 550 against 900 nV um/rtHz at
+* 1 kHz, ss_1p08V_85C). At 168 um2 a device the pair's flicker stays below its thermal noise
+* averaged over the band.
+XMT tail nb vss vss sg13_lv_nmos w=66u l=1u ng=11 as=12.2p ad=12.2p ps=76.1u pd=76.1u $ 11 units, about 125 uA of the 200 uA tail
+XMTC tail cmi vss vss sg13_lv_nmos w=8u l=0.5u ng=5 as=1.632p ad=1.632p ps=11.2u pd=11.2u $ common-mode share, 5 x XMG for a lower common-mode loop gain; tail noise is common mode only
+XM1 ap inp tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ gm/ID 17 at 100 uA, 168 um2 for flicker, L for first-stage gain
+XM2 an inn tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ matched to XM1
+
+* degenerated loads
+* About 0.2 V across each source resistor cuts the load's thermal and flicker noise current by
+* about three, because the kit's PMOS shows a channel noise factor near 1.5 at gm/ID 6.
+XM3 ap pl s3 vdd sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103u pd=82.7u $ 100 uA at gm/ID 10
+XM4 an pl s4 vdd sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103u pd=82.7u $ matched to XM3
+XRS3 vdd s3 vdd rppd w=2u l=15.4u b=0 $ 2 kohm, gm3 R about 2
+XRS4 vdd s4 vdd rppd w=2u l=15.4u b=0 $ matched to XRS3
 
 * class-AB outputs
-XMOP outp ap vdd vdd sg13_lv_pmos w=24u l=0.25u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u $ 100 uA quiescent, gm/ID 11, over 1 mA at full drive
-XMON outp gnp vss vss sg13_lv_nmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 10x XMNA, about 140 uA quiescent at VDS = vcm, sinks 0.5 mA
-XMOPN outn an vdd vdd sg13_lv_pmos w=24u l=0.25u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u $ as XMOP
-XMONN outn gnn vss vss sg13_lv_nmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as XMON
-XCBP ap gnp cap_cmim w=18.3u l=18.3u $ 0.5 pF couples the first stage to the NMOS gate, 5x its Cgs
-XCBN an gnn cap_cmim w=18.3u l=18.3u $ as XCBP
+XMOP outp ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u $ 90 uA at gm/ID 18 carries the in-band gain; its low VSG raises ap, which lifts the pair's gm/gds
+XMON outp gnp vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u $ 90 uA quiescent; the dump drives its gate through XCBP
+XMOPN outn an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u $ as XMOP
+XMONN outn gnn vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u $ as XMON
 
-* The NMOS gates take their DC level from nab through long triode devices, so the class-AB
-* action fades below about 100 kHz and the DC gain rests on the PMOS alone.
-XMRP gnp vdd nab vss sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ several megohms, long L
-XMRN gnn vdd nab vss sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMRP
+* class-AB gate coupling
+* R times C is 100 ns, 125 ns with both 10% high at the ss corners, so the gates settle to 1%
+* in 0.6 us after power-up. Below about 1.5 MHz XMON is a plain current source.
+XCBP ap gnp cap_cmim w=25.8u l=25.8u $ 1 pF, 30 times the gate capacitance of XMON
+XCBN an gnn cap_cmim w=25.8u l=25.8u $ as XCBP
+XRBP gnp nab vss rppd w=0.5u l=192u b=0 $ 100 kohm
+XRBN gnn nab vss rppd w=0.5u l=192u b=0 $ as XRBP
 
 * Miller compensation
-XRZP ap ccp vss rppd w=1u l=4u b=0 $ 1 kohm, zero near the output pole
-XRZN an ccn vss rppd w=1u l=4u b=0 $ as XRZP
-XCCP ccp outp cap_cmim w=24.5u l=24.5u $ 0.9 pF sets the unity-gain frequency with gm1
-XCCN ccn outn cap_cmim w=24.5u l=24.5u $ as XCCP
+XRZP ap ccp vss rppd w=1u l=6u b=0 $ 1.5 kohm, above 1/gm2 in both ranges
+XRZN an ccn vss rppd w=1u l=6u b=0 $ as XRZP
+XCCP ccp outp cap_cmim w=25.8u l=25.8u $ 1 pF, gm1/Cc about 270 MHz in the wide range
+XCCN ccn outn cap_cmim w=25.8u l=25.8u $ as XCCP
 
-* common-mode sense and error amplifier
-XRSP outp cms vss rppd w=0.5u l=115u b=0 $ 60 kohm sense, light next to R2 and Ra
-XRSN outn cms vss rppd w=0.5u l=115u b=0 $ as XRSP
-XCSP outp cms cap_cmim w=8.2u l=8.2u $ 100 fF bypass turns the sense pole into a close doublet
-XCSN outn cms cap_cmim w=8.2u l=8.2u $ as XCSP
-XME0 etail nb vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ 40 uA, 2x reference, fast cmo pole
-XME1 cmo cms etail vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gm/ID 10 at 20 uA keeps the CMFB loop gain low
-XME2 ed vcm etail vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to XME1
-XMD1 cmo cmo vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u $ 1/4.5 of XM3, matches the tail that runs 12% above 8x at its low VDS
-XMD2 ed ed vdd vdd sg13_lv_pmos w=4.4u l=0.5u ng=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u $ balances XMD1
+* common-mode sense
+XRSP outp cms vss rppd w=0.5u l=230u b=0 $ 120 kohm, light beside R2 and Ra for the DC gain
+XRSN outn cms vss rppd w=0.5u l=230u b=0 $ as XRSP
+XCSP outp cms cap_cmim w=11.6u l=11.6u $ 200 fF bypass, large beside the sense node's wiring to ground
+XCSN outn cms cap_cmim w=11.6u l=11.6u $ as XCSP
 
-* wiring estimates
-XCP1 ap vss cparasitic c=15f
-XCP2 an vss cparasitic c=15f
-XCP3 outp vss cparasitic c=30f
-XCP4 outn vss cparasitic c=30f
-XCP5 gnp vss cparasitic c=5f
-XCP6 gnn vss cparasitic c=5f
-XCP7 cms vss cparasitic c=10f
-XCP8 tail vss cparasitic c=10f
+* common-mode error amplifier into the tail
+XME0 etail nb vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u $ two units, 20 uA
+XME1 ec cms etail vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ gm/ID 18, low VGS keeps XME0 out of triode
+XME2 ed vcm etail vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matched to XME1
+XMD1 ec ec vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balances XMD2
+XMD2 ed ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so its pole sits near 1 GHz
+XMF cmo ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 copy of XMD2
+XMG cmo cmo vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ drives XMTC, pole near 400 MHz
+
 .ends

@@ -24,7 +24,7 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 # routing pitches
 STUB_WIDTH = 0.26
 TRACK_WIDTH = 0.26
-TRACK_PITCH = 0.5
+TRACK_PITCH = 2.0
 STUB_PITCH = 1.0
 
 
@@ -115,11 +115,12 @@ def kit_cells(devices):
         static = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
         static.name = "dev_" + "_".join(f"{value}" for _, value in key[1:]).replace(".", "p") + f"_{kind}"
         names[key] = static.name
-    for kind in ("ptap1", "ntap1"):
-        cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
-        static = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
-        static.name = f"dev_{kind}"
-        names[(kind,)] = static.name
+    for length in sorted(tap_lengths(devices)):
+        for kind in ("ptap1", "ntap1"):
+            cell = layout.create_cell(kind, "SG13_dev", {"w": "1u", "l": f"{length}u"})
+            static = layout.cell(layout.convert_cell_to_static(cell.cell_index()))
+            static.name = f"dev_{kind}_{length}".replace(".", "p")
+            names[(kind, length)] = static.name
     holder = layout.create_cell("holder")
     for name in names.values():
         holder.insert(pya.CellInstArray(layout.cell(name).cell_index(), pya.Trans()))
@@ -135,6 +136,15 @@ def kit_cells(devices):
         if cell.name in used:
             cells[cell.name] = cell
     return {key: cells[name] for key, name in names.items()}, cells
+
+
+def tap_length(params):
+    """Well or substrate tie as tall as the fingers, so no diffusion is far from a tie."""
+    return round(max(1.0, parse_value(params["w"]) * 1e6 / int(params.get("ng", 1))), 2)
+
+
+def tap_lengths(devices):
+    return {tap_length(params) for _, model, _, params in devices if model in ("sg13_lv_nmos", "sg13_lv_pmos")}
 
 
 def device_key(model, params):
@@ -207,9 +217,9 @@ class Drawing:
         self.box(layer, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
     def free_x(self, start):
-        """Smallest x on the half-micron grid at or after start that no stub uses."""
+        """Smallest x on the half-micron grid at or after start that is a micron from every stub."""
         x = snap(round(start * 2 + 0.499) / 2)
-        while any(abs(x - used) < 0.49 for used in self.used_x):
+        while any(abs(x - used) < 0.99 for used in self.used_x):
             x += 0.5
         return snap(x)
 
@@ -246,7 +256,7 @@ class Drawing:
         return max(level.values()) + TRACK_PITCH
 
 
-def mos(drawing, cell, taps, x, nets, kind):
+def mos(drawing, cell, tap, x, nets, kind):
     """A transistor at x on the row, with its gate, source, drain and body brought out."""
     activ = max(shapes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
     stripes = sorted(set(box for box in shapes(cell, METAL1) if box[0] >= activ[0] and box[2] <= activ[2]))
@@ -255,8 +265,8 @@ def mos(drawing, cell, taps, x, nets, kind):
     top = max(activ[3], max(box[3] for box in stripes))
     gates = sorted(set(box for box in shapes(cell, GATPOLY)))
     drain, gate, source, body = nets
-    tap = 2.2
-    origin = x + tap
+    offset = 2.2
+    origin = x + offset
     drawing.place(cell, origin, 0)
     right = origin + activ[2]
 
@@ -264,10 +274,9 @@ def mos(drawing, cell, taps, x, nets, kind):
     tap_x = x + 0.4
     if kind == "pmos":
         drawing.box(NWELL, x - 0.1, -0.9, origin + activ[2] + 0.31, max(top + 0.31, 1.6))
-    tap = taps["ntap1" if kind == "pmos" else "ptap1"]
     drawing.place(tap, tap_x, -0.05)
-    tap_metal = max(shapes(tap, METAL1), key=lambda box: box[2] - box[0])
-    tap_y = -0.05 + (tap_metal[1] + tap_metal[3]) / 2
+    tap_metal = max(shapes(tap, METAL1), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    tap_y = -0.05 + tap_metal[1] + 0.3
 
     # gate strap over a poly bar above the fingers
     gx0, gx1 = origin + gates[0][0], origin + gates[-1][2]
@@ -436,29 +445,40 @@ def halves(device):
 
 
 def arrange(devices):
-    """Row of transistors and standard cells, and the row of passives above the tracks."""
+    """Row of transistors and standard cells, and the row of passives above the tracks.
+
+    Each block keeps its transistors below its own passives, the amplifier at the left and the
+    DAC at the right, so that the amplifier's inner nets stay short.
+    """
     by_name = {device[0]: device for device in devices}
     row, above = [], []
+    def take(test):
+        chosen = [device for device in devices if device[0] in by_name and test(device)]
+        for device in chosen:
+            by_name.pop(device[0])
+        return chosen
+    def active(device):
+        return device[1] not in ("rppd", "cap_cmim")
 
-    # input pair A B B A with a dummy at each end
+    # input pair A B B A with a dummy at each end, then the rest of the amplifier
     first, second = (halves(by_name.pop(name)) for name in PAIR)
     dummy = ("dummy_pair", first[0][1], ["vss"] * 4, first[0][3])
     row += [dummy, first[0], second[0], second[1], first[1], dummy]
+    row += take(lambda device: device[0].startswith("xota.") and active(device))
+    above += take(lambda device: device[0].startswith("xota.") and device[1] == "rppd")
+    above += take(lambda device: device[0].startswith("xota."))
 
-    # every other transistor and cell in netlist order
-    for device in devices:
-        if device[0] in by_name and device[1] not in ("rppd", "cap_cmim"):
-            row.append(by_name.pop(device[0]))
-
-    # R1 between dummies, then the other resistors
+    # R1 between dummies, the C1 bank and its switches
     segments = [by_name.pop(name) for name in R1_ORDER if name in by_name]
     dummy = ("dummy_r1", "rppd", ["vss", "vss", "vss"], segments[0][3])
     above += [dummy] + segments + [dummy]
-    above += [by_name.pop(device[0]) for device in devices if device[0] in by_name and device[1] == "rppd"]
-
-    # C1 bank, then every other capacitor
     above += [by_name.pop(name) for name in C1_ORDER if name in by_name]
-    above += [by_name.pop(device[0]) for device in devices if device[0] in by_name]
+    row += take(lambda device: not device[0].startswith("xdac.") and active(device))
+
+    # DAC switches and gating below its capacitors and resistors
+    row += take(active)
+    above += take(lambda device: device[1] == "rppd")
+    above += take(lambda device: True)
     if by_name:
         raise ValueError(f"devices left unplaced: {sorted(by_name)}")
     return row, above
@@ -473,7 +493,6 @@ def build():
     row, above = arrange(devices)
     devices_all = row + above
     pcells, cells = kit_cells(devices_all)
-    taps = {kind: pcells[(kind,)] for kind in ("ptap1", "ntap1")}
     print(f"{len(pcells)} device cells drawn", flush=True)
 
     drawing = Drawing()
@@ -482,7 +501,8 @@ def build():
         if model.startswith("sg13g2_"):
             x = standard(drawing, cells[model], model, x, nodes, subcircuits[model][0])
         else:
-            x = mos(drawing, pcells[device_key(model, params)], taps, x, nodes, model[-4:])
+            tap = pcells[("ntap1" if model.endswith("pmos") else "ptap1", tap_length(params))]
+            x = mos(drawing, pcells[device_key(model, params)], tap, x, nodes, model[-4:])
     row_top = max(polygon.bounding_box()[1][1] for polygon in drawing.cell.get_polygons()) + 1.0
     channel = row_top + 1.0
     top_of_tracks = channel + TRACK_PITCH * 80

@@ -50,8 +50,8 @@ def synthetic(bits, flip_phase_at=None):
         "v(vdd)": np.full(time.size, 1.2),
         "v(xdut.ib1)": np.full(time.size, 0.7),
         "v(xdut.ib2)": np.full(time.size, 0.7),
-        "v(xdut.xint1.xota.gnp)": np.full(time.size, 0.4),
-        "v(xdut.xint1.xota.gnn)": np.full(time.size, 0.4),
+        "v(xdut.xint1.xota_gnp)": np.full(time.size, 0.4),
+        "v(xdut.xint1.xota_gnn)": np.full(time.size, 0.4),
     }
     params = {"replica_r_ohm": 1875.0, "replica_c_f": 347e-15, "tclk": TCLK,
               "tclock0": TCLOCK0, "tstart": TCLOCK0 + first * TCLK, "tramp": TRAMP}
@@ -150,7 +150,7 @@ def test_settle_reads_a_late_gate():
     time = wave["time"]
     # gate 20 mV low at the first record, decaying with 100 ns
     late = 0.4 - 0.02 * np.exp(-(time - params["tstart"]) / 100e-9)
-    wave["v(xdut.xint1.xota.gnn)"] = late
+    wave["v(xdut.xint1.xota_gnn)"] = late
     figures = post.analyse(wave, params, "tt_1p20V_27C", 1875.0, 347e-15)
     assert figures["classab_settle_mv"] == pytest.approx(20 * 100e-9 / TCLK * (1 - np.exp(-TCLK / 100e-9)), rel=0.05)
     assert figures["bias_settle_mv"] == pytest.approx(0.0, abs=1e-9)

@@ -69,7 +69,7 @@ def synthetic(one_step=0.81, zero_step=0.79, threshold=3e-3, clocks=20):
     plates = np.where(phase < 0.5, 0.8, dumped)
     vsum = np.array([threshold + (0.02 if bit_of(k + 1) else -0.02) for k in index])
     return {"time": time, "v(dout)": np.where(registered, VDD, 0.0), "v(xdut.sp)": vsum / 2,
-            "v(xdut.sn)": -vsum / 2, "v(xdut.xint1.xdac.a1)": plates, "v(xdut.xint1.xdac.b1)": 0 * time}
+            "v(xdut.sn)": -vsum / 2, "v(xdut.xint1.xdac_a1)": plates, "v(xdut.xint1.xdac_b1)": 0 * time}
 
 
 def test_dump_steps_known_answer():
@@ -92,7 +92,7 @@ def test_one_sided_dumps_fail():
 
 def test_missing_plate_fails():
     wave = synthetic()
-    del wave["v(xdut.xint1.xdac.b1)"]
+    del wave["v(xdut.xint1.xdac_b1)"]
     with pytest.raises(KeyError):
         post.dump_steps(wave, TCLK, TEDGE, VDD, 1)
 

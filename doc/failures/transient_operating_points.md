@@ -1,9 +1,19 @@
 # Operating points found only by the transient fallback
 
-In the whole signoff run, the pm_ota1, pm_ota2 and noise benches reached their operating points
-only through ngspice's transient fallback after gmin and source stepping failed. The benches guard
-against a wrong answer, because the pm benches stop if an output common mode is more than 0.1 V
-from vcm, but an operating point reached this way can leave a node unsettled. The likely cause is
-the integrators, which have no DC feedback other than the OTAs' finite gain and the resonator, so
-their outputs are poorly defined at DC. It is not fixed yet. The fix to try first is a nodeset of
-the integrator outputs and the class-AB gate nodes at their expected values.
+The pm_ota1, pm_ota2 and noise benches reached some of their operating points only through
+ngspice's transient fallback, after gmin and source stepping failed. The pm benches stop if an
+output common mode is more than 0.1 V from vcm, so a wrong answer is caught, but a node may be
+left unsettled.
+
+The pm_ota1 and noise benches hold a .nodeset at the integrator outputs and at the class-AB gates
+of OTA1, and those gates now hang on a resistor. Two causes of the fallback were found.
+
+| Case | Cause | State |
+|---|---|---|
+| wide = 1 | the plates of the narrow-range halves of C1 and C2 floated in the wide range, joined only to capacitors and an open switch. With a 10 GOhm shunt on every node (`.options rshunt=1e10`) plain Newton converged, and the plates settled at 0.08 V and 0.17 V instead of about 0.8 V. | fixed by the keeper switches (XMKP, XMKN) in sulcus_int1 and sulcus_int2 |
+| ss_1p08V_m20C, both ranges, pm_ota1 and noise | the common-mode loops of OTA1 and OTA2 are very sensitive to the starting point. A .nodeset of cmo1 within 5 mV of its solution (0.4355 V) converges, one 6 mV lower does not. | open |
+
+Do not use the shunt as a workaround. It adds the thermal noise of 10 GOhm to every node, and on a
+capacitive node that noise is large in the band (it raised the noise figure by about 7 nV/rtHz with
+the floating plates). A corner-independent starting point for the common-mode loops, for example a
+.nodeset derived from a replica of XMG in the testbench, is the next thing to try.
