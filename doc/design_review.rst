@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of sulcus-modulator was reviewed by reading it against the specification before any
-circuit was drawn, and the findings below were fixed in the plan. Later cases came from a second
-reading of the plan. Each row names the case that fails, how serious it is, the fix, and the test or
+circuit was drawn, and the findings R1 to R10 were fixed in the plan. S1 and S2 came from a second
+reading of the plan. L1 to L12 came from the review of the first whole circuit, P1 to P4 from the
+review of the revised plan, and D1 from the extracted first integrator. Each row names the case that fails, how serious it is, the fix, and the test or
 run in this repository that covers it. "Done" means the fix is in the circuit or bench and the named
 run has been made; "open" means the row stays on the pending list (``signoff/pending``).
 
@@ -95,3 +96,73 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - Full scale is fixed at 0.8 V peak-to-peak at typical. At other corners it is scaled by the
        corner's R1 C_D over its typical value, measured on replicas in the same run.
      - ``tests/test_convert_post.py::test_typical_full_scale_is_fixed``; convert rows.
+   * - L1
+     - OTA1's class-AB gate bias took its level through a 0.15 by 80 um triode NMOS against 0.5 pF, which settles in 4 to 8 us, against 64 clocks (0.67 us) before the first record.
+     - serious
+     - A 100 kOhm rppd from the replica diode and a 1 pF coupling capacitor: R C is 101 ns at typical and 121 to 124 ns at the ss corners (doc/failures/ota1_class_ab_bias.md).
+     - convert bench, figure classab_settle_mv (gate mean at the first record against the same record's last 8 clocks). Done.
+   * - L2
+     - Range switches were 7 to 20 times their stated resistance at ss_1p08V_m20C (C1 bank 2.55 kOhm, C2 bank 7.0 kOhm, resonator bypass 68 kOhm).
+     - serious
+     - C1 bank: one NMOS, 72/0.5 um, 240 Ohm. C2 bank: one PMOS, 52/0.13 um, 975 Ohm. Bypass: one PMOS, 24/0.13 um, 1.9 kOhm. The idle bank halves are tied to their integrator outputs so that no plate floats.
+     - benches/ron.sp (make ron) reaches each switch by hierarchical name at ss_1p08V_m20C. Done.
+   * - L3, P4
+     - Input-referred noise 45.7 nV/rtHz at ss_1p08V_85C, set by flicker of input pairs and loads of 16 um2 or less.
+     - serious
+     - design/flicker.py tabulates flicker per gate area of both device types. NMOS input pairs (168 um2 in OTA1, 40 um2 in OTA2), degenerated PMOS loads in OTA1, C2 doubled so R2 is lower. The noise bench refers int2 at the comparator input and its sampled line leaves out the phi2 kT/C that the kT/C line already holds.
+     - noise row on the extracted first integrator, in both configurations. Done.
+   * - L4, P2
+     - The DAC dump was set by the switches, so the peak current and the virtual-ground excursion were far above the plan.
+     - serious
+     - A series rppd on the plate side of each switch sets tau, sized at ss_1p08V_m20C (switch 28 % of the path). OTA1 has a class-AB output for the peak current.
+     - make dump, recorded in doc/bench_records.rst at every corner in both ranges. Open: the narrow range exceeds the 150 mV excursion target at tt and ff.
+   * - L5
+     - At ss_1p08V_m20C the integrators left their range during the records.
+     - serious
+     - L1, L6, L7 and the floating bank plates repaired.
+     - convert_corners at every corner in both ranges.
+   * - L6
+     - OTA tails within 30 mV of triode at ss_1p08V_m20C.
+     - moderate
+     - Tails sized for a lower VDSAT from a gm/ID 15 unit; CMFB tails too.
+     - pm_ota1 and pm_ota2 print VDS minus VDSAT of each tail from replica devices biased from the inner nets. Done.
+   * - L7
+     - The bias block had a self-biased cascode-gate loop with a zero-current state.
+     - moderate
+     - ibias flows through an rppd to the mirror gate and the ibias pin is the cascode gate, so no loop is left.
+     - convert bench, figure bias_settle_mv from the supply ramp; dump bench prints ib1 and ib2. Done.
+   * - L8
+     - The ideal dynamic range at the fast RC corner left 1.7 dB for every circuit loss.
+     - moderate
+     - design/coefficients.py places the loop at the RC product where the fast and slow corners lose alike (1.117 times the design point).
+     - tests/test_coefficients.py holds the worse end of the wide range to at least 63 dB. Done.
+   * - L9, P1
+     - CPU time of the sign-off run (363 CPU minutes).
+     - moderate
+     - reltol 1e-3 in the long transients (measured on a short convert run), fewer fingers in the drawn devices, two R1 segments a side.
+     - doc/cpu_time.rst. Open: the run is above the 150 CPU minutes of this stage.
+   * - L10
+     - The pm and noise benches reached their operating points by the transient fallback.
+     - moderate
+     - Floating bank plates tied, nodesets at the integrator outputs and class-AB gates.
+     - signoff notes of the clean-clone run. Open where the run still notes a fallback.
+   * - L11
+     - The noise bench's C_D replica was 10 % larger than C_D.
+     - minor
+     - The replica is drawn as C_D: two 9.75 um halves of opposite orientation.
+     - benches/noise.sp. Done.
+   * - L12
+     - The DAC dump PMOS wells were forward-biased by 0.4 V in phi1.
+     - minor
+     - Each PMOS well sits on its own higher terminal (the switch node on the a side, the virtual ground on the b side), and the unused slice is held charged.
+     - By construction in ip/sulcus_dac.spice; no bench measures the junction voltages. Done.
+   * - P3
+     - A 1 MOhm class-AB gate resistor would still not settle within 64 clocks.
+     - moderate
+     - As L1: R C at most 124 ns at the ss corners.
+     - convert bench, classab_settle_mv. Done.
+   * - D1
+     - The drawn first integrator's wiring loads OTA1's common-mode sense node and output, and costs its common-mode loop 5 to 10 degrees against the schematic.
+     - serious
+     - Tracks spaced 2 um apart, each resistor's quiet end on the short stub, a 300 fF sense bypass and a common-mode tail share of 5 units instead of 7.
+     - pm_ota1_cm on the extracted block.

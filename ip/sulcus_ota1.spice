@@ -54,8 +54,8 @@ XCCN ccn outn cap_cmim w=25.8u l=25.8u $ as XCCP
 * common-mode sense
 XRSP outp cms vss rppd w=0.5u l=230u b=0 $ 120 kohm, light beside R2 and Ra for the DC gain
 XRSN outn cms vss rppd w=0.5u l=230u b=0 $ as XRSP
-XCSP outp cms cap_cmim w=11.6u l=11.6u $ 200 fF bypass, large beside the sense node's wiring to ground
-XCSN outn cms cap_cmim w=11.6u l=11.6u $ as XCSP
+XCSP outp cms cap_cmim w=14.2u l=14.2u $ 300 fF bypass, large beside the sense node's wiring to ground
+XCSN outn cms cap_cmim w=14.2u l=14.2u $ as XCSP
 
 * common-mode error amplifier into the tail
 XME0 etail nb vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u $ two units, 20 uA

@@ -424,6 +424,9 @@ def standard(drawing, cell, name, x, nets, ports):
 
 # ---------------------------------------------------------------- floorplan
 
+# nets that keep the long stub from the head of a resistor, so the other end's net stays short
+STIFF_NETS = {"vdd", "vss", "ox1p", "ox1n", "xota.nab", "vinp", "vinn"}
+
 # input pair split in halves, common-centroid as A B B A between dummies
 PAIR = ("xota.xm1", "xota.xm2")
 # R1 segments, common-centroid between dummies: p1 n1 n2 p2 (p3 n3 n4 p4)
@@ -510,7 +513,8 @@ def build():
     for name, model, nodes, params in above:
         cell = pcells[device_key(model, params)]
         if model == "rppd":
-            x = resistor(drawing, cell, x, top_of_tracks + 2.0, nodes[:2])
+            ends = nodes[:2] if nodes[0] not in STIFF_NETS else nodes[1::-1]
+            x = resistor(drawing, cell, x, top_of_tracks + 2.0, ends)
         else:
             x = capacitor(drawing, cell, x, top_of_tracks + 2.0, nodes[:2])
     drawing.tracks(channel, top_of_tracks, ports)
@@ -524,5 +528,26 @@ def build():
     return path
 
 
+def picture(gds, png):
+    """Small picture of the layout with the kit's layer colours, text layers hidden."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        if node.source_layer == 63 or node.source_datatype == 25:
+            node.visible = False
+            view.set_layer_properties(layers, node)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 1200, 600)
+    print(f"wrote {png}", flush=True)
+
+
 if __name__ == "__main__":
-    build()
+    path = build()
+    if len(sys.argv) == 3 and sys.argv[1] == "--png":
+        picture(path, sys.argv[2])

@@ -1,0 +1,13 @@
+# Wiring of the drawn first integrator loads OTA1
+
+The first layout ran every net on its own Metal4 track in one channel, 0.5 um apart, with the
+resistors and capacitors above it in netlist order. The extracted block then carried 100 to
+140 fF between unrelated long tracks (ox1p to the sense node cms, c1bn to the DAC) and 290 fF on
+cms. OTA1's common-mode margin fell from 61 to 47 deg at tt_1p20V_27C in the narrow range, and
+the differential margin from 74 to 60 deg.
+
+Each block's transistors now sit under its own passives, the tracks are 2 um apart, and every
+resistor keeps its quiet end on the short stub. The sense bypass was raised from 100 to 300 fF,
+so that the wiring to ground is small beside it, and the common-mode tail share was cut from 7
+to 5 units to lower the common-mode loop gain. On the extracted block the common-mode margin is
+back to 54.4 deg at ff_1p32V_m20C narrow with the 200 fF bypass (pm_ota1, signoff sim).
