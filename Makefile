@@ -5,7 +5,7 @@ CONFIG_INT1 := signoff/sulcus_int1.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all convert test pytest layout signoff pending coefficients power dump ron overload range-change clean
+.PHONY: all setup convert test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean
 
 all: convert
 
@@ -20,8 +20,12 @@ test: pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Python packages of the scripts and the layout
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # first integrator drawn from the kit's PCells
-layout:
+layout: setup
 	$(PYTHON) layout/int1.py
 
 signoff: layout
@@ -56,6 +60,10 @@ overload:
 
 range-change:
 	signoff sim $(CONFIG) range_change --corner $(TYPICAL) | tee build/range_change.log
+
+# each block's shortest bench at corners that cross process, supply and passives
+crossed: layout
+	$(PYTHON) scripts/crossed_corners.py | tee build/crossed.log
 
 clean:
 	rm -rf build

@@ -2,61 +2,45 @@ CPU time of the benches
 =======================
 
 Each figure is the CPU time of one ngspice run (one corner, one value of ``wide``, one mismatch
-sample), measured on this repository's 8-core machine with ``signoff sim``. A run is one thread.
-``signoff run`` starts runs in parallel, so the wall time of a whole run is set by the longest
-convert runs and the number of cores.
+sample). A run is one thread, and ``signoff run`` starts runs in parallel on every core, so the wall
+time of a whole run is set by the longest convert runs and the number of cores.
+
+Solver settings of the long transients
+--------------------------------------
+
+Four 256-clock convert runs of the circuit of commit 1a0196a were made at tt_1p20V_27C in the
+wide range, with the other three alongside on a busy machine:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 14 46
 
-   * - Bench
-     - Runs in ``signoff run``
-     - CPU each
-     - Notes
-   * - convert
-     - 4 corners x 2 ranges
-     - 20 to 23 min
-     - Whole modulator, 832 clocks after a supply ramp. The first netlist took 22.9 min in the wide
-       range with a 50 ps maximum step; the bench now allows 200 ps (19.5 min wide, 22.5 min
-       narrow at tt_1p20V_27C). Device evaluation is 90 % of the time, and every rppd segment costs
-       about as much as a MOS device. Runs that share the machine with more runs than cores
-       slow down by half, so the bench is allowed 60 minutes.
-   * - power
-     - 1
-     - about 4 min
-     - 128 clocks of the wide range.
-   * - pm_ota1, pm_ota2
-     - 4 corners x 2 ranges each
-     - 15 s
-     - Six AC sweeps (three probes, voltage and current injection).
-   * - noise
-     - 4 corners
-     - 7 s
-     - Two operating points and two ``.noise`` sweeps.
-   * - comp
-     - 30 mismatch samples
-     - 21 to 22 s
-     - One 17-step bisection for the offset and four decision-time transients. This is over the
-       planned 20 s a sample.
-   * - planted fault ``ota2_miller_crossed``
-     - pm_ota2 at 4 corners x 2 ranges
-     - 22 s in all
-     -
-   * - dump (``make dump``)
-     - not in ``signoff run``
-     - about 1 min
-     - Eight clocks of the first integrator with its loads.
-   * - overload, range_change (``make overload``, ``make range-change``)
-     - not in ``signoff run``
-     - 8 to 14 min
-     - A few hundred clocks of the whole modulator.
+   * - reltol
+     - maximum step
+     - CPU
+     - x1 against the first run, clocks 0 to 55
+   * - 1e-4
+     - 200 ps
+     - 1030 s
+     - reference
+   * - 1e-3
+     - 200 ps
+     - 518 s
+     - within 0.95 mV (0.32 mV from clock 40)
+   * - 1e-3
+     - 1 ns
+     - 474 s
+     - within 4.4 mV
+   * - 1e-4
+     - 1 ns
+     - 992 s
+     - within 3.1 mV
 
-The whole ``signoff run`` of ``.ci/run`` on a clean clone took 47 minutes of wall time and
-363 CPU minutes. Its eight convert runs ran together, which slowed each to 38 to 60 minutes, and
-the slow cold corner's runs set the length of the run.
-
-The plan budgeted 6 minutes a convert run. The first netlist needs about 3.5 times that, because
-the kit's PSP and r3_cmc models are compiled Verilog-A and each costs about 10 us an evaluation.
-The convert rows alone are about 170 CPU minutes, so on 8 cores a whole ``signoff run`` takes at
-least 25 minutes of wall time.
+The bitstreams of every pair part after 56 clocks, even where only the maximum step differs,
+because the loop is chaotic (``doc/failures/convert_solver_divergence.md``). The averaged bitstream
+of a record therefore cannot be held to 0.05 % of full scale between settings, and that test was
+not met by any setting, the 200 ps step at 1e-4 included. The convert and power benches use
+reltol = 1e-3 with the 200 ps step, whose trajectory stays closest to the reference before the
+runs part. Every other bench keeps reltol = 1e-4, because the operating points of the mismatch
+and comparator benches resolve microvolts. On 96 clocks of the circuit of commit 29506f2,
+trtol = 15 cut the CPU time by a further 25 % (210 s to 157 s) and a 1 ns step with it by 37 %;
+neither is used, because their accuracy was not measured.

@@ -2,8 +2,8 @@
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
-XC1A a1 b1 cap_cmim w=9.75u l=9.75u $ with the plate parasitics, 277.8 fC a dump at tt
-XC1B b1 a1 cap_cmim w=9.75u l=9.75u
+XC1A a1 b1 cap_cmim w=8.85u l=8.85u $ trimmed on the extracted block: its plate wiring adds about 18 % to the charge of a dump
+XC1B b1 a1 cap_cmim w=8.85u l=8.85u
 
 * slice 1 charge switches
 XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ 7 tau of phi1 at ss cold
@@ -30,8 +30,8 @@ XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.3
 XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
-XC2A a2 b2 cap_cmim w=9.75u l=9.75u
-XC2B b2 a2 cap_cmim w=9.75u l=9.75u
+XC2A a2 b2 cap_cmim w=8.85u l=8.85u
+XC2B b2 a2 cap_cmim w=8.85u l=8.85u
 
 * slice 2 gating
 * While wide is high, slice 2 stays charged as in phi1 (a2 at vrefp, b2 at vrefn), which keeps

@@ -19,7 +19,7 @@ XMNA nab nab vss vss sg13_lv_nmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48
 * 1 kHz, ss_1p08V_85C). At 168 um2 a device the pair's flicker stays below its thermal noise
 * averaged over the band.
 XMT tail nb vss vss sg13_lv_nmos w=66u l=1u ng=11 as=12.2p ad=12.2p ps=76.1u pd=76.1u $ 11 units, about 125 uA of the 200 uA tail
-XMTC tail cmi vss vss sg13_lv_nmos w=8u l=0.5u ng=5 as=1.632p ad=1.632p ps=11.2u pd=11.2u $ common-mode share, 5 x XMG for a lower common-mode loop gain; tail noise is common mode only
+XMTC tail cmi vss vss sg13_lv_nmos w=11.2u l=0.5u ng=7 as=2.18p ad=2.18p ps=15.5u pd=15.5u $ common-mode share, 7 x XMG; tail noise is common mode only
 XM1 ap inp tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ gm/ID 17 at 100 uA, 168 um2 for flicker, L for first-stage gain
 XM2 an inn tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ matched to XM1
 

@@ -231,12 +231,34 @@ class Drawing:
         self.via(lower, x, y, reach)
         self.stubs.append((net, snap(x), snap(y)))
 
+    def spans(self):
+        """Left and right end of each net's stubs, nets in order of their left end."""
+        ends = {}
+        for net, x, _ in self.stubs:
+            left, right = ends.get(net, (x, x))
+            ends[net] = (min(left, x), max(right, x))
+        return sorted(ends.items(), key=lambda item: item[1])
+
+    def levels(self, bottom):
+        """Track of each net: nets whose spans do not overlap share a track, 4 um apart at least."""
+        ends, level = [], {}
+        for net, (left, right) in self.spans():
+            for index, end in enumerate(ends):
+                if end + 4.0 < left:
+                    ends[index] = max(right, left + 0.6)
+                    break
+            else:
+                index = len(ends)
+                ends.append(max(right, left + 0.6))
+            level[net] = snap(bottom + (index + 0.5) * TRACK_PITCH)
+        return level
+
     def tracks(self, bottom, top, ports):
-        """One Metal4 track a net between bottom and top, and each stub run to it."""
-        nets = sorted({net for net, _, _ in self.stubs}, key=lambda net: min(x for n, x, _ in self.stubs if n == net))
-        if bottom + len(nets) * TRACK_PITCH > top:
-            raise ValueError(f"{len(nets)} tracks do not fit between {bottom} and {top}")
-        level = {net: snap(bottom + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)}
+        """Metal4 tracks between bottom and top, shared by nets that do not overlap, and each stub run to its own."""
+        level = self.levels(bottom)
+        nets = list(level)
+        if max(level.values()) + TRACK_PITCH / 2 > top:
+            raise ValueError(f"the tracks do not fit between {bottom} and {top}")
         for net in nets:
             xs = [x for n, x, _ in self.stubs if n == net]
             y = level[net]
@@ -498,25 +520,32 @@ def build():
     pcells, cells = kit_cells(devices_all)
     print(f"{len(pcells)} device cells drawn", flush=True)
 
-    drawing = Drawing()
-    x = 0.0
-    for name, model, nodes, params in row:
-        if model.startswith("sg13g2_"):
-            x = standard(drawing, cells[model], model, x, nodes, subcircuits[model][0])
-        else:
-            tap = pcells[("ntap1" if model.endswith("pmos") else "ptap1", tap_length(params))]
-            x = mos(drawing, pcells[device_key(model, params)], tap, x, nodes, model[-4:])
-    row_top = max(polygon.bounding_box()[1][1] for polygon in drawing.cell.get_polygons()) + 1.0
+    def draw(top_of_tracks):
+        drawing = Drawing()
+        x = 0.0
+        for name, model, nodes, params in row:
+            if model.startswith("sg13g2_"):
+                x = standard(drawing, cells[model], model, x, nodes, subcircuits[model][0])
+            else:
+                tap = pcells[("ntap1" if model.endswith("pmos") else "ptap1", tap_length(params))]
+                x = mos(drawing, pcells[device_key(model, params)], tap, x, nodes, model[-4:])
+        x = 0.0
+        for name, model, nodes, params in above:
+            cell = pcells[device_key(model, params)]
+            if model == "rppd":
+                ends = nodes[:2] if nodes[0] not in STIFF_NETS else nodes[1::-1]
+                x = resistor(drawing, cell, x, top_of_tracks + 2.0, ends)
+            else:
+                x = capacitor(drawing, cell, x, top_of_tracks + 2.0, nodes[:2])
+        return drawing
+
+    # place once to count the tracks, then again with the channel as tall as they need
+    first = draw(1000.0)
+    row_top = max(polygon.bounding_box()[1][1] for polygon in first.cell.get_polygons()
+                  if polygon.bounding_box()[1][1] < 500.0) + 1.0
     channel = row_top + 1.0
-    top_of_tracks = channel + TRACK_PITCH * 80
-    x = 0.0
-    for name, model, nodes, params in above:
-        cell = pcells[device_key(model, params)]
-        if model == "rppd":
-            ends = nodes[:2] if nodes[0] not in STIFF_NETS else nodes[1::-1]
-            x = resistor(drawing, cell, x, top_of_tracks + 2.0, ends)
-        else:
-            x = capacitor(drawing, cell, x, top_of_tracks + 2.0, nodes[:2])
+    top_of_tracks = max(first.levels(channel).values()) + TRACK_PITCH
+    drawing = draw(top_of_tracks)
     drawing.tracks(channel, top_of_tracks, ports)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)

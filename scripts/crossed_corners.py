@@ -60,9 +60,11 @@ def main():
         for bench in BENCHES:
             print(f"running {bench} at {corner['name']}", flush=True)
             command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner["name"],
-                       "-j", "2", "--out", str((OUT / f"{bench}_{corner['name']}").relative_to(ROOT))]
-            if bench != "noise" and bench != "comp":
-                command[5:5] = ["--at", "wide=0,1"]
+                       "-j", "1", "--out", str((OUT / f"{bench}_{corner['name']}").relative_to(ROOT))]
+            if bench not in ("noise", "comp"):
+                command += ["--at", "wide=0,1"]
+            if bench == "comp":
+                command += ["--samples", "1"]
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             (OUT / f"{bench}_{corner['name']}.log").write_text(result.stdout + result.stderr)
             print(result.stdout.strip(), flush=True)

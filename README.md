@@ -69,9 +69,11 @@ make convert     # main job: the whole modulator converting at typical, both ran
 bash .ci/run     # installs the Python packages, then runs the tests (make test)
 ```
 
-`make convert` simulates the transistor-level modulator at tt_1p20V_27C in both ranges and writes
+`make convert` installs the Python packages, draws sulcus_int1, simulates the transistor-level
+modulator with the extracted first integrator at tt_1p20V_27C in both ranges, and writes
 `doc/convert_tt.png`, the averaged bitstream against the input. `make test` runs the pytest tests,
-then `signoff run signoff/sulcus.toml`, then prints the pending list.
+draws sulcus_int1, runs `signoff run` on `signoff/sulcus_int1.toml` and then on
+`signoff/sulcus.toml`, and prints the pending list.
 
 ## Tools
 
@@ -79,7 +81,8 @@ then `signoff run signoff/sulcus.toml`, then prints the pending list.
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every circuit bench |
 | `signoff` | the project's sign-off: corners, rows, faults |
-| Python 3 with numpy, pytest and matplotlib (`requirements.txt`) | coefficients, post scripts, tests, plots |
+| Python 3 with numpy, pytest, matplotlib, gdstk and klayout (`requirements.txt`, from PyPI) | coefficients, post scripts, tests, plots, the layout script |
+| KLayout's DRC deck, Magic and netgen of the kit, called by `signoff` | DRC, LVS and extraction of sulcus_int1 |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches at the locked corners
 and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
@@ -104,61 +107,96 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | Cell | File | Contents |
 |---|---|---|
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
-| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (4 x 1.875 kOhm a side), C1 bank (4 pF, 8 pF narrow), OTA1, DAC |
-| sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, class-AB output, resistive-sensing CMFB |
-| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 347 fF (694 fF narrow), charge and dump switches, series rppd |
-| sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (1 pF, 2 pF narrow), OTA2, resonator R_g per range |
-| sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, class-A output |
+| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py` |
+| sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
+| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 9.75 um halves (347 fF, doubled narrow), charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
+| sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
+| sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, NMOS input pair, class-A output |
 | sulcus_sum | `ip/sulcus_sum.spice` | Ra, Rb and C_s, the passive summing network |
 | sulcus_comp | `ip/sulcus_comp.spice` | StrongARM, NAND SR latch, falling-edge flip-flop |
 | sulcus_clkgen | `ip/sulcus_clkgen.spice` | clock buffer, non-overlapping phases, DAC decode, dout driver |
-| sulcus_bias | `ip/sulcus_bias.spice` | cascode bias distribution from ibias |
+| sulcus_bias | `ip/sulcus_bias.spice` | cascode bias distribution from ibias, no self-biased loop |
 
 The OTA outputs and the integrator outputs of sulcus_int1 and sulcus_int2 are separate pins, as are
 each OTA's CMFB amplifier output (cmo) and the node it drives (cmi). The top level joins them. The
 phase-margin benches insert their probes there, in the same subcircuits.
+
+## Layout
+
+`make layout` runs `layout/int1.py`, which draws sulcus_int1 into `build/layout/sulcus_int1.gds`.
+Every device is the kit's own PCell, drawn with the klayout module and placed and wired with gdstk.
+The script reads the devices and their nets from the three netlists of the block, so the layout
+follows the schematic. Transistors stand in one row, each with its own well or substrate tie as tall
+as its fingers. The resistors and capacitors stand in a row above, each block under or over its own
+devices (the amplifier at the left, the DAC at the right). Every terminal rises on its own Metal3
+stub to one Metal4 track of its net, and the tracks are 2 um apart. The input pair is split into
+halves drawn A B B A between dummies, R1 is drawn P N N P between dummy segments, and the C1 units
+alternate between the two sides. `python3 layout/int1.py --png doc/int1_layout.png` draws the
+picture below.
+
+![Layout of sulcus_int1 (transistor row at the bottom, tracks, passives above)](doc/int1_layout.png)
 
 ## Loop
 
 `make coefficients` prints the loop coefficients and the component values of both ranges. The target
 noise transfer function is 1 - 2 cos(w0) z^-1 + z^-2 with zeros at f_B/sqrt(3). The summing weights
 are fitted to it by the impulse-invariant transform, with the DAC charge arriving in phi2 (the second
-half of the clock) and the summing pole at 0.1 clock. R·C and C_D·f_clk are held between ranges, so
-the normalised coefficients and the full scale are the same in both.
+half of the clock) and the summing pole included. Only k2, the resonator and the summing pole move
+with the RC products, so the loop is placed at the RC product where the fast (0.81) and slow (1.21)
+RC corners lose alike: the drawn RC products are 1.117 times the design point. R·C and C_D·f_clk are
+held between ranges, so the normalised coefficients and the full scale are the same in both.
 
 | Value | Wide (96 MHz) | Narrow (48 MHz) |
 |---|---|---|
 | k1 = 1/(R1 C1 fs) | 0.347 | 0.347 |
-| k2 = 1/(R2 C2 fs) | 0.5 | 0.5 |
+| k2 = 1/(R2 C2 fs) | 0.447 | 0.447 |
 | R1, C1 | 7.5 kOhm, 4 pF | 7.5 kOhm, 8 pF |
 | C_D | 347 fF | 694 fF |
-| R2, C2 | 20.8 kOhm, 1 pF | 20.8 kOhm, 2 pF |
-| R_g | 543 kOhm | 1.22 MOhm |
-| Ra, Rb, C_s | 22.5 kOhm, 19.4 kOhm, 100 fF | same |
+| R2, C2 | 11.64 kOhm, 2 pF | 11.64 kOhm, 4 pF |
+| R_g | 606.7 kOhm | 1365 kOhm |
+| Ra, Rb, C_s | 25.18 kOhm, 21.65 kOhm, 70 fF | same |
+
+The ideal dynamic range of these loops, from the loop equations (`make coefficients`), is:
+
+| Ideal dynamic range, dB | RC 0.81 | RC 1 | RC 1.21 |
+|---|---|---|---|
+| wide | 64.4 | 65.7 | 64.8 |
+| narrow | 73.7 | 74.4 | 71.7 |
 
 ## Verification
 
 `signoff/sulcus.toml` (kind models) includes the locked limits `signoff/sulcus.limits.toml` and
-lists the leaf cells, the benches and the planted faults. The rows run at the four locked corners
-(tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C, ff_1p32V_m20C), and those with `wide` at both ranges.
-Every bench feeds its signals through a source impedance with real edges and loads each block with
-its next stage. Schematics are simulated with junction areas and `cparasitic` wire loads.
+lists the leaf cells, the benches, the planted fault of the circuits and one row of the project's
+own, mismatch. The rows run at the four locked corners (tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C,
+ff_1p32V_m20C), and those with `wide` at both ranges. sulcus_int1 has its layout key there with
+`parasitics = "c"`, so every bench that holds it simulates the extracted block. The other blocks
+are schematics, simulated with junction areas and `cparasitic` wire loads. Every bench feeds its
+signals through a source impedance with real edges and loads each block with its next stage.
+
+`signoff/sulcus_int1.toml` (kind analog) includes the locked `signoff/sulcus_int1.limits.toml` and
+holds the drawn first integrator to the kit's KLayout DRC, an LVS match (Magic and netgen),
+capacitance extraction and the noise row on the extracted block. Its planted fault
+(`tests/faults/int1_topvia_misplaced.patch`, the TopVia1 of every capacitor tab on the wrong side)
+must fail LVS.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges and the clocks where the phi2 switch state disagrees with dout. |
+| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 64 clocks in the wide range |
-| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Both margins are read at the highest unity-gain crossing, because the resonator's own crossing near 670 kHz is the intended noise-transfer resonance and not an amplifier margin. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. |
-| noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` of the first integrator in the band 10 kHz to 1296 kHz, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. |
+| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Both margins are read at the highest unity-gain crossing, because the resonator's own crossing near 670 kHz is the intended noise-transfer resonance and not an amplifier margin. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
+| noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. The devices of the extracted block are grouped by the nets they touch. |
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV |
+| mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample: OTA1's offset and R1 from operating points, the DAC charge of each state and the comparator threshold from 20 clocks of the whole modulator, referred to the conversion error through the loop's DC relations and added to the typical means of the convert bench |
 
-The measurement code of the post scripts has its own tests in `tests/`. One planted fault
+The measurement code of the post scripts has its own tests in `tests/`. The planted circuit fault
 (`tests/faults/ota2_miller_crossed.patch`, Miller capacitors of OTA2 returned to the wrong output)
 must fail the row pm_ota2_dm.
 
-Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (DAC charge and
-virtual-ground excursion at every corner), `make ron` (switch on-resistance at ss_1p08V_m20C),
-`make overload` and `make range-change`. `doc/cpu_time.rst` gives the CPU time of each bench.
+Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (DAC charge,
+residue and virtual-ground excursion at every corner in both ranges), `make ron` (switch
+on-resistance at ss_1p08V_m20C), `make overload` and `make range-change`. `make crossed` runs each
+block's shortest bench at three crossed corners, recorded in `doc/crossed_corners.rst`.
+`doc/cpu_time.rst` gives the CPU time of each bench.
 
 ## Documents
 
@@ -167,5 +205,6 @@ virtual-ground excursion at every corner), `make ron` (switch on-resistance at s
 | `doc/design_review.rst` | the review table: each finding, its severity, the fix and the run that covers it |
 | `doc/failures/` | one short note for each design failure met, with its cause and fix |
 | `doc/bench_records.rst` | results of the make targets |
+| `doc/crossed_corners.rst` | each block's shortest bench at crossed corners |
 | `doc/cpu_time.rst` | CPU time of each bench |
 | `signoff/pending` | every row not met and every part not built yet, with the reason |
