@@ -2,83 +2,110 @@ Recorded bench results
 ======================
 
 These benches are make targets. No row of the specification holds them, so ``signoff run`` does
-not run them, and their results are recorded here, failures included. Every figure is from the
-schematic, simulated with ``signoff sim`` on the netlists of this repository's last commit that
-touched ``ip/`` before the record was made.
+not run them, and their results are recorded here, failures included. Each table says which
+netlists and which view (schematic or extracted) it was read on.
 
 DAC charge into the first integrator (``make dump``)
 ----------------------------------------------------
 
 ``benches/int1_dump.sp`` runs eight clocks of sulcus_int1 with its real loads (sulcus_int2,
 sulcus_sum and sulcus_comp), driven by sulcus_clkgen with a registered bit that alternates every
-clock, and a zero input through 25 Ohm. It prints the mean of the step of x1 over dumps 4 to 7 and
-the ratio of that step to the step that the specified full scale needs (2 q / C1 with
-q = 0.4 V / (2 R1 fs)), and the peak differential excursion of the virtual grounds.
+clock, and a zero input through 25 Ohm. ``benches/int1_dump_post.py`` prints the peak differential
+excursion of the virtual grounds (design target 150 mV), the voltage left on C_D at the end of phi2
+as a share of what phi1 put there (target 0.7 %), and the delivered charge of a dump with its ratio
+to C_D times 0.8 V.
+
+The figures below were read with the DAC and OTA1 of commit c3cc281 and the OTA1 of that time,
+on the schematic, by the DAC's designer (``signoff sim ... dump --corner C --at wide=0,1``):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - wide
-     - dac_charge_ratio
-     - vg_excursion_mv
-   * - tt_1p20V_27C
-     - 1
-     - 0.961
-     - 225
-   * - tt_1p20V_27C
-     - 0
-     - 0.632
-     - 417
-   * - ss_1p08V_85C
-     - 1
-     - 0.949
-     - 202
-   * - ss_1p08V_85C
-     - 0
-     - 1.283
-     - 413
-   * - ss_1p08V_m20C
-     - 0 and 1
-     - no operating point
-     - no operating point
-   * - ff_1p32V_m20C
-     - 1
+   * - Corner, range
+     - Excursion, mV
+     - Residue, %
+     - Charge, fC
+     - Ratio
+   * - tt_1p20V_27C, wide
+     - 136.8
+     - 0.48
+     - 260.6
+     - 0.940
+   * - tt_1p20V_27C, narrow
+     - 235.2
+     - -2.59
+     - 484.5
      - 0.874
-     - 274
-   * - ff_1p32V_m20C
-     - 0
-     - 1.017
-     - 388
+   * - ss_1p08V_85C, wide
+     - 116.4
+     - 1.85
+     - 258.4
+     - 0.847
+   * - ss_1p08V_85C, narrow
+     - 183.1
+     - 0.23
+     - 571.9
+     - 0.938
+   * - ss_1p08V_m20C, wide
+     - 90.8
+     - 2.37
+     - 290.4
+     - 0.953
+   * - ss_1p08V_m20C, narrow
+     - 141.7
+     - 0.40
+     - 570.4
+     - 0.936
+   * - ff_1p32V_m20C, wide
+     - 148.5
+     - -0.13
+     - 238.9
+     - 0.957
+   * - ff_1p32V_m20C, narrow
+     - 238.2
+     - -1.57
+     - 435.6
+     - 0.873
 
-The narrow-range figures are not a measure of the delivered charge. The first integrator rings for
-several nanoseconds after each dump in that range, so x1 in mid phi1 has not settled (see
-``doc/failures/ota1_dump_slewing.md``). The virtual-ground excursion is far above what the plan
-allows at every corner, and the slow cold corner finds no operating point
-(``doc/failures/int1_slow_cold_operating_point.md``). Both are open.
+With ideal virtual grounds the same DAC leaves at most 0.41 % on C_D at every corner, so the
+residues above 0.7 % and the excursions above 150 mV in the narrow range come from OTA1's settling
+after each dump and not from the DAC's time constant. Both stay open.
+
+The same bench at tt_1p20V_27C on commit 20274fe's predecessor (C_D halves of 9.75 um) gave
+247.8 fC (wide) and 479.6 fC (narrow) on the schematic and 309.1 fC and 565.9 fC on the extracted
+first integrator, whose plate wiring adds to every dump. The halves were trimmed to 8.85 um from
+that comparison. The bench has not been run at every corner on the trimmed, extracted block.
 
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------
 
-``benches/ron.sp`` forces 10 uA through each dump transmission gate of sulcus_dac with both ends
-near 0.6 V and the gate fully on.
+``benches/ron.sp`` reaches every range, dump and charge switch through hierarchical names, with
+0.6 V on both ends at ss_1p08V_m20C. Figures from the schematic of commit c3cc281, where the dump
+PMOS had 10 fingers and the C1 bank switch 8 (4 each now, at the same width and length):
 
 .. list-table::
    :header-rows: 1
 
    * - Switch
      - Resistance
-   * - each DAC dump transmission gate (eight)
-     - 615 Ohm
-   * - series rppd of each dump path
-     - 319 Ohm
-
-The bench does not reach the range switches of the C1 and C2 banks or the resonator bypass,
-because they sit inside sulcus_int1 and sulcus_int2 with no pin on their inner node. Their
-on-resistance at this corner has not been measured.
+   * - C1 bank switch (NMOS 72/0.5 um)
+     - 239.5 Ohm
+   * - C2 bank switch (PMOS 52/0.13 um)
+     - 975.4 Ohm
+   * - resonator bypass (PMOS 24/0.13 um)
+     - 1893.8 Ohm
+   * - dump switches (PMOS 70/0.13 um)
+     - 282.7 to 292.2 Ohm
+   * - dump resistors, slice 1 and slice 2
+     - 742.2 and 1447.9 Ohm
+   * - charge switches, PMOS and NMOS
+     - 607.6 and 547.4 Ohm
 
 Overload and range change (``make overload``, ``make range-change``)
 --------------------------------------------------------------------
+
+These runs were made on the first circuit, before the repairs of the review of that circuit, and
+have not been repeated on the present one.
 
 ``benches/overload.sp`` converts +0.5 FS for 64 clocks, 1.2 FS for 128 clocks and +0.5 FS again.
 ``benches/range_change.sp`` converts +0.5 FS for 96 clocks at 96 MHz with wide = 1, 128 clocks at

@@ -36,16 +36,14 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The DAC dump slews OTA1 and about 5 % of each packet leaves through R1.
      - serious
      - Series rppd in each dump path, tau near T_phi2/5, and a class-AB output on OTA1.
-     - ``benches/int1_dump.sp`` (``make dump``), recorded in ``doc/bench_records.rst``. Open: the
-       virtual grounds still move by 0.2 to 0.4 V, because the switches and not the resistor set
-       tau, and the narrow range rings after each dump (``doc/failures/ota1_dump_slewing.md``).
+     - ``benches/int1_dump.sp`` (``make dump``), recorded in ``doc/bench_records.rst``. See L4.
    * - R4
      - The narrow range loses about 10 degrees of phase margin in every OTA loop.
      - serious
      - Each OTA is compensated in the narrow configuration.
-     - pm_ota1 and pm_ota2 rows at wide = 0 and 1. The differential margins hold at every corner
-       (71 deg or more); the common-mode margins miss at ff_1p32V_m20C in the narrow range
-       (53.7 deg) and are pending.
+     - pm_ota1 and pm_ota2 rows at wide = 0 and 1. OTA2 and OTA1's differential loop hold at
+       every corner; OTA1's common-mode loop on the extracted block misses at ff_1p32V_m20C in the
+       narrow range and is pending (D1).
    * - R5
      - No conversion-error budget. A plain 256-clock mean is off by up to 1.2 % of full scale.
      - serious
@@ -57,8 +55,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - Switches that pass vcm were sized on typical thresholds.
      - moderate
      - Transmission gates sized at the slow cold thresholds, with the series resistor setting tau.
-     - ``benches/ron.sp`` (``make ron``): 615 Ohm a dump switch at ss_1p08V_m20C. The range switches
-       inside the integrators are not reached by the bench yet.
+     - ``benches/ron.sp`` (``make ron``) reaches every switch at ss_1p08V_m20C. See L2.
    * - R7
      - An undecided StrongARM can reach the DAC as an invalid state, and the comparator was budgeted at
        the wrong corner.
@@ -81,8 +78,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The CPU budget did not close.
      - moderate
      - One trim search a comparator sample, faults on short benches, the convert run timed.
-     - ``doc/cpu_time.rst``. Open: a convert run takes 20 to 40 CPU minutes against the planned 6,
-       and the comparator sample about 20 s.
+     - ``doc/cpu_time.rst``. Open, see L9.
    * - S1
      - The common-mode phase-margin probe at the OTA outputs leaves the CMFB loop closed, so it reads a
        large margin or none.
@@ -164,5 +160,15 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
    * - D1
      - The drawn first integrator's wiring loads OTA1's common-mode sense node and output, and costs its common-mode loop 5 to 10 degrees against the schematic.
      - serious
-     - Tracks spaced 2 um apart, each resistor's quiet end on the short stub, a 300 fF sense bypass and a common-mode tail share of 5 units instead of 7.
-     - pm_ota1_cm on the extracted block.
+     - Tracks 2 um apart and shared by nets that do not overlap, each resistor's quiet end on the short stub, a 300 fF sense bypass. A common-mode tail share of 5 units met the row but moved the output common mode 50 to 70 mV low and was taken back.
+     - pm_ota1_cm on the extracted block. Open at ff_1p32V_m20C narrow (54.0 deg).
+   * - D2
+     - The plate wiring of C_D on the extracted block adds about 18 % to the charge of each dump, so the full scale at typical moved by about 20 %.
+     - serious
+     - C_D halves trimmed from 9.75 to 8.85 um on the extracted block (dump bench, schematic against extracted).
+     - convert_tt and convert_corners on the extracted block.
+   * - X1
+     - At the crossed corner ff, 1.08 V, 85 C, OTA1's differential margin in the narrow range is 54.3 deg.
+     - moderate
+     - None yet.
+     - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open.

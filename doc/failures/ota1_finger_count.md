@@ -6,6 +6,6 @@ single-finger units, and wider fingers carry more current per micron, so the fix
 outgrew the loads. Both outputs latched at vdd and the phase-margin bench stopped on its
 common-mode check.
 
-The mirrors keep their unit fingers (tail 11, common-mode share 5 after D1, loads 8). Only
-the input pair (4 fingers, 2 a half in the common-centroid row) and the output PMOS (4 fingers)
-have fewer, because neither is a mirror.
+The mirrors keep their unit fingers (tail 11, common-mode share 7, loads 8). Only the input
+pair (4 fingers, 2 a half in the common-centroid row) and the output PMOS (4 fingers) have
+fewer, because neither is a mirror.
