@@ -44,3 +44,61 @@ runs part. Every other bench keeps reltol = 1e-4, because the operating points o
 and comparator benches resolve microvolts. On 96 clocks of the circuit of commit 29506f2,
 trtol = 15 cut the CPU time by a further 25 % (210 s to 157 s) and a 1 ns step with it by 37 %;
 neither is used, because their accuracy was not measured.
+
+The whole sign-off run
+----------------------
+
+The ``.ci/run`` on a clean clone of commit 20274fe took 56.5 minutes of wall time and 394 CPU
+minutes on this 8-core machine, against 60 minutes and the 150 CPU minutes set for this stage.
+The CPU figure is a defect that is not fixed. The times below are the wall times of each run in
+that run, read from the start and end of its files; each run is one thread on a busy machine, so
+they are close to its CPU time there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 46
+
+   * - Bench
+     - Runs in ``signoff run``
+     - Time each
+     - Notes
+   * - convert
+     - 4 corners x 2 ranges
+     - 46 to 54 min (the ss_1p08V_m20C narrow run stopped at 0.8 min)
+     - Whole modulator with the extracted first integrator (about 420 transistors), 832 clocks
+       after a supply ramp, reltol 1e-3. Eight ran together. About 130 time points a clock.
+   * - power
+     - 1
+     - 7.0 min
+     - 128 clocks of the wide range, reltol 1e-3.
+   * - pm_ota1, pm_ota2
+     - 4 corners x 2 ranges each
+     - 12 to 70 s
+     - Six AC sweeps; pm_ota1 extracts the drawn block first.
+   * - noise
+     - 4 corners (and 4 more in ``signoff/sulcus_int1.toml``)
+     - 18 to 80 s
+     - Two operating points and two ``.noise`` sweeps.
+   * - comp
+     - 30 mismatch samples
+     - 36 to 60 s
+     - One bisection and four decision-time transients.
+   * - mismatch
+     - 8 mismatch samples
+     - 2.7 to 3.2 min
+     - Two operating points and 21 clocks of the whole modulator.
+   * - planted faults
+     - pm_ota2 at 4 corners x 2 ranges; LVS of the drawn block
+     - not timed
+     - The OTA2 fault did not run in this sign-off run (see the README).
+   * - DRC, LVS, extraction of sulcus_int1
+     - 1
+     - under 1 min
+     - KLayout deck on one thread, Magic and netgen.
+
+The convert runs hold 326 of the 394 CPU minutes, the comparator samples 27 and the mismatch samples 24. A run at ss_1p08V_m20C alone, which
+the plan's ceiling of 12 minutes is measured on, was not made. Measured on 96 clocks of the same
+circuit, the kit's PSP and r3_cmc models cost about 13 us a device evaluation, and the logic
+(clock generator, comparator latch and flip-flop, DAC gating, the decimator's flip-flop on dout)
+holds more than half of the transistors. The next steps are fewer transistors in that logic and
+trtol, whose accuracy must first be measured as above.

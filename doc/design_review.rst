@@ -116,7 +116,8 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - At ss_1p08V_m20C the integrators left their range during the records.
      - serious
      - L1, L6, L7 and the floating bank plates repaired.
-     - convert_corners at every corner in both ranges.
+     - convert_corners at every corner in both ranges. The wide range converts at ss_1p08V_m20C
+       (0.55 % FS). Open: the narrow range stops there with timestep too small at reltol 1e-3.
    * - L6
      - OTA tails within 30 mV of triode at ss_1p08V_m20C.
      - moderate
@@ -141,7 +142,8 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The pm and noise benches reached their operating points by the transient fallback.
      - moderate
      - Floating bank plates tied, nodesets at the integrator outputs and class-AB gates.
-     - signoff notes of the clean-clone run. Open where the run still notes a fallback.
+     - signoff notes of the clean-clone run. Open: pm_ota2 and noise still note a fallback at
+       one corner (ss_1p08V_m20C, doc/failures/transient_operating_points.md).
    * - L11
      - The noise bench's C_D replica was 10 % larger than C_D.
      - minor
@@ -166,7 +168,8 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The plate wiring of C_D on the extracted block adds about 18 % to the charge of each dump, so the full scale at typical moved by about 20 %.
      - serious
      - C_D halves trimmed from 9.75 to 8.85 um on the extracted block (dump bench, schematic against extracted).
-     - convert_tt and convert_corners on the extracted block.
+     - convert_tt and convert_corners on the extracted block. Open: the trim was set from the dump
+       bench, and the loop reads 2.97 % FS at typical in the wide range.
    * - X1
      - At the crossed corner ff, 1.08 V, 85 C, OTA1's differential margin in the narrow range is 54.3 deg.
      - moderate

@@ -29,36 +29,46 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the whole `signoff run` that
-`.ci/run` made on a clean clone of commit 4bc4a68 (47 minutes on 8 cores). No model or extracted
-figure exists yet.
+Every figure below comes from the `.ci/run` made on a clean clone of commit 20274fe (the last
+commit that changed a circuit, bench or script), unless its line says otherwise. That run took
+56.5 minutes on 8 cores and 394 CPU minutes. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF
+FAIL for sulcus, because the planted OTA2 fault had lost its first lines in a rewrite; the lines
+are back, and the fault check was run again alone. sulcus_int1 is
+drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
+schematics. No model figure exists yet.
 
-| Row | Limit | Figure | Worst case | Status |
-|---|---|---|---|---|
-| convert_tt, wide | at most 1.5 % FS | 0.28 % FS (-0.4977, -0.0005, +0.4972 at -0.5, 0, +0.5 FS) | tt_1p20V_27C | met |
-| convert_tt, narrow | at most 1.5 % FS | 0.38 % FS (-0.5028, +0.0001, +0.5038) | tt_1p20V_27C | met |
-| convert_corners | at most 3 % FS | 0.03 to 0.79 % FS at tt, ss_1p08V_85C and ff_1p32V_m20C; at ss_1p08V_m20C the integrators leave their range | ss_1p08V_m20C | pending |
-| pm_ota1_dm | at least 55 deg | 80.2 deg (80.2 to 105.9) | ff_1p32V_m20C, narrow | met |
-| pm_ota1_cm | at least 55 deg | 53.4 deg (53.4 to 64.2) | ff_1p32V_m20C, narrow | pending |
-| pm_ota2_dm | at least 55 deg | 69.3 deg (69.3 to 88.0) | ff_1p32V_m20C, narrow | met |
-| pm_ota2_cm | at least 55 deg | 52.9 deg (52.9 to 60.8) | ff_1p32V_m20C, narrow | pending |
-| noise (estimate) | at most 35 nV/rtHz | 45.7 nV/rtHz (35.1 to 45.7) | ss_1p08V_85C | pending |
-| power_tt | at most 2.0 mW | 1.300 mW | tt_1p20V_27C, wide | met |
-| comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | reported |
-| dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | pending |
-| decimator rows | | decimator not built | | pending |
+| Row | Limit | Figure | Worst case | Source | Status |
+|---|---|---|---|---|---|
+| convert_tt, wide | at most 1.5 % FS | 2.97 % FS (-0.4735, -0.0017, +0.4703) | tt_1p20V_27C | extracted int1 | pending |
+| convert_tt, narrow | at most 1.5 % FS | 2.01 % FS (-0.4886, -0.0042, +0.4799) | tt_1p20V_27C | extracted int1 | pending |
+| convert_corners | at most 3 % FS | wide: 0.55 (ss_1p08V_m20C), 1.56 (ss_1p08V_85C), 5.09 (ff_1p32V_m20C) % FS; narrow: 1.72 (ss_1p08V_85C), 2.93 (ff_1p32V_m20C) % FS, and at ss_1p08V_m20C the transient stops with timestep too small | ff_1p32V_m20C | extracted int1 | pending |
+| pm_ota1_dm | at least 55 deg | 58.4 deg (58.4 to 75.8) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_cm | at least 55 deg | 54.0 deg (54.0 to 65.5) | ff_1p32V_m20C, narrow | extracted int1 | pending |
+| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.7) | ff_1p32V_m20C, narrow | schematic | met |
+| pm_ota2_cm | at least 55 deg | 59.3 deg (59.3 to 66.4) | ff_1p32V_m20C, wide | schematic | met |
+| noise (estimate) | at most 35 nV/rtHz | 26.6 nV/rtHz (17.8 to 26.6) | ss_1p08V_85C | extracted int1 | met |
+| noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
+| power_tt | at most 2.0 mW | 0.966 mW | tt_1p20V_27C, wide | extracted int1 | met |
+| mismatch (project row) | at most 1.5 % FS each sample | 0.33 to 0.53 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met, see below |
+| comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
+| drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
+| dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
+| decimator rows | | decimator not built | | | pending |
 
-At the corners the convert bench compares the bitstream with the full scale that the corner's R1
-and C_D set (0.8 V times 1.22 at ss_1p08V_85C and 0.81 at ff_1p32V_m20C, from replicas in the same
-run). The comparator decides in 0.70 to 0.76 ns at 1 mV at typical and in 1.26 ns at
-ss_1p08V_m20C (two samples, `signoff sim` of the comp bench). The noise estimate's lines at
-ss_1p08V_85C are R1 18.1, DAC kT/C 14.2, OTA1 noise sampled on C_D 15.1, OTA1 times the DAC noise
-gain 33.7, second integrator 15.2 and the rest 1.3 nV/rtHz (`signoff sim` of the noise bench on the
-netlists of commit 9e5beab).
+The full scale at typical is about 6 % low in the wide range, because the C_D halves were trimmed
+to 8.85 um from an 8-clock dump bench and not from the converting loop, and the plate wiring of
+the drawn block does not follow the MIM corner, so the fast corner reads 5 %. A further trim of
+C_D on the converting loop is the next step (doc/failures/dac_plate_wiring.md). The mismatch
+samples add each sample's offsets and charge asymmetry to the typical means of an earlier
+convert run (-0.504, 0.000, +0.504), which the post script holds as constants; against this
+run's typical means they would read about 3 %, and the row only shows that mismatch moves the
+conversion by 0.1 to 0.6 % of full scale. Each noise figure is an estimate for a clocked circuit.
+OTA1 draws about 0.5 mW of the 0.97 mW.
 
 ![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
 
-`doc/convert_tt.png` was made by `make convert` from the convert runs of commit 3482f59.
+`doc/convert_tt.png` was made by `make convert` from the convert runs of commit 3482f59, on the
+first circuit. It has not been made again.
 
 ## Quick start
 
