@@ -32,8 +32,10 @@ function" (ISSCC 2005).
 Every figure below comes from the `.ci/run` made on a clean clone of commit 20274fe (the last
 commit that changed a circuit, bench or script), unless its line says otherwise. That run took
 56.5 minutes on 8 cores and 394 CPU minutes. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF
-FAIL for sulcus, because the planted OTA2 fault had lost its first lines in a rewrite; the lines
-are back, and the fault check was run again alone. sulcus_int1 is
+FAIL for sulcus, because the planted OTA2 fault had lost its first lines in a rewrite. The lines
+are back. The faults check itself was not run again; the patch was applied to a clean copy of the
+next commit, and pm_ota2 there read 35.7 and 36.7 deg at tt_1p20V_27C (`signoff sim`), so the row
+fails under the fault. The whole `.ci/run` was not repeated after that commit. sulcus_int1 is
 drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
 schematics. No model figure exists yet.
 
