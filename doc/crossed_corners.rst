@@ -36,30 +36,58 @@ comparator and the clock generator, one mismatch sample) and dump (the DAC).
 Results
 -------
 
-Only the first corner has been run, and only its pm_ota1, pm_ota2 and noise benches, on the
-circuit of commit 77dbe99 with the sense bypass of OTA1 at 300 fF. The run was stopped to free the
-machine for the sign-off runs. The comp and dump benches at this corner, and every bench at the
-other two corners, have not been run.
+The ff_1p08V_85C rows of pm_ota1, pm_ota2 and noise were read on the circuit of commit 77dbe99;
+every other figure on the circuit of commit e20196e, with the first integrator extracted. The
+comparator at ff_1p08V_85C and the comp and dump benches at the other two corners have not been
+run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, ff_1p08V_85C
-     - Narrow
-     - Wide
-   * - pm_ota1 dm_deg, cm_deg
-     - 54.3, 55.6
-     - 64.0, 57.8
-   * - pm_ota1 gain at 1 kHz
-     - 50.7 dB
-     - 51.9 dB
-   * - pm_ota2 dm_deg, cm_deg
-     - 64.9, 64.3
-     - 72.7, 61.4
-   * - noise vn_nv
-     - 
+   * - Bench
+     - ff_1p08V_85C
+     - ss_1p08V_m20C_bcs
+     - ff_1p32V_m20C_wcs
+   * - pm_ota1 dm_deg, narrow / wide
+     - **54.3** / 64.0
+     - 63.7 / 71.7
+     - 65.9 / **54.9**
+   * - pm_ota1 cm_deg, narrow / wide
+     - 55.6 / 57.8
+     - 55.4 / 57.5
+     - 61.8 / 67.5
+   * - pm_ota1 gain at 1 kHz, narrow / wide
+     - 50.7 / 51.9 dB
+     - 53.6 / 54.1 dB
+     - 57.8 / 57.8 dB
+   * - pm_ota2 dm_deg, narrow / wide
+     - 64.9 / 72.7
+     - 65.9 / 73.6
+     - 76.0 / 87.6
+   * - pm_ota2 cm_deg, narrow / wide
+     - 64.3 / 61.4
+     - 64.4 / 60.9
+     - 65.6 / 64.6
+   * - noise vn_nv (estimate)
      - 21.8 nV/rtHz
+     - 18.3 nV/rtHz
+     - 21.2 nV/rtHz
+   * - dump excursion, narrow / wide
+     - 202 / 137 mV
+     - not run
+     - not run
+   * - dump residue, narrow / wide
+     - -0.45 / 0.56 %
+     - not run
+     - not run
 
-OTA1's differential margin in the narrow range (54.3 deg) misses the 55 deg of its row at this
-corner, where the fast devices and the hot, low supply leave the first stage slow against the
-output pole. It is not mended yet, and the case is listed here and in the review table.
+What failed
+-----------
+
+OTA1's differential margin misses the 55 deg of its row in two cases: 54.3 deg at ff_1p08V_85C
+in the narrow range, where the fast devices on the hot, low supply leave the first stage slow
+against the output pole, and 54.9 deg at ff_1p32V_m20C with wcs passives in the wide range, where
+the larger capacitors load the output. Neither is mended yet. Both stay listed here and in the
+review table (X1). Every other figure that was read meets its row or design target, except the
+narrow-range dump excursion at ff_1p08V_85C (202 mV against the 150 mV target), which the locked
+corners show too.

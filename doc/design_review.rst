@@ -171,7 +171,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - convert_tt and convert_corners on the extracted block. Open: the trim was set from the dump
        bench, and the loop reads 2.97 % FS at typical in the wide range.
    * - X1
-     - At the crossed corner ff, 1.08 V, 85 C, OTA1's differential margin in the narrow range is 54.3 deg.
+     - At the crossed corners ff, 1.08 V, 85 C (narrow) and ff, 1.32 V, -20 C with wcs passives (wide), OTA1's differential margin is 54.3 and 54.9 deg.
      - moderate
      - None yet.
      - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open.

@@ -64,7 +64,7 @@ def main():
             if bench not in ("noise", "comp"):
                 command += ["--at", "wide=0,1"]
             if bench == "comp":
-                command += ["--samples", "1"]
+                command += ["--samples", "2"]
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             (OUT / f"{bench}_{corner['name']}.log").write_text(result.stdout + result.stderr)
             print(result.stdout.strip(), flush=True)
