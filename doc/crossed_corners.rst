@@ -38,8 +38,7 @@ Results
 
 The ff_1p08V_85C rows of pm_ota1, pm_ota2 and noise were read on the circuit of commit 77dbe99;
 every other figure on the circuit of commit e20196e, with the first integrator extracted. The
-comparator at ff_1p08V_85C and the comp and dump benches at the other two corners have not been
-run.
+comp and dump benches at the other two corners have not been run.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +71,10 @@ run.
      - 21.8 nV/rtHz
      - 18.3 nV/rtHz
      - 21.2 nV/rtHz
+   * - comp decision at 1 mV, two mismatch samples
+     - 0.64 to 0.66 ns
+     - not run
+     - not run
    * - dump excursion, narrow / wide
      - 202 / 137 mV
      - not run
