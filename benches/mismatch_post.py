@@ -17,12 +17,14 @@ FULL_SCALE = 0.4
 LEVELS = (-0.5, 0.0, 0.5)
 RANGES = {1: "wide"}
 
-# R1 a side and mean plate step of one dump, mismatch bench without mismatch at tt_1p20V_27C
-TYPICAL_R1 = {1: 7500.4}
-TYPICAL_STEP = {1: 0.8037}
+# R1 a side and mean plate step of one dump at tt_1p20V_27C: means over the 8 samples of the
+# mismatch bench in the clean-clone run of commit 20274fe, as no run without mismatch was made on
+# that circuit
+TYPICAL_R1 = {1: 7510.7}
+TYPICAL_STEP = {1: 0.8057}
 
-# averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C without mismatch
-TYPICAL_MEANS = {1: (-0.50436, 0.00036, 0.50436)}
+# averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C in the same run
+TYPICAL_MEANS = {1: (-0.473474, -0.00169574, 0.470325)}
 
 
 def dump_steps(wave, tclk, tedge, vdd, wide):

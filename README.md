@@ -51,7 +51,7 @@ schematics. No model figure exists yet.
 | noise (estimate) | at most 35 nV/rtHz | 26.6 nV/rtHz (17.8 to 26.6) | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
 | power_tt | at most 2.0 mW | 0.966 mW | tt_1p20V_27C, wide | extracted int1 | met |
-| mismatch (project row) | at most 1.5 % FS each sample | 0.33 to 0.53 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met, see below |
+| mismatch (project row) | at most 1.5 % FS each sample | 2.80 to 3.34 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | pending |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 | dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
@@ -60,11 +60,7 @@ schematics. No model figure exists yet.
 The full scale at typical is about 6 % low in the wide range, because the C_D halves were trimmed
 to 8.85 um from an 8-clock dump bench and not from the converting loop, and the plate wiring of
 the drawn block does not follow the MIM corner, so the fast corner reads 5 %. A further trim of
-C_D on the converting loop is the next step (doc/failures/dac_plate_wiring.md). The mismatch
-samples add each sample's offsets and charge asymmetry to the typical means of an earlier
-convert run (-0.504, 0.000, +0.504), which the post script holds as constants; against this
-run's typical means they would read about 3 %, and the row only shows that mismatch moves the
-conversion by 0.1 to 0.6 % of full scale. Each noise figure is an estimate for a clocked circuit.
+C_D on the converting loop is the next step (doc/failures/dac_plate_wiring.md). The mismatch samples add each sample's offsets and charge asymmetry to the typical means of the same run. In that run the post script held the means and the nominal plate step of an earlier circuit and read 0.33 to 0.53 % FS; the constants now come from that run (the step as the mean over its 8 samples), and the same post, rerun on that run's own outputs, reads 2.80 to 3.34 % FS. Mismatch itself moves each sample by 0.1 to 0.5 % FS. Each noise figure is an estimate for a clocked circuit.
 OTA1 draws about 0.5 mW of the 0.97 mW.
 
 ![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
