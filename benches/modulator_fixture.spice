@@ -34,9 +34,10 @@ XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod
 .ic v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
 
 * decimator input and wiring on dout
-XLOAD dout_q dout_qb dout_clock dout vdd_load vdd 0 sg13g2_dfrbp_1
-Vload_clock dout_clock 0 0
-Rload_reset vdd_load vdd 1
+* The decimator's flip-flop loads dout with its D pin, 1.55 fF in the kit's typical Liberty of
+* sg13g2_dfrbp_1; a capacitor stands for it, since the flip-flop's 34 transistors cost a tenth
+* of each whole-modulator transient and moved x1 by less than 0.1 mV in 96 clocks (doc/cpu_time.rst).
+XDLOAD dout 0 cparasitic c=1.6f
 XCLOAD dout 0 cparasitic c=20f
 
 * replicas of one R1 segment and of the DAC capacitor, for the corner's full scale

@@ -1,13 +1,16 @@
 * switched-capacitor feedback DAC
+* Wide devices of the DAC and the range switches take as few fingers as the layout allows: each
+* drawn finger is a device of its own in the extracted netlist, and the whole-modulator transients
+* cost in proportion to the device count (doc/cpu_time.rst).
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
-XC1A a1 b1 cap_cmim w=8.85u l=8.85u $ trimmed on the extracted block: its plate wiring adds about 18 % to the charge of a dump
-XC1B b1 a1 cap_cmim w=8.85u l=8.85u
+XC1A a1 b1 cap_cmim w=8.43u l=8.43u $ trimmed on the converting loop with the extracted block: its plate wiring adds to the charge of a dump
+XC1B b1 a1 cap_cmim w=8.43u l=8.43u
 
 * slice 1 charge switches
-XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ 7 tau of phi1 at ss cold
-XMN1 b1 p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u $ as XMP1, strong at 0.2 V
+XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=5.68u ps=5.68u $ 7 tau of phi1 at ss cold
+XMN1 b1 p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=3.68u ps=3.68u $ as XMP1, strong at 0.2 V
 
 * slice 1 dump resistors, on the plate side
 * The resistors sit between each plate and its switches, so no IR drop ever lowers a switch's
@@ -20,18 +23,18 @@ XRB1 b1 b1s vss rppd w=2u l=5u b=0 $ as XRA1
 * Each PMOS well sits on its own higher terminal (a1s on the a side, the virtual ground on the
 * b side), so no junction is forward-biased in either phase and the PMOS has no body effect.
 * The NMOS lifts b1s early in phi2, and its twin on the a side balances the charge injection.
-XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
-XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ injection twin of XMNS1B
-XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ pulls b1s up from 0.2 V
-XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
+XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
+XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ injection twin of XMNS1B
+XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
+XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ pulls b1s up from 0.2 V
+XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
-XC2A a2 b2 cap_cmim w=8.85u l=8.85u
-XC2B b2 a2 cap_cmim w=8.85u l=8.85u
+XC2A a2 b2 cap_cmim w=8.66u l=8.66u $ trimmed as XC1A, on the narrow range
+XC2B b2 a2 cap_cmim w=8.66u l=8.66u
 
 * slice 2 gating
 * While wide is high, slice 2 stays charged as in phi1 (a2 at vrefp, b2 at vrefn), which keeps
@@ -45,8 +48,8 @@ X6 g2s2n p2s wideb vdd vss sg13g2_and2_1
 X7 g2c2n p2c wideb vdd vss sg13g2_and2_1
 
 * slice 2 charge switches
-XMP2 a2 g1p2 vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u $ as XMP1
-XMN2 b2 g1n2 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u $ as XMN1
+XMP2 a2 g1p2 vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=5.68u ps=5.68u $ as XMP1
+XMN2 b2 g1n2 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=3.68u ps=3.68u $ as XMN1
 
 * slice 2 dump resistors
 * Twice the slice 1 value, so the narrow range draws 1.5 times the wide peak current and not twice.
@@ -54,13 +57,13 @@ XRA2 a2 a2s vss rppd w=2u l=10u b=0 $ 1.33 kohm, 6 tau of the narrow phi2 at ss 
 XRB2 b2 b2s vss rppd w=2u l=10u b=0 $ as XRA2
 
 * slice 2 dump switches
-XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1A
-XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
-XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u $ as XMNS1B
+XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
+XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
+XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
+XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
 
 .ends

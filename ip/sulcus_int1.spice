@@ -1,4 +1,7 @@
 * sulcus first integrator
+* Wide devices of the DAC and the range switches take as few fingers as the layout allows: each
+* drawn finger is a device of its own in the extracted netlist, and the whole-modulator transients
+* cost in proportion to the device count (doc/cpu_time.rst).
 .subckt sulcus_int1 vinp vinn ox1p ox1n x1p x1n cmo1 cmi1 vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb vcm ib1 wide wideb vdd vss
 
 * input resistors, two segments a side, drawn ABBA with dummies
@@ -29,8 +32,8 @@ XC1N8 c1bn x1n cap_cmim w=25.75u l=25.75u
 
 * range switch
 * The switch is a long NMOS alone: at 0.6 V and ss cold a PMOS with its well at vdd adds little.
-XMRP c1bp wideb vgp vss sg13_lv_nmos w=72u l=0.5u ng=4 ad=12.24p as=18.36p pd=1.36u ps=38.04u   $ 0.24 kohm at 0.6 V at ss cold: the bank redistributes in 1 ns
-XMRN c1bn wideb vgn vss sg13_lv_nmos w=72u l=0.5u ng=4 ad=12.24p as=18.36p pd=1.36u ps=38.04u   $ as XMRP
+XMRP c1bp wideb vgp vss sg13_lv_nmos w=72u l=0.5u ng=2 ad=12.24p as=24.48p pd=0.68u ps=73.36u   $ 0.24 kohm at 0.6 V at ss cold: the bank redistributes in 1 ns
+XMRN c1bn wideb vgn vss sg13_lv_nmos w=72u l=0.5u ng=2 ad=12.24p as=24.48p pd=0.68u ps=73.36u   $ as XMRP
 
 * idle half of the bank
 * In the wide range the switched half is tied across itself to x1, so it carries no charge and

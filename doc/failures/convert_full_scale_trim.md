@@ -9,3 +9,26 @@ trimmed on a bench with held virtual grounds, was also about 1 % larger in the l
 needed. The R1 segments were shortened to 14.24 um (7.50 kOhm at tt) and C_D was trimmed by
 -1.5 % of its area (10.22 um halves), so that the full scale at typical is centred between the
 ranges. C_D must be trimmed again on the extracted first integrator.
+
+## On the extracted first integrator
+
+The clean-clone run of commit 20274fe read a conversion gain of 0.944 in the wide range and 0.968
+in the narrow range at tt_1p20V_27C (2.97 and 2.01 % FS), with the C_D halves at 8.85 um from the
+dump bench. The dump bench holds the virtual grounds nearly still, and in the loop two more terms
+add to each dump: the plate wiring, and the virtual-ground excursion while the dump lasts, which
+cuts the input current through R1 by the integral of the excursion over R1. For an integrator of
+unity-gain frequency wu that integral is about q/(C1 wu), a fraction 1/(R1 C1 wu) of the dump,
+roughly 3 % here; this is an estimate from that relation and was not measured on its own.
+
+The trim was therefore set on the converting loop, in two steps, each a pair of convert runs at
+tt_1p20V_27C (signoff sim on a scratch configuration with the convert deck's solver settings,
+gains from the corrected means of scripts/solver_compare.py):
+
+| C_D halves, slice 1 / slice 2 | Gain, wide | Gain, narrow | err_pct wide / narrow |
+|---|---|---|---|
+| 8.85 / 8.85 um (commit 20274fe) | 0.944 | 0.968 | 2.97 / 2.01 % FS |
+| 8.54 / 8.85 um | 0.984 | 0.979 | 1.07 / 1.54 % FS |
+| 8.43 / 8.66 um | 1.000 | 1.004 | 0.29 / 0.70 % FS |
+
+The delivered charge moved by about 0.6 of the MIM area's change, since the wiring and the
+excursion do not scale with the MIM. The narrow range keeps an offset of -0.5 % FS at typical.
