@@ -4,8 +4,7 @@
 .param tramp=100n
 .param tclock0={tramp+20n}
 .param tstart={tclock0+64*tclk}
-* 32 clocks after the 64 of the class-AB gates' settling: the row has a margin of two, and
-* the average over 32 clocks of a 0.25 FS input moves by well under 1 %
+* 32 clocks after the 64 of the class-AB gates' settling, which the row's margin of two allows
 .param tstop={tstart+32*tclk}
 .param tstep1={tstop} tstep2={tstop}
 .param vin0=0.1 vin1=0.1 vin2=0.1
@@ -14,12 +13,12 @@
 
 .include benches/modulator_fixture.spice
 
-* Solver of the long transients (doc/cpu_time.rst): trapezoidal integration with a looser
-* truncation-error tolerance cut the CPU time by 31 % against gear at reltol 1e-3 and moved the
-* chaos-corrected means by 0.05 to 0.13 % FS. rshunt puts 1 TOhm from every node to ground, so the
+* Solver of the long transients (doc/cpu_time.rst): gear at reltol 1e-3 with the 200 ps step.
+* Trapezoidal integration was a third faster but rang on the phase lines and stopped three of
+* the eight sign-off runs at the ss corners. rshunt puts 1 TOhm from every node to ground, so the
 * DAC's plates, which float in the gap between the phases, keep the matrix regular at
 * ss_1p08V_m20C (a leak of 1 pA against tens of microamps).
-.options method=trap reltol=1e-3 trtol=15 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)

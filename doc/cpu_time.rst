@@ -137,21 +137,26 @@ wide range, three to five at a time, of the circuit as committed (C_D trimmed, D
 No setting met the issue's test of 0.05 % FS against the setting then, not even the trapezoidal
 run at the default trtol, which moved the outer records by 0.06 to 0.11 % FS in the direction
 opposite to the trtol 15 run. The corrected mean itself does not resolve much better than
-0.1 % FS, because the resonator's leak through x2 is left in it. The convert and power benches
-take trapezoidal integration with trtol 15 and the 200 ps step (31 % less time, within 0.13 % FS
-of the old setting), and the 1 ns step is not used, since it moved the gain by 0.23 %. The
-decimator's flip-flop on dout became its D pin capacitance (1.55 fF in the kit's typical Liberty)
-in the fixture, and the DAC's switches and the C1 range switches take fewer, wider fingers
-(178 to 146 transistors in the extracted first integrator). OTA1 keeps its fingers
-(doc/failures/ota1_finger_count.md).
+0.1 % FS, because the resonator's leak through x2 is left in it.
+
+Trapezoidal integration with trtol 15 and the 200 ps step was then taken into the convert and
+power decks and run in the sign-off configuration at every corner (``signoff run`` of commit
+fe2b688). Three of the eight convert runs stopped with "timestep too small" at the ss corners
+(ss_1p08V_85C narrow at 5.14 us, ss_1p08V_m20C narrow at 11.8 us and wide at 8.06 us), each about
+1 ns after a crossed dump ended, with the phase lines ringing by 5 to 20 mV around zero, and
+ss_1p08V_85C wide read 5.87 % FS, where the gear runs of the earlier circuit read 1.56 %
+(doc/failures/trapezoidal_ringing.md). The convert and power decks went back to gear at
+reltol 1e-3 with the 200 ps step. What stays from this round: the decimator's flip-flop on dout
+became its D pin capacitance (1.55 fF in the kit's typical Liberty) in the fixture, the DAC's
+switches and the C1 range switches take fewer, wider fingers (178 to 146 transistors in the
+extracted first integrator), and the power bench averages 32 clocks instead of 64. OTA1 keeps
+its fingers (doc/failures/ota1_finger_count.md).
 
 **Solver failure at ss_1p08V_m20C, narrow.** The narrow convert run there stopped with
-"timestep too small" (trouble with node vdd) at 1.475 us with gear in the clean-clone run of
-commit 20274fe, and again with the trapezoidal setting. An 8-clock copy with ``rshunt=1e12`` (1 TOhm
-from every node to ground) ran through; the DAC's plates float in the gap between the phases. The
-convert and power decks now carry it.
-
-**Power.** The power bench averages 32 clocks after the 64 settling clocks instead of 64.
+"timestep too small" with gear in the clean-clone run of commit 20274fe. An 8-clock trapezoidal
+copy of the convert deck stopped the same way at 1.48 us (trouble with node vdd) and ran through
+with ``rshunt=1e12`` (1 TOhm from every node to ground); the DAC's plates float in the gap between
+the phases. The convert and power decks carry it with gear.
 
 The whole sign-off run
 ----------------------
