@@ -18,13 +18,13 @@ LEVELS = (-0.5, 0.0, 0.5)
 RANGES = {1: "wide"}
 
 # R1 a side and mean plate step of one dump at tt_1p20V_27C: means over the 8 samples of the
-# mismatch bench in the sign-off run of commit fe2b688 (the circuit of this commit's DAC and first
-# integrator), as no run without mismatch was made on that circuit
+# mismatch bench in the sign-off run of commit fe2b688, whose PMOS dump switches had two fingers;
+# not read again since they went back to four (signoff/pending)
 TYPICAL_R1 = {1: 7505.4}
 TYPICAL_STEP = {1: 0.79360}
 
-# averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C, wide, on the same
-# circuit with the convert deck's gear setting (signoff sim of the convert bench, commit after fe2b688)
+# averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C, wide, on that circuit
+# with the convert deck's gear setting (signoff sim of the convert bench, commit 09b678c)
 TYPICAL_MEANS = {1: (-0.504845, -0.00278585, 0.500121)}
 
 

@@ -148,8 +148,10 @@ ss_1p08V_85C wide read 5.87 % FS, where the gear runs of the earlier circuit rea
 (doc/failures/trapezoidal_ringing.md). The convert and power decks went back to gear at
 reltol 1e-3 with the 200 ps step. What stays from this round: the decimator's flip-flop on dout
 became its D pin capacitance (1.55 fF in the kit's typical Liberty) in the fixture, the DAC's
-switches and the C1 range switches take fewer, wider fingers (178 to 146 transistors in the
-extracted first integrator), and the power bench averages 32 clocks instead of 64. OTA1 keeps
+charge switches, its NMOS twins and the C1 range switches take fewer, wider fingers (178 to 162
+transistors in the extracted first integrator), and the power bench averages 32 clocks instead of
+64. The PMOS dump switches went to two fingers as well, which left charge on C_D at the ss
+corners, and are back at four (doc/failures/dac_dump_fingers.md). OTA1 keeps
 its fingers (doc/failures/ota1_finger_count.md).
 
 **Solver failure at ss_1p08V_m20C, narrow.** The narrow convert run there stopped with

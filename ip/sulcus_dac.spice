@@ -1,7 +1,9 @@
 * switched-capacitor feedback DAC
-* Wide devices of the DAC and the range switches take as few fingers as the layout allows: each
-* drawn finger is a device of its own in the extracted netlist, and the whole-modulator transients
-* cost in proportion to the device count (doc/cpu_time.rst).
+* The charge switches, the NMOS twins and the C1 range switches take as few fingers as the
+* layout allows: each drawn finger is a device of its own in the extracted netlist, and the
+* whole-modulator transients cost in proportion to the device count (doc/cpu_time.rst). The PMOS
+* dump switches keep four fingers: with two, the dump left 7 % of its charge on C_D at
+* ss_1p08V_85C in the wide range (doc/failures/dac_dump_fingers.md).
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
@@ -23,13 +25,13 @@ XRB1 b1 b1s vss rppd w=2u l=5u b=0 $ as XRA1
 * Each PMOS well sits on its own higher terminal (a1s on the a side, the virtual ground on the
 * b side), so no junction is forward-biased in either phase and the PMOS has no body effect.
 * The NMOS lifts b1s early in phi2, and its twin on the a side balances the charge injection.
-XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
+XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
 XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ injection twin of XMNS1B
-XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ pulls b1s up from 0.2 V
-XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
@@ -57,13 +59,13 @@ XRA2 a2 a2s vss rppd w=2u l=10u b=0 $ 1.33 kohm, 6 tau of the narrow phi2 at ss 
 XRB2 b2 b2s vss rppd w=2u l=10u b=0 $ as XRA2
 
 * slice 2 dump switches
-XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
-XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=2 ad=11.9p as=23.8p pd=0.68u ps=71.36u $ as XMS1A
+XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
 XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
 
 .ends
