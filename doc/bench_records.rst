@@ -76,6 +76,72 @@ The same bench at tt_1p20V_27C on commit 20274fe's predecessor (C_D halves of 9.
 first integrator, whose plate wiring adds to every dump. The halves were trimmed to 8.85 um from
 that comparison. The bench has not been run at every corner on the trimmed, extracted block.
 
+``make dump`` on the extracted first integrator of commit 09b678c (C_D halves 8.43 and 8.66 um,
+PMOS dump switches at two fingers) read, before it stopped at ss_1p08V_m20C, where the
+operating point of the bench failed in both ranges ("Transient op failed"); ff_1p32V_m20C was not
+reached. The charge ratio is against C_D times 0.8 V with the typical C_D of the post's constants,
+which belong to an earlier C_D, so only its changes across corners mean something.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Excursion, mV
+     - Residue, %
+     - Charge, fC
+   * - tt_1p20V_27C, wide
+     - 106.9
+     - 1.40
+     - 256.4
+   * - tt_1p20V_27C, narrow
+     - 202.3
+     - -3.45
+     - 463.6
+   * - ss_1p08V_85C, wide
+     - 91.3
+     - 10.05
+     - 238.8
+   * - ss_1p08V_85C, narrow
+     - 151.8
+     - 2.16
+     - 551.0
+
+The 10 % residue at ss_1p08V_85C wide led to doc/failures/dac_dump_fingers.md. The same bench on
+the schematic at ss_1p08V_85C wide (``--schematic``) read 7.39 % with the two-finger DAC, 1.21 %
+with the DAC of commit cfc7928 (four fingers, 8.85 um halves), 1.05 % with only the PMOS dump
+switches back at four fingers and 8.35 % with only the NMOS switches back.
+
+On the extracted first integrator of commit 3b71d17 (PMOS dump switches back at four fingers),
+``signoff sim ... dump`` read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Excursion, mV
+     - Residue, %
+     - Charge, fC
+   * - tt_1p20V_27C, wide
+     - 124.8
+     - 0.45
+     - 258.5
+   * - tt_1p20V_27C, narrow
+     - 213.1
+     - -3.65
+     - 462.8
+   * - ss_1p08V_85C, wide
+     - 113.6
+     - 1.58
+     - 261.4
+   * - ss_1p08V_85C, narrow
+     - 175.9
+     - -0.81
+     - 559.2
+
+ss_1p08V_m20C and ff_1p32V_m20C were not read on this circuit when this was written. The narrow
+range misses the 150 mV excursion target at both corners and the 0.7 % residue target at typical,
+and the wide range misses the residue target at ss_1p08V_85C; all stay open under L4.
+
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------
 

@@ -163,11 +163,19 @@ the phases. The convert and power decks carry it with gear.
 The whole sign-off run
 ----------------------
 
-The ``.ci/run`` on a clean clone of commit 20274fe took 56.5 minutes of wall time and 394 CPU
-minutes on this 8-core machine, against 60 minutes and the 150 CPU minutes set for this stage.
-The CPU figure is a defect that is not fixed. The times below are the wall times of each run in
-that run, read from the start and end of its files; each run is one thread on a busy machine, so
-they are close to its CPU time there.
+The ``.ci/run`` on a clean clone of commit 3b71d17 with an empty HOME took 50.9 minutes of wall
+time and 350 CPU minutes (349.0 user, 1.4 system) on this 8-core machine, against 60 minutes and
+the 150 CPU minutes set for this stage. The CPU figure is a defect that is not fixed. Per bench,
+from the start and end of each run's files in that run (each run is one thread on a loaded
+machine, so these are close to its CPU time there): convert 7 runs of 33 to 47 minutes and one
+that stopped after 74 s, 286 minutes in all; comp 30 runs of 39 to 65 s, 28.7 minutes; mismatch
+8 runs of 149 to 193 s, 23.1 minutes; pm_ota2 6.5, power 4.4 (one run of 32 clocks), pm_ota1 4.0
+and noise 3.5 minutes; the faults check 1.5 minutes; DRC, LVS and extraction of sulcus_int1 under
+half a minute each. No convert run was made alone at ss_1p08V_m20C, where the plan's ceiling of
+12 minutes is measured.
+
+The table below is the record of the clean-clone run of commit 20274fe, 56.5 minutes and 394 CPU
+minutes, kept for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -211,9 +219,8 @@ they are close to its CPU time there.
      - under 1 min
      - KLayout deck on one thread, Magic and netgen.
 
-The convert runs hold 326 of the 394 CPU minutes, the comparator samples 27 and the mismatch samples 24. A run at ss_1p08V_m20C alone, which
-the plan's ceiling of 12 minutes is measured on, was not made. Measured on 96 clocks of the same
-circuit, the kit's PSP and r3_cmc models cost about 13 us a device evaluation, and the logic
-(clock generator, comparator latch and flip-flop, DAC gating, the decimator's flip-flop on dout)
-holds more than half of the transistors. The next steps are fewer transistors in that logic and
-trtol, whose accuracy must first be measured as above.
+In that run the convert runs held 326 of the 394 CPU minutes, the comparator samples 27 and the
+mismatch samples 24. The next steps are fewer transistors in the logic (clock generator,
+comparator latch and flip-flop, DAC gating), one operating point for the comparator's whole
+bisection, and the cause of the "timestep too small" stops (doc/failures/convert_timestep.md),
+which would let a looser setting be judged at every corner.

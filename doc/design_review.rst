@@ -4,7 +4,8 @@ Design review
 The plan of sulcus-modulator was reviewed by reading it against the specification before any
 circuit was drawn, and the findings R1 to R10 were fixed in the plan. S1 and S2 came from a second
 reading of the plan. L1 to L12 came from the review of the first whole circuit, P1 to P4 from the
-review of the revised plan, and D1 from the extracted first integrator. Each row names the case that fails, how serious it is, the fix, and the test or
+review of the revised plan, D1 and D2 from the extracted first integrator, D3 and D4 from the
+work on the CPU time, and X1 from the crossed corners. Each row names the case that fails, how serious it is, the fix, and the test or
 run in this repository that covers it. "Done" means the fix is in the circuit or bench and the named
 run has been made; "open" means the row stays on the pending list (``signoff/pending``).
 
@@ -111,13 +112,12 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The DAC dump was set by the switches, so the peak current and the virtual-ground excursion were far above the plan.
      - serious
      - A series rppd on the plate side of each switch sets tau, sized at ss_1p08V_m20C (switch 28 % of the path). OTA1 has a class-AB output for the peak current.
-     - make dump, recorded in doc/bench_records.rst at every corner in both ranges. Open: the narrow range exceeds the 150 mV excursion target at tt and ff.
+     - make dump, recorded in doc/bench_records.rst. Open: the narrow range exceeds the 150 mV excursion target at tt and ff; on the circuit of commit 09b678c the bench's operating point fails at ss_1p08V_m20C, and the committed DAC has not been run on it at every corner.
    * - L5
      - At ss_1p08V_m20C the integrators left their range during the records.
      - serious
      - L1, L6, L7 and the floating bank plates repaired.
-     - convert_corners at every corner in both ranges. The wide range converts at ss_1p08V_m20C
-       (0.55 % FS). Open: the narrow range stops there with timestep too small at reltol 1e-3.
+     - convert_corners at every corner in both ranges: in the clean-clone run of commit 3b71d17 both ranges convert at ss_1p08V_m20C (1.94 % FS wide, 1.86 % narrow). Open: the tt_1p20V_27C wide run of that run stopped with timestep too small (doc/failures/convert_timestep.md).
    * - L6
      - OTA tails within 30 mV of triode at ss_1p08V_m20C.
      - moderate
@@ -136,18 +136,18 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
    * - L9, P1
      - CPU time of the sign-off run (363 CPU minutes).
      - moderate
-     - reltol 1e-3 in the long transients (measured on a short convert run), fewer fingers in the drawn devices, two R1 segments a side.
-     - doc/cpu_time.rst. Open: the run is above the 150 CPU minutes of this stage.
+     - reltol 1e-3 in the long transients (measured on a short convert run), fewer fingers in the drawn devices where they are not mirrors or dump switches, two R1 segments a side, the decimator's flip-flop on dout as its pin capacitance, 32 clocks in the power bench. Trapezoidal integration was measured and dropped (D3).
+     - doc/cpu_time.rst. Open: the clean-clone run of commit 3b71d17 took 350 CPU minutes against the 150 of this stage (50.9 minutes of wall time).
    * - L10
      - The pm and noise benches reached their operating points by the transient fallback.
      - moderate
      - Floating bank plates tied, nodesets at the integrator outputs and class-AB gates.
-     - signoff notes of the clean-clone run. Open: pm_ota2 and noise still note a fallback at
-       one corner (ss_1p08V_m20C, doc/failures/transient_operating_points.md).
+     - signoff notes of the sign-off runs. Open: pm_ota1, pm_ota2 and noise note a fallback at
+       ss_1p08V_m20C in the sign-off run of commit fe2b688 (doc/failures/transient_operating_points.md).
    * - L11
      - The noise bench's C_D replica was 10 % larger than C_D.
      - minor
-     - The replica is drawn as C_D: two 9.75 um halves of opposite orientation.
+     - The replica is drawn as C_D: two halves of opposite orientation, 9.75 um each, the MIM size that delivered the loop's charge before the drawn plate wiring was added; the drawn MIM halves are smaller (8.43 and 8.66 um) because the wiring carries the rest.
      - benches/noise.sp. Done.
    * - L12
      - The DAC dump PMOS wells were forward-biased by 0.4 V in phi1.
@@ -162,16 +162,25 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
    * - D1
      - The drawn first integrator's wiring loads OTA1's common-mode sense node and output, and costs its common-mode loop 5 to 10 degrees against the schematic.
      - serious
-     - Tracks 2 um apart and shared by nets that do not overlap, each resistor's quiet end on the short stub, a 300 fF sense bypass. A common-mode tail share of 5 units met the row but moved the output common mode 50 to 70 mV low and was taken back.
-     - pm_ota1_cm on the extracted block. Open at ff_1p32V_m20C narrow (54.0 deg).
+     - Tracks 2 um apart and shared by nets that do not overlap, each resistor's quiet end on the short stub, a 300 fF sense bypass. Six recorded attempts (doc/failures/layout_wiring_coupling.md): a common-mode tail share of 5 units met the row once but moved the output common mode 50 to 70 mV low; a 600 fF bypass and a 5-unit share with a 13-unit fixed tail each gained less than a degree on the present layout.
+     - pm_ota1_cm on the extracted block. Open at ff_1p32V_m20C narrow (53.2 deg in the sign-off run of commit fe2b688).
    * - D2
      - The plate wiring of C_D on the extracted block adds about 18 % to the charge of each dump, so the full scale at typical moved by about 20 %.
      - serious
-     - C_D halves trimmed from 9.75 to 8.85 um on the extracted block (dump bench, schematic against extracted).
-     - convert_tt and convert_corners on the extracted block. Open: the trim was set from the dump
-       bench, and the loop reads 2.97 % FS at typical in the wide range.
+     - C_D halves trimmed on the converting loop: 8.43 um in slice 1 and 8.66 um in slice 2 (doc/failures/convert_full_scale_trim.md).
+     - convert_tt and convert_corners on the extracted block: 0.79 % FS narrow at typical and 0.63 to 2.08 % FS at the other corners in the clean-clone run of commit 3b71d17. Open: that run's typical wide run stopped (L5).
    * - X1
-     - At the crossed corners ff, 1.08 V, 85 C (narrow) and ff, 1.32 V, -20 C with wcs passives (wide), OTA1's differential margin is 54.3 and 54.9 deg.
+     - At the crossed corners OTA1's common-mode margin is 51.2 to 54.6 deg (ff, 1.08 V, 85 C in both ranges; ss, -20 C with bcs passives, narrow) and its differential margin 54.6 deg (ff, 1.32 V, -20 C with wcs passives, wide), on the circuit of commit 09b678c.
      - moderate
      - None yet.
      - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open.
+   * - D3
+     - Trapezoidal integration in the convert runs stopped three of eight sign-off runs at the ss corners with timestep too small, with the phase lines ringing after each crossed dump.
+     - moderate
+     - The convert and power decks use gear at reltol 1e-3 again, with rshunt = 1e12 for the plates that float between the phases (doc/failures/trapezoidal_ringing.md).
+     - convert runs of the clean-clone run at every corner in both ranges.
+   * - D4
+     - PMOS dump switches cut from four to two fingers left 7 to 10 % of the charge on C_D at ss_1p08V_85C wide, and the conversion error rose to 5.7 % there and 15.9 % at ss_1p08V_m20C wide.
+     - serious
+     - The PMOS dump switches keep four fingers; the cause inside the device model was not found (doc/failures/dac_dump_fingers.md).
+     - dump bench on the schematic at ss_1p08V_85C wide; convert_corners in the clean-clone run.

@@ -29,38 +29,44 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit 20274fe (the last
-commit that changed a circuit, bench or script), unless its line says otherwise. That run took
-56.5 minutes on 8 cores and 394 CPU minutes. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF
-FAIL for sulcus, because the planted OTA2 fault had lost its first lines in a rewrite. The lines
-are back. The faults check itself was not run again; the patch was applied to a clean copy of the
-next commit, and pm_ota2 there read 35.7 and 36.7 deg at tt_1p20V_27C (`signoff sim`), so the row
-fails under the fault. The whole `.ci/run` was not repeated after that commit. sulcus_int1 is
-drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
-schematics. No model figure exists yet.
+Every figure below comes from the `.ci/run` made on a clean clone of commit 3b71d17 (the last
+commit that changed a circuit, bench or script) with an empty HOME, unless its line says
+otherwise. That run took 50.9 minutes on 8 cores and 350 CPU minutes. It ended SIGNOFF PASS for
+sulcus_int1 and SIGNOFF OPEN for sulcus, with every failing row on the pending list and the
+planted faults of both configurations caught (the crossed Miller capacitor of OTA2 by pm_ota2_dm,
+35.4 deg; the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and every bench that holds it
+simulates its extracted netlist; the other blocks are schematics. No model figure exists yet.
+The commit after 3b71d17 changed only documents and removed the mismatch row from the pending
+list, since that run met it; `.ci/run` was not repeated on it.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| convert_tt, wide | at most 1.5 % FS | 2.97 % FS (-0.4735, -0.0017, +0.4703) | tt_1p20V_27C | extracted int1 | pending |
-| convert_tt, narrow | at most 1.5 % FS | 2.01 % FS (-0.4886, -0.0042, +0.4799) | tt_1p20V_27C | extracted int1 | pending |
-| convert_corners | at most 3 % FS | wide: 0.55 (ss_1p08V_m20C), 1.56 (ss_1p08V_85C), 5.09 (ff_1p32V_m20C) % FS; narrow: 1.72 (ss_1p08V_85C), 2.93 (ff_1p32V_m20C) % FS, and at ss_1p08V_m20C the transient stops with timestep too small | ff_1p32V_m20C | extracted int1 | pending |
-| pm_ota1_dm | at least 55 deg | 58.4 deg (58.4 to 75.8) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota1_cm | at least 55 deg | 54.0 deg (54.0 to 65.5) | ff_1p32V_m20C, narrow | extracted int1 | pending |
-| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.7) | ff_1p32V_m20C, narrow | schematic | met |
-| pm_ota2_cm | at least 55 deg | 59.3 deg (59.3 to 66.4) | ff_1p32V_m20C, wide | schematic | met |
-| noise (estimate) | at most 35 nV/rtHz | 26.6 nV/rtHz (17.8 to 26.6) | ss_1p08V_85C | extracted int1 | met |
+| convert_tt, wide | at most 1.5 % FS | no figure: the transient stopped with timestep too small at 0.331 us | tt_1p20V_27C | extracted int1 | pending |
+| convert_tt, narrow | at most 1.5 % FS | 0.79 % FS (-0.5079, -0.0046, +0.4990) | tt_1p20V_27C | extracted int1 | met |
+| convert_corners | at most 3 % FS | wide: 0.79 (ss_1p08V_85C), 1.94 (ss_1p08V_m20C), 2.08 (ff_1p32V_m20C) % FS; narrow: 0.63 (ss_1p08V_85C), 0.82 (ff_1p32V_m20C), 1.86 (ss_1p08V_m20C), 0.79 (tt) % FS; tt wide as above | ff_1p32V_m20C, wide | extracted int1 | pending (tt wide) |
+| pm_ota1_dm | at least 55 deg | 57.95 deg (57.95 to 75.18) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_cm | at least 55 deg | 53.18 deg (53.18 to 64.69) | ff_1p32V_m20C, narrow | extracted int1 | pending |
+| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.66) | ff_1p32V_m20C, narrow | schematic | met |
+| pm_ota2_cm | at least 55 deg | 59.31 deg (59.31 to 66.37) | ff_1p32V_m20C, wide | schematic | met |
+| noise (estimate) | at most 35 nV/rtHz | 26.78 nV/rtHz (17.91 to 26.78) | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
-| power_tt | at most 2.0 mW | 0.966 mW | tt_1p20V_27C, wide | extracted int1 | met |
-| mismatch (project row) | at most 1.5 % FS each sample | 2.80 to 3.34 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | pending |
+| power_tt | at most 2.0 mW | 0.968 mW (32 clocks) | tt_1p20V_27C, wide | extracted int1 | met |
+| mismatch (project row) | at most 1.5 % FS each sample | 0.72 to 1.17 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met, with the typical constants of the earlier circuit (below) |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 | dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
 | decimator rows | | decimator not built | | | pending |
 
-The full scale at typical is about 6 % low in the wide range, because the C_D halves were trimmed
-to 8.85 um from an 8-clock dump bench and not from the converting loop, and the plate wiring of
-the drawn block does not follow the MIM corner, so the fast corner reads 5 %. A further trim of
-C_D on the converting loop is the next step (doc/failures/dac_plate_wiring.md). The mismatch samples add each sample's offsets and charge asymmetry to the typical means of the same run. In that run the post script held the means and the nominal plate step of an earlier circuit and read 0.33 to 0.53 % FS; the constants now come from that run (the step as the mean over its 8 samples), and the same post, rerun on that run's own outputs, reads 2.80 to 3.34 % FS. Mismatch itself moves each sample by 0.1 to 0.5 % FS. Each noise figure is an estimate for a clocked circuit.
+C_D was trimmed on the converting loop (doc/failures/convert_full_scale_trim.md), and the narrow
+range reads 0.79 % FS at typical, most of it an offset of -0.46 % FS. The wide run at typical gave no figure: the
+whole-modulator transient at reltol 1e-3 stops now and then with "timestep too small", and a
+30-clock copy of it ran through at reltol 1e-4 (doc/failures/convert_timestep.md). The mismatch
+post adds each sample's offsets and charge asymmetry to typical means and a typical plate step
+that it holds as constants; they were read on the circuit of commit 09b678c, whose PMOS dump
+switches had two fingers (doc/failures/dac_dump_fingers.md), because the typical wide run of
+commit 3b71d17 stopped. Its samples read 0.20 to 0.69 % FS on that earlier circuit (sign-off run
+of commit fe2b688 with the constants set afterwards). Each noise figure is an estimate for a
+clocked circuit.
 OTA1 draws about 0.5 mW of the 0.97 mW.
 
 ![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
@@ -117,7 +123,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
 | sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py` |
 | sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
-| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 9.75 um halves (347 fF, doubled narrow), charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
+| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.43 um halves in slice 1 and 2 x 8.66 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
 | sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, NMOS input pair, class-A output |
 | sulcus_sum | `ip/sulcus_sum.spice` | Ra, Rb and C_s, the passive summing network |
