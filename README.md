@@ -58,7 +58,7 @@ list, since that run met it; `.ci/run` was not repeated on it.
 | decimator rows | | decimator not built | | | pending |
 
 C_D was trimmed on the converting loop (doc/failures/convert_full_scale_trim.md), and the narrow
-range reads 0.79 % FS at typical, most of it an offset of -0.46 % FS. The wide run at typical gave no figure: the
+range reads 0.79 % FS at typical: an offset of -0.46 % FS and a gain 0.7 % high. The wide run at typical gave no figure: the
 whole-modulator transient at reltol 1e-3 stops now and then with "timestep too small", and a
 30-clock copy of it ran through at reltol 1e-4 (doc/failures/convert_timestep.md). The mismatch
 post adds each sample's offsets and charge asymmetry to typical means and a typical plate step
@@ -195,14 +195,16 @@ must fail LVS.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. |
-| power | `benches/power.sp` | analog_mw: supply and reference power over 64 clocks in the wide range |
+| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst); the decimator's flip-flop on dout is its D pin capacitance. |
+| power | `benches/power.sp` | analog_mw: supply and reference power over 32 clocks in the wide range, after 64 settling clocks |
 | pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Both margins are read at the highest unity-gain crossing, because the resonator's own crossing near 670 kHz is the intended noise-transfer resonance and not an amplifier margin. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. The devices of the extracted block are grouped by the nets they touch. |
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV |
 | mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample: OTA1's offset and R1 from operating points, the DAC charge of each state and the comparator threshold from 20 clocks of the whole modulator, referred to the conversion error through the loop's DC relations and added to the typical means of the convert bench |
 
-The measurement code of the post scripts has its own tests in `tests/`. The planted circuit fault
+The measurement code of the post scripts has its own tests in `tests/`, and so has
+`scripts/solver_compare.py`, which compares convert runs of different solver settings on means
+corrected for the first integrator's state change. The planted circuit fault
 (`tests/faults/ota2_miller_crossed.patch`, Miller capacitors of OTA2 returned to the wrong output)
 must fail the row pm_ota2_dm.
 

@@ -21,8 +21,10 @@ unity-gain frequency wu that integral is about q/(C1 wu), a fraction 1/(R1 C1 wu
 roughly 3 % here; this is an estimate from that relation and was not measured on its own.
 
 The trim was therefore set on the converting loop, in two steps, each a pair of convert runs at
-tt_1p20V_27C (signoff sim on a scratch configuration with the convert deck's solver settings,
-gains from the corrected means of scripts/solver_compare.py):
+tt_1p20V_27C (signoff sim on a scratch configuration, trapezoidal integration with trtol 15 and a
+1 ns step, which doc/cpu_time.rst shows moving the gain by about 0.2 % against the deck's gear
+setting; gains from the corrected means of scripts/solver_compare.py). The DAC's PMOS dump
+switches had two fingers in the runs of the last two rows (doc/failures/dac_dump_fingers.md):
 
 | C_D halves, slice 1 / slice 2 | Gain, wide | Gain, narrow | err_pct wide / narrow |
 |---|---|---|---|
@@ -31,4 +33,6 @@ gains from the corrected means of scripts/solver_compare.py):
 | 8.43 / 8.66 um | 1.000 | 1.004 | 0.29 / 0.70 % FS |
 
 The delivered charge moved by about 0.6 of the MIM area's change, since the wiring and the
-excursion do not scale with the MIM. The narrow range keeps an offset of -0.5 % FS at typical.
+excursion do not scale with the MIM. With the dump switches back at four fingers, the clean-clone
+run of commit 3b71d17 read 0.79 % FS in the narrow range at typical (gain 1.007, offset
+-0.46 % FS); its wide run at typical stopped (doc/failures/convert_timestep.md).
