@@ -1,7 +1,7 @@
 * sulcus first integrator
-* Wide devices of the DAC and the range switches take as few fingers as the layout allows: each
-* drawn finger is a device of its own in the extracted netlist, and the whole-modulator transients
-* cost in proportion to the device count (doc/cpu_time.rst).
+* The C1 range switches take two fingers of 36 um: each drawn finger is a device of its own in the
+* extracted netlist, and the whole-modulator transients cost in proportion to the device count
+* (doc/cpu_time.rst).
 .subckt sulcus_int1 vinp vinn ox1p ox1n x1p x1n cmo1 cmi1 vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb vcm ib1 wide wideb vdd vss
 
 * input resistors, two segments a side, drawn ABBA with dummies
