@@ -24,9 +24,11 @@ pytest:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# first integrator drawn from the kit's PCells
+# first integrator drawn from the kit's PCells, extracted, its fingers merged
 layout: setup
 	$(PYTHON) layout/int1.py
+	signoff extract layout/extract.toml sulcus_int1 --to build/extracted
+	$(PYTHON) scripts/merge_fingers.py build/extracted/sulcus_int1.spice build/extracted/sulcus_int1_merged.spice
 
 signoff: layout
 	signoff run $(CONFIG_INT1)

@@ -1,12 +1,10 @@
 * Comparator offset and decision time
 .param latch=0
 
-* supply, clock and range pin
+* supply and clock
 Vdd vdd 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} 0.3n 100p 100p 5.1083n 10.4167n)
 Rclk clks clk 50
-Vwide wides 0 {vdd}
-Rwide wides wide 1k
 
 * integrator outputs, through the closed-loop output resistance of the OTAs
 * The summing network takes x1 crossed, so x1n carries the positive half of vdiff.
@@ -21,43 +19,55 @@ Rx2p x2ps x2p 200
 Rx2n x2ns x2n 200
 Vss vss 0 0
 
-* summing network
+* place the summing network and comparator first
+* Mismatch is drawn instance by instance in netlist order. Keep Xsum and Xcomp first
+* and in this order, so that each seed keeps its comparator draw.
 Xsum x1p x1n x2p x2n sp sn vdd vss sulcus_sum
-
-* comparator and clock generator
 Xcomp sp sn ck q qb vdd vss sulcus_comp
-Xclk clk q wide ck p1 p1b p2s p2sb p2c p2cb wideb dout vdd vss sulcus_clkgen
 
-* feedback DAC on the phase lines, its virtual grounds held at vcm
-Vrefp refps 0 1.0
-Vrefn refns 0 0.2
-Rrefp refps vrefp 10
-Rrefn refns vrefn 10
-Rvgp vgp cm 100
-Rvgn vgn cm 100
-Xdac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss sulcus_dac
+* drive and load ck as in sulcus_clkgen
+* The delay line past t1, the phase decode and the DAC are left out, since they do
+* not reach ck or the comparator.
+XB1 clkn clk vdd vss sg13g2_inv_2
+XB2 ck clkn vdd vss sg13g2_inv_4
+XT1 t1 ck vdd vss sg13g2_inv_1
+XCB1 clkn vss cparasitic c=3f
+XCB2 ck vss cparasitic c=10f
+XCT1 t1 vss cparasitic c=3f
 
-* phase line wiring
-XL1 p1 vss cparasitic c=20f
-XL2 p1b vss cparasitic c=20f
-XL3 p2s vss cparasitic c=20f
-XL4 p2sb vss cparasitic c=20f
-XL5 p2c vss cparasitic c=20f
-XL6 p2cb vss cparasitic c=20f
-XL7 wideb vss cparasitic c=20f
+* load ck with the clock input of the decimator flop
+* Its first two stages have the sizes of sg13g2_inv_1, so two of those load ck as the flop does.
+XDN dckn ck vdd vss sg13g2_inv_1
+XDP dckp dckn vdd vss sg13g2_inv_1
 
-* decimator input on dout
-XDEC dq dqb ck dout vdd vdd vss sg13g2_dfrbp_1
+* load q as in sulcus_clkgen, less the phase decode
+XQB qbl q vdd vss sg13g2_inv_1
+XO dout q vdd vss sg13g2_buf_2
+XCQ q vss cparasitic c=5f
+XCQB qbl vss cparasitic c=2f
 XLD dout vss cparasitic c=20f
 
 * SR latch starts in a defined state
 .ic v(xcomp.set)={latch * vdd} v(xcomp.reset)={(1 - latch) * vdd}
+
+* start the comparator in reset and the bit register in the latch state
+* Without these the operating point fails plain Newton and falls back to gmin stepping.
+* The register is bistable while ck is low, so its internal nodes are set as well
+* (master net6 and net4, slave net5, net2 and net1 of sg13g2_dfrbp_1).
+.nodeset v(xcomp.xn)={vdd} v(xcomp.xp)={vdd} v(xcomp.outn)={vdd} v(xcomp.outp)={vdd}
+.nodeset v(xcomp.bufn)={vdd} v(xcomp.bufp)={vdd} v(xcomp.ckb)={vdd}
+.nodeset v(q)={latch * vdd} v(qb)={(1 - latch) * vdd}
+.nodeset v(xcomp.xf.net4)={latch * vdd} v(xcomp.xf.net5)={latch * vdd}
+.nodeset v(xcomp.xf.net6)={(1 - latch) * vdd} v(xcomp.xf.net2)={(1 - latch) * vdd}
+.nodeset v(xcomp.xf.net1)={(1 - latch) * vdd}
 
 .control
 * find the offset by bisection over 2^steps input codes, 10 uV apart
 * Each step reads the sign of the StrongARM outputs 1.6 ns after ck rises, which is
 * valid before the outputs have fully regenerated and keeps each step short. Steps
 * alter the sources in place, since alterparam and reset would parse the deck again.
+* Steps use the time grid of the decision-time runs, because the threshold moves by
+* about one code when the grid changes and the 10 uV runs must see the one found here.
 let vmin = -0.04
 let vmax = 0.04
 let steps = 13
@@ -74,7 +84,7 @@ while step < steps
   let half = -half
   alter vx1p dc = $&half
   alter vx2n dc = $&half
-  tran 100p 2.0n 0 200p
+  tran 20p 2.0n 0 20p
   let last = length(time) - 1
   let decision = v(xcomp.outp)[last] gt v(xcomp.outn)[last]
   echo "search $&step $&mid $&decision" >> search.txt
@@ -88,24 +98,31 @@ while step < steps
 end
 
 * decision time at both signs of each overdrive, latch started in the losing state
+* Runs are grouped by the starting state of the latch, so the deck is parsed again
+* only once. The step is limited to 20 ps because, without the activity of the
+* clock generator, 40 ps steps through regeneration put the decision about 10 ps early.
 let offset = vmin + (lo + 0.5) * lsb
 let overdrive = vector(4)
 let overdrive[0] = 1m
-let overdrive[1] = -1m
-let overdrive[2] = 10u
+let overdrive[1] = 10u
+let overdrive[2] = -1m
 let overdrive[3] = -10u
+let latch = 0
 let run = 0
-foreach name p1m n1m p10u n10u
-  let latch = overdrive[run] lt 0
-  alterparam latch = $&latch
-  reset
+foreach name p1m p10u n1m n10u
+  let start = overdrive[run] lt 0
+  if start ne latch
+    let latch = start
+    alterparam latch = $&latch
+    reset
+  end
   let half = (offset + overdrive[run]) / 2
   alter vx1n dc = $&half
   alter vx2p dc = $&half
   let half = -half
   alter vx1p dc = $&half
   alter vx2n dc = $&half
-  tran 20p 6.6n 0 40p
+  tran 20p 6.6n 0 20p
   wrdata tdec_$name v(ck) v(xcomp.set) v(xcomp.reset) v(q) v(sp) v(sn)
   destroy all
   let run = run + 1

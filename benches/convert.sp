@@ -17,13 +17,6 @@
 
 .include benches/modulator_fixture.spice
 
-* Solver of the long transients (doc/cpu_time.rst): gear at reltol 1e-3 with the 200 ps step.
-* Trapezoidal integration was a third faster but rang on the phase lines and stopped three of
-* the eight sign-off runs at the ss corners. rshunt puts 1 TOhm from every node to ground, so the
-* DAC's plates, which float in the gap between the phases, keep the matrix regular at
-* ss_1p08V_m20C (a leak of 1 pA against tens of microamps).
-.options method=gear reltol=1e-3 rshunt=1e12
-
 * The drawn first integrator is flat, so its inner nets are named as extracted (xota/gnp is xota_gnp).
 .control
 save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(vdd) i(vreplica_r) v(replica_c) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota_gnp) v(xdut.xint1.xota_gnn)

@@ -2,8 +2,10 @@
 .param wide=1
 .param tclk={1/(48e6*(1+wide))}
 .param tedge=0.3n
-.param clocks=21
-.param tstop={tedge+clocks*tclk}
+.param clocks=20
+* The post script counts whole clocks from the record length and the six-digit tclk it reads back,
+* so the record runs 0.1 ns past the last clock to keep that count at exactly 20.
+.param tstop={tedge+clocks*tclk+0.1n}
 .csparam tclk={tclk}
 .csparam tedge={tedge}
 .csparam tstop={tstop}
@@ -50,14 +52,39 @@ XCLOAD dout 0 cparasitic c=20f
 .nodeset v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
 
 .control
-* first virtual grounds at zero input: OTA1 offset
-op
-let vos1 = v(xdut.vg1p) - v(xdut.vg1n)
-let x1d = v(xdut.x1p) - v(xdut.x1n)
+* closed loop at zero input
+* The transient's own operating point keeps the default solver ladder, because some samples
+* converge by gmin stepping and others by source stepping, and the flip-flop state each one lands
+* in sets the first decisions of the loop.
+* chgtol is raised to 50 fC, which loosens the step control on the small charges of the logic, the
+* comparator and the switch fingers. The DAC and integrator capacitors hold far more, and no
+* operating point uses it. This moves the comparator threshold by up to 0.5 mV and the other
+* figures by less than 0.01 % FS.
+option klu chgtol=5e-14
+save v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.vg1p) v(xdut.vg1n) v(xdut.x1p) v(xdut.x1n)
+save v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
+save v(vinp) v(vinn) i(vsense_p) i(vsense_n)
+tran 20p $&tstop 0 100p
+
+* OTA1 offset from the first point
+let vos1 = v(xdut.vg1p)[0] - v(xdut.vg1n)[0]
+let x1d = v(xdut.x1p)[0] - v(xdut.x1n)[0]
 echo "vos1_v $&vos1" > mismatch_params.txt
 echo "x1_v $&x1d" >> mismatch_params.txt
+echo "tclk $&tclk" >> mismatch_params.txt
+echo "wide $&wide_pin" >> mismatch_params.txt
+echo "tedge $&tedge" >> mismatch_params.txt
+
+* The drawn first integrator is flat, so its inner nets are named as extracted (xdac/a1 is xdac_a1).
+* DAC charge in both states, plate voltage before and after each dump, and the summing node at each decision
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
 
 * R1 of each side at 0.1 V differential
+* Go straight to source stepping. The default ladder reaches the same R1, but in some samples only
+* after gmin stepping has failed, and R1 does not depend on the flip-flop state.
+option noopiter gminsteps=0
 alter Vinp dc = 0.65
 alter Vinn dc = 0.55
 op
@@ -65,17 +92,5 @@ let r1p = (v(vinp) - v(xdut.vg1p)) / i(vsense_p)
 let r1n = (v(vinn) - v(xdut.vg1n)) / i(vsense_n)
 echo "r1p_ohm $&r1p" >> mismatch_params.txt
 echo "r1n_ohm $&r1n" >> mismatch_params.txt
-echo "tclk $&tclk" >> mismatch_params.txt
-echo "wide $&wide_pin" >> mismatch_params.txt
-echo "tedge $&tedge" >> mismatch_params.txt
-alter Vinp dc = 0.6
-alter Vinn dc = 0.6
-
-* The drawn first integrator is flat, so its inner nets are named as extracted (xdac/a1 is xdac_a1).
-* DAC charge in both states, plate voltage before and after each dump, and the summing node at each decision
-tran 20p $&tstop 0 100p
-set wr_singlescale
-set wr_vecnames
-wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
 .endc
 .end

@@ -18,14 +18,11 @@ LEVELS = (-0.5, 0.0, 0.5)
 RANGES = {1: "wide"}
 
 # R1 a side and mean plate step of one dump at tt_1p20V_27C: means over the 8 samples of the
-# mismatch bench in the sign-off run of commit fe2b688, whose PMOS dump switches had two fingers;
-# not read again since they went back to four (signoff/pending)
-TYPICAL_R1 = {1: 7505.4}
-TYPICAL_STEP = {1: 0.79360}
-
+# mismatch bench on the circuit with C_D halves of 8.53 and 8.92 um and the merged extraction
+TYPICAL_R1 = {1: 7507.0}
+TYPICAL_STEP = {1: 0.80454}
 # averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C, wide, on that circuit
-# with the convert deck's gear setting (signoff sim of the convert bench, commit 09b678c)
-TYPICAL_MEANS = {1: (-0.504845, -0.00278585, 0.500121)}
+TYPICAL_MEANS = {1: (-0.50097, -0.0010901, 0.4977)}
 
 
 def dump_steps(wave, tclk, tedge, vdd, wide):

@@ -27,6 +27,14 @@ Vinn inn_source 0 PWL(0 0 {tramp} {0.6-vin0/2} {tstep1} {0.6-vin0/2} {tstep1+1n}
 Rinp inp_source vinp 25
 Rinn inn_source vinn 25
 
+* solver of the long transients
+* Gear at reltol 1e-3 with the 200 ps step (doc/cpu_time.rst). Trapezoidal integration rang on
+* the phase lines and stopped runs at the ss corners. trtol is lowered from 7 to 5.5, because a
+* comparator decision that ran into a 200 ps step stopped the typical run with a failed Newton
+* solve (doc/failures/convert_timestep.md). rshunt ties the DAC plates, which float between the
+* phases, to ground through 1 TOhm.
+.options method=gear reltol=1e-3 trtol=5.5 rshunt=1e12
+
 * device under test
 XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod
 

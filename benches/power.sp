@@ -13,13 +13,6 @@
 
 .include benches/modulator_fixture.spice
 
-* Solver of the long transients (doc/cpu_time.rst): gear at reltol 1e-3 with the 200 ps step.
-* Trapezoidal integration was a third faster but rang on the phase lines and stopped three of
-* the eight sign-off runs at the ss corners. rshunt puts 1 TOhm from every node to ground, so the
-* DAC's plates, which float in the gap between the phases, keep the matrix regular at
-* ss_1p08V_m20C (a leak of 1 pA against tens of microamps).
-.options method=gear reltol=1e-3 rshunt=1e12
-
 .control
 save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
 tran 20p $&tstop 0 200p

@@ -142,6 +142,66 @@ ss_1p08V_m20C and ff_1p32V_m20C were not read on this circuit when this was writ
 range misses the 150 mV excursion target at both corners and the 0.7 % residue target at typical,
 and the wide range misses the residue target at ss_1p08V_85C; all stay open under L4.
 
+With the extracted fingers merged into multi-finger devices and C_D trimmed again (halves of 8.53
+and 8.92 um, doc/failures/convert_full_scale_trim.md), ``make dump`` ran at every corner in both
+ranges, and the operating point converged at ss_1p08V_m20C this time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Excursion, mV
+     - Residue, %
+     - Charge, fC
+     - Ratio
+   * - tt_1p20V_27C, wide
+     - 125.7
+     - 0.61
+     - 257.2
+     - 0.928
+   * - tt_1p20V_27C, narrow
+     - 217.1
+     - -3.39
+     - 481.6
+     - 0.869
+   * - ss_1p08V_85C, wide
+     - 114.5
+     - 1.56
+     - 264.6
+     - 0.868
+   * - ss_1p08V_85C, narrow
+     - 180.3
+     - -0.72
+     - 567.4
+     - 0.930
+   * - ss_1p08V_m20C, wide
+     - 94.4
+     - 2.14
+     - 266.7
+     - 0.875
+   * - ss_1p08V_m20C, narrow
+     - 146.7
+     - 0.37
+     - 566.9
+     - 0.930
+   * - ff_1p32V_m20C, wide
+     - 147.7
+     - -2.55
+     - 226.7
+     - 0.908
+   * - ff_1p32V_m20C, narrow
+     - 242.2
+     - -5.61
+     - 388.1
+     - 0.777
+
+Against the design targets, the excursion exceeds 150 mV in the narrow range at tt_1p20V_27C,
+ss_1p08V_85C and ff_1p32V_m20C, the residue exceeds 0.7 % in six of the eight runs
+(all but tt_1p20V_27C wide and ss_1p08V_m20C narrow), and the
+delivered charge moves by -12 to +4 % from its typical value in the wide range, against 1.5 %.
+The charge follows the corner's MIM capacitance and reference, which the convert bench's full
+scale also follows, so convert_corners is the row that judges it. These targets stay open under L4.
+
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------
 

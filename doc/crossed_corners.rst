@@ -36,11 +36,11 @@ comparator and the clock generator, one mismatch sample) and dump (the DAC).
 Results
 -------
 
-Every figure below was read by ``make crossed`` on the circuit of commit 09b678c, with the first
-integrator extracted. That circuit had the PMOS dump switches at two fingers, which the next commit
-took back to four (doc/failures/dac_dump_fingers.md); pm_ota1 and dump see that change, and the
-crossed corners have not been run again on four fingers. Earlier figures, on the circuit of
-commit e20196e, are in this file's history.
+Every figure below was read by ``make crossed`` on the working tree that became the commit after
+1f1dfda: the first integrator extracted with its fingers merged into multi-finger devices
+(doc/failures/extracted_fingers.md), C_D halves of 8.53 and 8.92 um and the comparator bench cut
+down to the comparator and its clock buffer. Earlier figures, on the circuits of commits e20196e
+and 09b678c, are in this file's history.
 
 .. list-table::
    :header-rows: 1
@@ -50,60 +50,57 @@ commit e20196e, are in this file's history.
      - ss_1p08V_m20C_bcs
      - ff_1p32V_m20C_wcs
    * - pm_ota1 dm_deg, narrow / wide
-     - 56.0 / 65.8
-     - 65.0 / 66.0
-     - 66.5 / **54.6**
+     - 56.9 / 66.8
+     - 65.3 / 72.9
+     - 67.6 / **54.5**
    * - pm_ota1 cm_deg, narrow / wide
-     - **51.2** / **54.3**
-     - **54.6** / 56.7
-     - 61.0 / 66.6
+     - **54.0** / 57.0
+     - 57.2 / 59.4
+     - 64.1 / 69.8
    * - pm_ota1 gain at 1 kHz, narrow / wide
      - 50.8 / 51.9 dB
      - 53.6 / 54.1 dB
      - 57.8 / 57.8 dB
    * - pm_ota2 dm_deg, narrow / wide
-     - 64.3 / 72.3
-     - 65.9 / 73.7
+     - 64.4 / 72.3
+     - 65.9 / 73.6
      - 76.0 / 87.6
    * - pm_ota2 cm_deg, narrow / wide
      - 65.0 / 62.0
      - 64.4 / 60.9
      - 65.6 / 64.6
    * - noise vn_nv (estimate)
-     - 22.2 nV/rtHz
-     - 18.4 nV/rtHz
-     - 21.3 nV/rtHz
+     - 21.4 nV/rtHz
+     - 17.8 nV/rtHz
+     - 20.7 nV/rtHz
    * - comp decision at 1 mV, two mismatch samples
      - 0.64 to 0.66 ns
-     - 1.22 to 1.24 ns
-     - 0.54 to 0.56 ns
+     - 1.21 to 1.24 ns
+     - 0.53 to 0.55 ns
    * - comp offset, two mismatch samples
      - -3.6 and 6.1 mV
      - -4.9 and 5.2 mV
      - -5.4 and 7.2 mV
    * - dump excursion, narrow / wide
-     - **185** / 118 mV
-     - operating point failed
-     - **226** / 129 mV
+     - **202** / 136 mV
+     - **152** / operating point failed
+     - **235** / 140 mV
    * - dump residue, narrow / wide
-     - -0.53 / 0.88 %
-     - operating point failed
-     - -4.6 / -0.91 %
+     - -0.39 / 0.44 %
+     - -0.41 % / operating point failed
+     - **-4.7** / **-0.79** %
 
 What failed
 -----------
 
-- OTA1's common-mode margin misses 55 deg at ff_1p08V_85C in both ranges (51.2 and 54.3 deg) and
-  at ss_1p08V_m20C_bcs narrow (54.6 deg), as it misses at the locked corner ff_1p32V_m20C narrow
-  (pm_ota1_cm on the pending list, review row D1).
-- OTA1's differential margin misses at ff_1p32V_m20C_wcs wide (54.6 deg), where the larger
-  capacitors load the output. At ff_1p08V_85C narrow it now reads 56.0 deg (54.3 on the earlier
-  circuit).
-- The dump bench's operating point fails at ss_1p08V_m20C_bcs in both ranges, as it does at the
-  locked corner ss_1p08V_m20C on the same circuit (doc/bench_records.rst), so that corner gives no
-  dump figure.
-- The narrow-range dump excursion exceeds the 150 mV design target at ff_1p08V_85C and
-  ff_1p32V_m20C_wcs, as at the locked corners tt and ff; the residue at ff_1p32V_m20C_wcs narrow
-  (-4.6 %) is beyond the 0.7 % target.
+- OTA1's common-mode margin misses 55 deg at ff_1p08V_85C narrow (54.0 deg). With the merged
+  netlist the locked corners meet pm_ota1_cm (56.4 deg at ff_1p32V_m20C narrow), so this crossing
+  is the one case left below the limit.
+- OTA1's differential margin misses at ff_1p32V_m20C_wcs wide (54.5 deg), where the larger
+  capacitors load the output.
+- The dump bench's operating point fails at ss_1p08V_m20C_bcs in the wide range ("Transient op
+  failed"), while it converged at the locked corner ss_1p08V_m20C in both ranges.
+- The narrow-range dump excursion exceeds the 150 mV design target at all three crossings, and
+  the residue at ff_1p32V_m20C_wcs is beyond the 0.7 % target in both ranges.
 
 None of these is mended. They stay listed here and in the review table (X1).

@@ -7,8 +7,8 @@
 .subckt sulcus_dac vgp vgn vrefp vrefn p1 p1b p2s p2sb p2c p2cb wide vdd vss
 
 * slice 1 capacitor, two halves of opposite orientation
-XC1A a1 b1 cap_cmim w=8.43u l=8.43u $ trimmed on the converting loop with the extracted block: its plate wiring adds to the charge of a dump
-XC1B b1 a1 cap_cmim w=8.43u l=8.43u
+XC1A a1 b1 cap_cmim w=8.53u l=8.53u $ trimmed on the converting loop with the extracted block: its plate wiring adds to the charge of a dump
+XC1B b1 a1 cap_cmim w=8.53u l=8.53u
 
 * slice 1 charge switches
 XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=5.68u ps=5.68u $ 7 tau of phi1 at ss cold
@@ -35,8 +35,8 @@ XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.3
 XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
-XC2A a2 b2 cap_cmim w=8.66u l=8.66u $ trimmed as XC1A, on the narrow range
-XC2B b2 a2 cap_cmim w=8.66u l=8.66u
+XC2A a2 b2 cap_cmim w=8.92u l=8.92u $ trimmed as XC1A, on the narrow range
+XC2B b2 a2 cap_cmim w=8.92u l=8.92u
 
 * slice 2 gating
 * While wide is high, slice 2 stays charged as in phi1 (a2 at vrefp, b2 at vrefn), which keeps

@@ -36,3 +36,19 @@ The delivered charge moved by about 0.6 of the MIM area's change, since the wiri
 excursion do not scale with the MIM. With the dump switches back at four fingers, the clean-clone
 run of commit 3b71d17 read 0.79 % FS in the narrow range at typical (gain 1.007, offset
 -0.46 % FS); its wide run at typical stopped (doc/failures/convert_timestep.md).
+
+## After the finger merge
+
+Merging the extracted fingers into multi-finger devices (doc/failures/extracted_fingers.md)
+raised the conversion gain at tt_1p20V_27C to 1.014 in the wide range and 1.026 in the narrow
+range (corrected means, `signoff sim` of the convert bench on this tree), since the charge
+switches and dump switches lost part of their gate capacitance. C_D was trimmed once more with the
+same sensitivity of 0.6, and one pair of convert runs at tt_1p20V_27C with the deck's gear setting
+read the result:
+
+| C_D halves, slice 1 / slice 2 | Gain, wide | Gain, narrow | err_pct wide / narrow |
+|---|---|---|---|
+| 8.43 / 8.66 um, fingers merged | 1.014 | 1.026 | 0.88 / 1.74 % FS |
+| 8.53 / 8.92 um, fingers merged | 0.998 | 0.994 | 0.23 / 0.69 % FS |
+
+The narrow figure is now set by the offset of the middle record (-0.42 % FS), not by the gain.
