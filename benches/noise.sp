@@ -49,7 +49,7 @@ XINT2 x1p x1n x2p x2n x2p x2n cm2 cm2 vg1p vg1n vcm ib2 wide wideb vdd 0 sulcus_
 XSUM x1p x1n x2p x2n sp sn vdd 0 sulcus_sum
 
 * replicas for the corner's R1 and C_D
-* The C_D replica has the two halves of 9.75 um whose charge the drawn 8.85 um halves and their
+* The C_D replica has the two halves of 9.75 um whose charge the drawn halves of slice 1 and their
 * plate wiring deliver on the extracted block, so the kT/C line holds the switched wiring too.
 Vreplica_r replica_r 0 1
 XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0

@@ -15,7 +15,9 @@
 
 .control
 save v(vdd) i(vsupply) i(vrefp_source) i(vrefn_source)
-tran 20p $&tstop 0 200p
+* The 150 ps step is shorter than the convert bench's, because at 200 ps a slow comparator decision
+* stopped the typical run at 0.29 us (doc/failures/convert_timestep.md).
+tran 20p $&tstop 0 150p
 meas tran supply_a avg i(vsupply) from=$&tstart to=$&tstop
 meas tran refp_a avg i(vrefp_source) from=$&tstart to=$&tstop
 meas tran refn_a avg i(vrefn_source) from=$&tstart to=$&tstop

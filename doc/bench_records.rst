@@ -258,3 +258,40 @@ the 32-clock triangular mean of the bitstream stays within 0.05 of its final val
 The overload figure was read by the final post script from the waves of a run whose own post was
 an earlier version. The overload at wide = 0 and both benches at the other corners have not been
 run.
+
+Mismatch reference against a whole-circuit sample
+-------------------------------------------------
+
+The mismatch row refers each sample's offsets, R1 and DAC charges to the conversion error through
+the loop's DC relations (``benches/mismatch.sp``, ``benches/mismatch_post.py``). To check that
+reference, the convert bench ran once with mismatch at tt_1p20V_27C in the wide range, with the
+seed of mismatch sample 1, on a scratch configuration that holds the convert bench with the row's
+``samples`` key (``signoff sim ... convert --samples 2 --at wide=1``, commit 3532fef's circuit).
+Both benches place the modulator first in the deck, so the sample gets the same draw in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Whole circuit, sample 1
+     - Reference, sample 1
+     - Difference
+   * - -0.5 FS
+     - -0.50000
+     - -0.49994
+     - 0.006 % FS
+   * - 0
+     - -0.00351
+     - -0.00188
+     - 0.163 % FS
+   * - +0.5 FS
+     - +0.49358
+     - +0.49509
+     - 0.151 % FS
+
+The reference agrees with the transistors within 0.2 % of full scale, as the plan asks. On the
+chaos-corrected means of ``scripts/solver_compare.py`` (-0.50003, -0.00396, +0.49310) the
+differences are 0.009, 0.208 and 0.199 % FS, so the agreement is at the edge of what one
+256-clock record resolves. The second sample of that run did not give a figure, because the
+convert post script refuses a typical run whose R1 and C_D replicas read off their typical values,
+and in a mismatch run the replicas draw mismatch too.

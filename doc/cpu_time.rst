@@ -160,6 +160,41 @@ copy of the convert deck stopped the same way at 1.48 us (trouble with node vdd)
 with ``rshunt=1e12`` (1 TOhm from every node to ground); the DAC's plates float in the gap between
 the phases. The convert and power decks carry it with gear.
 
+Third round: merged fingers, cheaper comparator and mismatch benches
+--------------------------------------------------------------------
+
+**Merged fingers.** The extracted first integrator is now simulated with its parallel fingers
+merged into multi-finger devices (doc/failures/extracted_fingers.md), 78 transistors instead of
+162. On the first 0.33 us of the convert deck at tt_1p20V_27C wide, run alone, the analysis time
+fell from 55.5 s to 42.6 s (23 %). ``trtol = 5.5``, which the long transients now carry against
+the stops of doc/failures/convert_timestep.md, cost about 5 % on the same copy.
+
+**Convert runs.** The eight convert runs of this circuit before its last C_D trim ran four at a
+time beside the helpers' benches (load 3 to 7 on 8 cores), from the start and end of each run's
+files: 20 to 28 minutes in the wide range and 25 to 37 minutes in the narrow range, 213 minutes in
+all; the two runs at tt_1p20V_27C after the trim took 18 and 25 minutes with two running. The
+narrow runs cost more because their clocks are twice as long at the same 200 ps maximum step. No
+run was made alone at ss_1p08V_m20C; the two there took 24 (wide) and 32 minutes (narrow) four at
+a time, against the plan's ceiling of 12 minutes alone.
+
+**Comparator bench.** The bench now drives the comparator with the clock generator's buffer and
+loads ck and q as the modulator does, without the delay line, the phase decode, the DAC and the
+decimator flip-flop, which reach neither ck nor the comparator. Nodesets on the comparator and the
+bit register let each operating point converge without gmin stepping, the decision-time runs parse
+the deck again once instead of four times, and every transient uses a 20 ps step, since the
+threshold moved by one 10 uV code when the step changed. A sample took 11 to 15 s of ngspice CPU
+time at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_m20C, against 40 to 54 s before, on a loaded
+machine. Offsets stayed within one code of the old bench on four samples at typical and two at
+each of the other two corners, and decision times and kickback within 4 %.
+
+**Mismatch bench.** OTA1's offset is read at the transient's own operating point, the record is
+20 clocks (the post script had only ever read 19), KLU solves the transient, chgtol is 50 fC so that
+the step control leaves the small charges of the logic alone, and only the vectors read are saved.
+A sample took 42 to 57 s alone against 83 to 116 s for the old deck on the same circuit. vos1 and
+R1 are unchanged, the gain, offset and asymmetry terms and err_pct moved by less than 0.01 % FS,
+and the comparator threshold moved by up to 0.47 mV, which the loop's DC relations turn into
+about 0.003 % FS. Both decks ran all eight samples on the circuit of commit 3532fef.
+
 The whole sign-off run
 ----------------------
 

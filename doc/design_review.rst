@@ -4,8 +4,8 @@ Design review
 The plan of sulcus-modulator was reviewed by reading it against the specification before any
 circuit was drawn, and the findings R1 to R10 were fixed in the plan. S1 and S2 came from a second
 reading of the plan. L1 to L12 came from the review of the first whole circuit, P1 to P4 from the
-review of the revised plan, D1 and D2 from the extracted first integrator, D3 and D4 from the
-work on the CPU time, and X1 from the crossed corners. Each row names the case that fails, how serious it is, the fix, and the test or
+review of the revised plan, D1, D2 and D5 from the extracted first integrator, D3, D4 and D6 from
+the work on the CPU time and the long transients, and X1 from the crossed corners. Each row names the case that fails, how serious it is, the fix, and the test or
 run in this repository that covers it. "Done" means the fix is in the circuit or bench and the named
 run has been made; "open" means the row stays on the pending list (``signoff/pending``).
 
@@ -112,7 +112,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The DAC dump was set by the switches, so the peak current and the virtual-ground excursion were far above the plan.
      - serious
      - A series rppd on the plate side of each switch sets tau, sized at ss_1p08V_m20C (switch 28 % of the path). OTA1 has a class-AB output for the peak current.
-     - make dump, recorded in doc/bench_records.rst. Open: the narrow range exceeds the 150 mV excursion target at tt and ff; on the circuit of commit 09b678c the bench's operating point fails at ss_1p08V_m20C, and the committed DAC has not been run on it at every corner.
+     - make dump, recorded in doc/bench_records.rst, ran at every corner in both ranges on the circuit of commit 3532fef. Open: the narrow range exceeds the 150 mV excursion target at tt_1p20V_27C, ss_1p08V_85C and ff_1p32V_m20C (up to 242 mV), the residue exceeds 0.7 % in six of the eight runs (up to -5.6 % at ff_1p32V_m20C narrow), and the delivered charge moves by -12 to +4 % across corners against a 1.5 % target.
    * - L5
      - At ss_1p08V_m20C the integrators left their range during the records.
      - serious
@@ -147,7 +147,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
    * - L11
      - The noise bench's C_D replica was 10 % larger than C_D.
      - minor
-     - The replica is drawn as C_D: two halves of opposite orientation, 9.75 um each, the MIM size that delivered the loop's charge before the drawn plate wiring was added; the drawn MIM halves are smaller (8.43 and 8.66 um) because the wiring carries the rest.
+     - The replica is drawn as C_D: two halves of opposite orientation, 9.75 um each, the MIM size that delivered the loop's charge before the drawn plate wiring was added; the drawn MIM halves are smaller (8.53 and 8.92 um) because the wiring carries the rest.
      - benches/noise.sp. Done.
    * - L12
      - The DAC dump PMOS wells were forward-biased by 0.4 V in phi1.
@@ -163,14 +163,14 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The drawn first integrator's wiring loads OTA1's common-mode sense node and output, and costs its common-mode loop 5 to 10 degrees against the schematic.
      - serious
      - Tracks 2 um apart and shared by nets that do not overlap, each resistor's quiet end on the short stub, a 300 fF sense bypass. Six recorded attempts (doc/failures/layout_wiring_coupling.md): a common-mode tail share of 5 units met the row once but moved the output common mode 50 to 70 mV low; a 600 fF bypass and a 5-unit share with a 13-unit fixed tail each gained less than a degree on the present layout.
-     - pm_ota1_cm on the extracted block. Open at ff_1p32V_m20C narrow (53.2 deg in the sign-off run of commit fe2b688).
+     - pm_ota1_cm on the extracted block. With the fingers merged (D5) the row is met at every locked corner, 56.4 deg at ff_1p32V_m20C narrow, which leaves 1.4 deg. Simulated finger by finger, the same layout gave 53.2 deg there. Done, with a thin margin.
    * - D2
      - The plate wiring of C_D on the extracted block adds about 18 % to the charge of each dump, so the full scale at typical moved by about 20 %.
      - serious
-     - C_D halves trimmed on the converting loop: 8.43 um in slice 1 and 8.66 um in slice 2 (doc/failures/convert_full_scale_trim.md).
+     - C_D halves trimmed on the converting loop, and trimmed again after the finger merge (D5): 8.53 um in slice 1 and 8.92 um in slice 2 (doc/failures/convert_full_scale_trim.md).
      - convert_tt and convert_corners on the extracted block: 0.79 % FS narrow at typical and 0.63 to 2.08 % FS at the other corners in the clean-clone run of commit 3b71d17. Open: that run's typical wide run stopped (L5).
    * - X1
-     - At the crossed corners OTA1's common-mode margin is 51.2 to 54.6 deg (ff, 1.08 V, 85 C in both ranges; ss, -20 C with bcs passives, narrow) and its differential margin 54.6 deg (ff, 1.32 V, -20 C with wcs passives, wide), on the circuit of commit 09b678c.
+     - At the crossed corners OTA1's common-mode margin is 54.0 deg at ff, 1.08 V, 85 C narrow and its differential margin 54.5 deg at ff, 1.32 V, -20 C with wcs passives, wide; the dump bench's operating point fails at ss, -20 C with bcs passives, wide (circuit of commit 3532fef).
      - moderate
      - None yet.
      - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open.
@@ -184,3 +184,13 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - serious
      - The PMOS dump switches keep four fingers; the cause inside the device model was not found (doc/failures/dac_dump_fingers.md).
      - dump bench on the schematic at ss_1p08V_85C wide; convert_corners in the clean-clone run.
+   * - D5
+     - Magic's netlist simulated every drawn finger as a transistor of its own: 162 transistors in the extracted block against 52 devices in the schematic, about half of the transistors of a whole-modulator transient, and about 5 % more gate capacitance a finger than the kit's multi-finger model gives.
+     - moderate
+     - ``make layout`` merges parallel fingers into multi-finger devices with summed areas (``scripts/merge_fingers.py``), and both configurations simulate that netlist through ``extracted``; C_D was trimmed again (doc/failures/extracted_fingers.md).
+     - tests/test_merge_fingers.py; the lvs and pex checks of ``signoff/sulcus_int1.toml`` match the merged netlist against the schematic. Done.
+   * - D6
+     - A slow comparator decision whose SR latch turned within one 200 ps step made the Newton solve fail, left NaN in every node, and stopped the typical wide convert run at 0.331 us.
+     - serious
+     - trtol 5.5 in the long transients, which shortens the steps that the truncation-error test sets (doc/failures/convert_timestep.md). The failure is made less likely, not impossible.
+     - convert runs at every corner in both ranges; see L5.

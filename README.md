@@ -123,7 +123,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
 | sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py` |
 | sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
-| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.43 um halves in slice 1 and 2 x 8.66 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
+| sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.53 um halves in slice 1 and 2 x 8.92 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
 | sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, NMOS input pair, class-A output |
 | sulcus_sum | `ip/sulcus_sum.spice` | Ra, Rb and C_s, the passive summing network |
@@ -183,7 +183,12 @@ The ideal dynamic range of these loops, from the loop equations (`make coefficie
 lists the leaf cells, the benches, the planted fault of the circuits and one row of the project's
 own, mismatch. The rows run at the four locked corners (tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C,
 ff_1p32V_m20C), and those with `wide` at both ranges. sulcus_int1 has its layout key there with
-`parasitics = "c"`, so every bench that holds it simulates the extracted block. The other blocks
+`parasitics = "c"` and `extracted`, so every bench that holds it simulates the extracted block.
+`make layout` draws it, extracts it with `signoff extract layout/extract.toml sulcus_int1` (Magic),
+and merges the parallel fingers of that netlist into multi-finger devices
+(`scripts/merge_fingers.py`), the form the kit's transistor model expects; every extracted
+capacitor stays (doc/failures/extracted_fingers.md). The sign-off checks the merged netlist
+against the schematic. The other blocks
 are schematics, simulated with junction areas and `cparasitic` wire loads. Every bench feeds its
 signals through a source impedance with real edges and loads each block with its next stage.
 
@@ -195,12 +200,12 @@ must fail LVS.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst); the decimator's flip-flop on dout is its D pin capacitance. |
+| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, 0.8 V times the corner's R1·C_D over its typical value, read on replicas in the same run. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 and trtol 5.5 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst, doc/failures/convert_timestep.md); the decimator's flip-flop on dout is its D pin capacitance. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 32 clocks in the wide range, after 64 settling clocks |
 | pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Both margins are read at the highest unity-gain crossing, because the resonator's own crossing near 670 kHz is the intended noise-transfer resonance and not an amplifier margin. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. The devices of the extracted block are grouped by the nets they touch. |
-| comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV |
-| mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample: OTA1's offset and R1 from operating points, the DAC charge of each state and the comparator threshold from 20 clocks of the whole modulator, referred to the conversion error through the loop's DC relations and added to the typical means of the convert bench |
+| comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV, kickback. The comparator is driven and loaded as in the modulator, with the clock generator cut down to its clock buffer and the loads on ck and q. |
+| mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample: OTA1's offset from the first point and the DAC charge of each state and the comparator threshold from 20 clocks of the whole modulator, R1 from an operating point, referred to the conversion error through the loop's DC relations and added to the typical means of the convert bench |
 
 The measurement code of the post scripts has its own tests in `tests/`, and so has
 `scripts/solver_compare.py`, which compares convert runs of different solver settings on means
