@@ -143,8 +143,8 @@ range misses the 150 mV excursion target at both corners and the 0.7 % residue t
 and the wide range misses the residue target at ss_1p08V_85C; all stay open under L4.
 
 With the extracted fingers merged into multi-finger devices and C_D trimmed again (halves of 8.53
-and 8.92 um, doc/failures/convert_full_scale_trim.md), ``make dump`` ran at every corner in both
-ranges, and the operating point converged at ss_1p08V_m20C this time:
+and 8.92 um, doc/failures/convert_full_scale_trim.md; the circuit of commit 3532fef), ``make dump``
+ran at every corner in both ranges, and the operating point converged at ss_1p08V_m20C this time:
 
 .. list-table::
    :header-rows: 1

@@ -198,16 +198,57 @@ about 0.003 % FS. Both decks ran all eight samples on the circuit of commit 3532
 The whole sign-off run
 ----------------------
 
-The ``.ci/run`` on a clean clone of commit 3b71d17 with an empty HOME took 50.9 minutes of wall
-time and 350 CPU minutes (349.0 user, 1.4 system) on this 8-core machine, against 60 minutes and
-the 150 CPU minutes set for this stage. The CPU figure is a defect that is not fixed. Per bench,
-from the start and end of each run's files in that run (each run is one thread on a loaded
-machine, so these are close to its CPU time there): convert 7 runs of 33 to 47 minutes and one
-that stopped after 74 s, 286 minutes in all; comp 30 runs of 39 to 65 s, 28.7 minutes; mismatch
-8 runs of 149 to 193 s, 23.1 minutes; pm_ota2 6.5, power 4.4 (one run of 32 clocks), pm_ota1 4.0
-and noise 3.5 minutes; the faults check 1.5 minutes; DRC, LVS and extraction of sulcus_int1 under
-half a minute each. No convert run was made alone at ss_1p08V_m20C, where the plan's ceiling of
-12 minutes is measured.
+The ``.ci/run`` on a clean clone of commit f12b7bb with an empty HOME took 29.7 minutes of wall
+time and 218 CPU minutes (216.9 user, 1.0 system) on this 8-core machine, against 60 minutes and
+the 150 CPU minutes set for this stage. The CPU figure is still a defect. Per bench, from the start
+and end of each run's files in that run (each run is one thread on a loaded machine, so these are
+close to its CPU time there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert
+     - 4 corners x 2 ranges
+     - 21 to 22 min wide, 27 to 28 min narrow
+     - 196.5 min
+   * - comp
+     - 30 mismatch samples
+     - 7 to 14 s
+     - 4.7 min
+   * - mismatch
+     - 8 mismatch samples
+     - 36 to 44 s
+     - 5.4 min
+   * - power
+     - 1, at a 150 ps step
+     - 2.3 min
+     - 2.3 min
+   * - pm_ota1, pm_ota2, noise
+     - 8, 8, 4, and noise 4 more in ``signoff/sulcus_int1.toml``
+     - under 40 s
+     - about 4 min
+   * - faults, DRC, LVS, extraction
+     - OTA2 fault on pm_ota2; LVS of the drawn block with its fault
+     - under 1 min each
+     - about 2 min
+
+The clean-clone run of commit 3532fef before it gave the same figures in 30.4 minutes and 204 CPU
+minutes, except that its power run stopped (doc/failures/convert_timestep.md).
+
+The convert runs are 90 % of the run. Alone, the plan's ceiling of 12 minutes a convert run
+would need about 0.9 s a clock; these runs take 1.5 to 2 s a clock eight at a time. The profile above
+counted about 110 accepted time points a clock at four to five Newton iterations each, with the
+time in evaluating the transistor models (about 240 transistors after the merge, half of them in the clock generator and
+the comparator with its flip-flop). What is left to try is fewer transistors and edges in that
+logic, and a longer maximum step in the narrow range, whose clocks are twice as long; the second
+raises the risk of the solver stops of doc/failures/convert_timestep.md.
+
+The run of commit 3b71d17 before this round took 50.9 minutes and 350 CPU minutes, and that of
+commit 76f6557 45.7 minutes and 331.5 CPU minutes.
 
 The table below is the record of the clean-clone run of commit 20274fe, 56.5 minutes and 394 CPU
 minutes, kept for comparison.

@@ -36,8 +36,7 @@ comparator and the clock generator, one mismatch sample) and dump (the DAC).
 Results
 -------
 
-Every figure below was read by ``make crossed`` on the working tree that became the commit after
-1f1dfda: the first integrator extracted with its fingers merged into multi-finger devices
+Every figure below was read by ``make crossed`` on the circuit of commit 3532fef: the first integrator extracted with its fingers merged into multi-finger devices
 (doc/failures/extracted_fingers.md), C_D halves of 8.53 and 8.92 um and the comparator bench cut
 down to the comparator and its clock buffer. Earlier figures, on the circuits of commits e20196e
 and 09b678c, are in this file's history.

@@ -117,7 +117,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - At ss_1p08V_m20C the integrators left their range during the records.
      - serious
      - L1, L6, L7 and the floating bank plates repaired.
-     - convert_corners at every corner in both ranges: in the clean-clone run of commit 3b71d17 both ranges convert at ss_1p08V_m20C (1.94 % FS wide, 1.86 % narrow). Open: the tt_1p20V_27C wide run of that run stopped with timestep too small (doc/failures/convert_timestep.md).
+     - convert_tt and convert_corners at every corner in both ranges: in the clean-clone run of commit 3532fef all eight runs converted, at 0.23 to 1.97 % FS (1.90 % wide and 1.23 % narrow at ss_1p08V_m20C), and the largest swing of x1 and x2 from vcm stayed under the plan's 0.3 V. Done.
    * - L6
      - OTA tails within 30 mV of triode at ss_1p08V_m20C.
      - moderate
@@ -137,13 +137,12 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - CPU time of the sign-off run (363 CPU minutes).
      - moderate
      - reltol 1e-3 in the long transients (measured on a short convert run), fewer fingers in the drawn devices where they are not mirrors or dump switches, two R1 segments a side, the decimator's flip-flop on dout as its pin capacitance, 32 clocks in the power bench. Trapezoidal integration was measured and dropped (D3).
-     - doc/cpu_time.rst. Open: the clean-clone run of commit 3b71d17 took 350 CPU minutes against the 150 of this stage (50.9 minutes of wall time).
+     - doc/cpu_time.rst. Open: the clean-clone run of commit f12b7bb took 29.7 minutes of wall time and 218 CPU minutes against the 150 of this stage, 197 of them in the eight convert runs (21 to 28 minutes each, eight together). The merged fingers (D5) and the cheaper comparator and mismatch benches took the run down from 331 CPU minutes.
    * - L10
      - The pm and noise benches reached their operating points by the transient fallback.
      - moderate
      - Floating bank plates tied, nodesets at the integrator outputs and class-AB gates.
-     - signoff notes of the sign-off runs. Open: pm_ota1, pm_ota2 and noise note a fallback at
-       ss_1p08V_m20C in the sign-off run of commit fe2b688 (doc/failures/transient_operating_points.md).
+     - signoff notes of the sign-off runs. Open: in the clean-clone run of commit 3532fef pm_ota1 no longer notes a fallback, but pm_ota2 does, and so does the noise bench of ``signoff/sulcus_int1.toml`` at ss_1p08V_m20C, where gmin and source stepping stop on a singular matrix at the node between the two R1 segments (doc/failures/transient_operating_points.md).
    * - L11
      - The noise bench's C_D replica was 10 % larger than C_D.
      - minor
@@ -193,4 +192,4 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - A slow comparator decision whose SR latch turned within one 200 ps step made the Newton solve fail, left NaN in every node, and stopped the typical wide convert run at 0.331 us.
      - serious
      - trtol 5.5 in the long transients, which shortens the steps that the truncation-error test sets (doc/failures/convert_timestep.md). The failure is made less likely, not impossible.
-     - convert runs at every corner in both ranges; see L5.
+     - convert runs at every corner in both ranges; see L5. The power bench stopped the same way at typical in the clean-clone run of commit 3532fef and now runs at a 150 ps maximum step, which ran through in the clean-clone run of commit f12b7bb. Open in part: the setting lowers the chance of a stop, and any change of the circuit draws it again.

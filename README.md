@@ -29,45 +29,39 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit 3b71d17 (the last
-commit that changed a circuit, bench or script) with an empty HOME, unless its line says
-otherwise. That run took 50.9 minutes on 8 cores and 350 CPU minutes. It ended SIGNOFF PASS for
-sulcus_int1 and SIGNOFF OPEN for sulcus, with every failing row on the pending list and the
-planted faults of both configurations caught (the crossed Miller capacitor of OTA2 by pm_ota2_dm,
-35.4 deg; the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and every bench that holds it
-simulates its extracted netlist; the other blocks are schematics. No model figure exists yet.
-The commit after 3b71d17 changed only documents and removed the mismatch row from the pending
-list, since that run met it; `.ci/run` was not repeated on it.
+Every figure below comes from the `.ci/run` made on a clean clone of commit f12b7bb with an empty
+HOME. That run took 29.7 minutes on 8 cores and 218 CPU minutes, above the 150 set for this stage
+(doc/cpu_time.rst). It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every
+failing row on the pending list and the planted faults of both configurations caught (the crossed
+Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and
+every bench that holds it simulates its extracted netlist with the fingers merged; the other blocks
+are schematics. No model figure exists yet.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| convert_tt, wide | at most 1.5 % FS | no figure: the transient stopped with timestep too small at 0.331 us | tt_1p20V_27C | extracted int1 | pending |
-| convert_tt, narrow | at most 1.5 % FS | 0.79 % FS (-0.5079, -0.0046, +0.4990) | tt_1p20V_27C | extracted int1 | met |
-| convert_corners | at most 3 % FS | wide: 0.79 (ss_1p08V_85C), 1.94 (ss_1p08V_m20C), 2.08 (ff_1p32V_m20C) % FS; narrow: 0.63 (ss_1p08V_85C), 0.82 (ff_1p32V_m20C), 1.86 (ss_1p08V_m20C), 0.79 (tt) % FS; tt wide as above | ff_1p32V_m20C, wide | extracted int1 | pending (tt wide) |
-| pm_ota1_dm | at least 55 deg | 57.95 deg (57.95 to 75.18) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota1_cm | at least 55 deg | 53.18 deg (53.18 to 64.69) | ff_1p32V_m20C, narrow | extracted int1 | pending |
-| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.66) | ff_1p32V_m20C, narrow | schematic | met |
+| convert_tt | at most 1.5 % FS | 0.23 % FS wide (-0.5010, -0.0011, +0.4977), 0.69 % FS narrow (-0.5016, -0.0042, +0.4931) | tt_1p20V_27C, narrow | extracted int1 | met |
+| convert_corners | at most 3 % FS | wide: 0.83 (ss_1p08V_85C), 1.90 (ss_1p08V_m20C), 1.97 (ff_1p32V_m20C) % FS; narrow: 0.61 (ss_1p08V_85C), 1.23 (ss_1p08V_m20C), 1.53 (ff_1p32V_m20C) % FS; tt as above | ff_1p32V_m20C, wide | extracted int1 | met |
+| pm_ota1_dm | at least 55 deg | 60.03 deg (60.03 to 77.11) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_cm | at least 55 deg | 56.41 deg (56.41 to 67.2) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.67) | ff_1p32V_m20C, narrow | schematic | met |
 | pm_ota2_cm | at least 55 deg | 59.31 deg (59.31 to 66.37) | ff_1p32V_m20C, wide | schematic | met |
-| noise (estimate) | at most 35 nV/rtHz | 26.78 nV/rtHz (17.91 to 26.78) | ss_1p08V_85C | extracted int1 | met |
+| noise (estimate) | at most 35 nV/rtHz | 25.6 nV/rtHz (17.44 to 25.6) | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
 | power_tt | at most 2.0 mW | 0.968 mW (32 clocks) | tt_1p20V_27C, wide | extracted int1 | met |
-| mismatch (project row) | at most 1.5 % FS each sample | 0.72 to 1.17 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met, with the typical constants of the earlier circuit (below) |
+| mismatch (project row) | at most 1.5 % FS each sample | 0.13 to 0.49 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 | dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
 | decimator rows | | decimator not built | | | pending |
 
-C_D was trimmed on the converting loop (doc/failures/convert_full_scale_trim.md), and the narrow
-range reads 0.79 % FS at typical: an offset of -0.46 % FS and a gain 0.7 % high. The wide run at typical gave no figure: the
-whole-modulator transient at reltol 1e-3 stops now and then with "timestep too small", and a
-30-clock copy of it ran through at reltol 1e-4 (doc/failures/convert_timestep.md). The mismatch
-post adds each sample's offsets and charge asymmetry to typical means and a typical plate step
-that it holds as constants; they were read on the circuit of commit 09b678c, whose PMOS dump
-switches had two fingers (doc/failures/dac_dump_fingers.md), because the typical wide run of
-commit 3b71d17 stopped. Its samples read 0.20 to 0.69 % FS on that earlier circuit (sign-off run
-of commit fe2b688 with the constants set afterwards). Each noise figure is an estimate for a
-clocked circuit.
-OTA1 draws about 0.5 mW of the 0.97 mW.
+C_D was trimmed on the converting loop once more after the extracted fingers were merged
+(doc/failures/convert_full_scale_trim.md), and the conversion gain at typical is 0.998 (wide) and
+0.994 (narrow); the narrow figure is set by the middle record's offset of -0.42 % FS. The mismatch
+post adds each sample's offsets and charge asymmetry to the typical means of the convert bench and
+a typical plate step, read on this circuit; one whole-circuit convert sample with the seed of
+mismatch sample 1 agrees with that reference within 0.17 % FS (doc/bench_records.rst). Each noise
+figure is an estimate for a clocked circuit. OTA1 draws about 0.5 mW of the 0.97 mW. The CPU time
+of the sign-off run is above the 150 minutes set for this stage (doc/cpu_time.rst).
 
 ![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
 
@@ -146,7 +140,8 @@ devices (the amplifier at the left, the DAC at the right). Every terminal rises 
 stub to one Metal4 track of its net, and the tracks are 2 um apart. The input pair is split into
 halves drawn A B B A between dummies, R1 is drawn P N N P between dummy segments, and the C1 units
 alternate between the two sides. `python3 layout/int1.py --png doc/int1_layout.png` draws the
-picture below.
+picture below, last drawn from the layout of commit f12b7bb. `make layout` then extracts the block
+with Magic and merges its parallel fingers (see Verification).
 
 ![Layout of sulcus_int1 (transistor row at the bottom, tracks, passives above)](doc/int1_layout.png)
 

@@ -42,3 +42,16 @@ latch falls into a long step, but it does not remove the failure: no setting sho
 maximum step bounds the step at a latch edge. Whether a run stops is a matter of where the
 chaotic trajectory puts the slow decisions, so the sign-off runs themselves are the test of the
 setting.
+
+## After the fix
+
+In the clean-clone run of commit 3532fef all eight convert runs ran through, but the power bench,
+which shares the convert fixture and its solver options, stopped at tt_1p20V_27C at 0.291 us in
+exactly the same way: a slow decision, bufp falling by 0.3 V in the last accepted 200 ps step, and
+then NaN. A rerun inside the deck with a 100 ps step on a stop gave the figure (0.968 mW), but the
+sign-off tool counts the first attempt's "timestep too small" line in the log as a failed run, so
+that rerun is not used. The power bench runs at a 150 ps maximum step instead, which passed at
+typical in 3.2 CPU minutes. The convert runs keep 200 ps: ngspice repeats a run exactly, and the
+eight runs of this circuit passed, but any change to the circuit or the deck draws the stops again.
+Both stops came within the first 20 clocks after the supply ramp, where the loop starts at rest
+and the comparator sees inputs near zero.

@@ -17,3 +17,11 @@ Do not use the shunt as a workaround. It adds the thermal noise of 10 GOhm to ev
 capacitive node that noise is large in the band (it raised the noise figure by about 7 nV/rtHz with
 the floating plates). A corner-independent starting point for the common-mode loops, for example a
 .nodeset derived from a replica of XMG in the testbench, is the next thing to try.
+
+In the clean-clone run of commit 3532fef, on the extracted block with merged fingers, pm_ota1
+reached every operating point without the fallback (source stepping converged at ss_1p08V_m20C).
+pm_ota2 still noted the fallback once, and the noise bench of `signoff/sulcus_int1.toml` noted it
+at ss_1p08V_m20C, where gmin and source stepping each stop on a singular matrix at the node
+between the two R1 segments of the positive side (`xint1.net_247_5_83_2`). That node joins only
+two rppd resistors, so the singular matrix means that the kit's resistor model gave no conductance
+at some point of the stepping. It was not traced further.
