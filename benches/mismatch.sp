@@ -3,9 +3,7 @@
 .param tclk={1/(48e6*(1+wide))}
 .param tedge=0.3n
 .param clocks=20
-* The post script counts whole clocks from the record length and the six-digit tclk it reads back,
-* so the record runs 0.1 ns past the last clock to keep that count at exactly 20.
-.param tstop={tedge+clocks*tclk+0.1n}
+.param tstop={tedge+clocks*tclk}
 .csparam tclk={tclk}
 .csparam tedge={tedge}
 .csparam tstop={tstop}

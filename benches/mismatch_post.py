@@ -25,10 +25,15 @@ TYPICAL_STEP = {1: 0.80454}
 TYPICAL_MEANS = {1: (-0.50097, -0.0010901, 0.4977)}
 
 
+def whole_clocks(time, tclk, tedge):
+    """Clocks in the record, tolerant of the six digits that tclk is read back with."""
+    return int(np.floor((time[-1] - tedge) / tclk + 1e-3))
+
+
 def dump_steps(wave, tclk, tedge, vdd, wide):
     """Plate step and registered bit of every dump after the first."""
     time = wave["time"]
-    clock_count = int((time[-1] - tedge) / tclk)
+    clock_count = whole_clocks(time, tclk, tedge)
     if clock_count < 6:
         raise ValueError(f"record holds {clock_count} clocks, need 6 or more")
     plates = wave["v(xdut.xint1.xdac_a1)"] - wave["v(xdut.xint1.xdac_b1)"]
@@ -63,7 +68,7 @@ def decision_threshold(wave, tclk, tedge, vdd):
     the flip-flop registers on the next falling edge.
     """
     time = wave["time"]
-    clocks = np.arange(1, int((time[-1] - tedge) / tclk))
+    clocks = np.arange(1, whole_clocks(time, tclk, tedge))
     edges = tedge + clocks * tclk
     vsum = np.interp(edges - 50e-12, time, wave["v(xdut.sp)"] - wave["v(xdut.sn)"])
     bits = np.interp(edges + 0.75 * tclk, time, wave["v(dout)"]) > vdd / 2

@@ -33,7 +33,7 @@ def test_number_scales():
 
 
 def test_fingers_of_opposite_sense_merge_with_their_areas():
-    result, fingers = merge([HEAD, FIRST, SECOND, TAIL])
+    result, fingers, _ = merge([HEAD, FIRST, SECOND, TAIL])
     merged = devices(result)
     assert fingers == 2 and len(merged) == 1
     assert merged[0].split()[1:6] == ["a", "b", "c", "vss", "sg13_lv_nmos"]
@@ -63,7 +63,7 @@ def test_other_gate_or_length_stays_apart():
 def test_shorted_dummy_dropped_and_other_lines_kept():
     dummy = "X3 vss vss vss vss sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=1u l=0.13u"
     capacitor = "C1 a vss 1f"
-    result, fingers = merge([HEAD, FIRST, dummy, capacitor, TAIL])
+    result, fingers, _ = merge([HEAD, FIRST, dummy, capacitor, TAIL])
     assert fingers == 1
     assert capacitor in result and result[-1] == TAIL
     assert parameters(devices(result)[0])["ng"] == "1"
@@ -82,6 +82,11 @@ def test_garbled_transistor_fails(line):
 def test_missing_ends_fails():
     with pytest.raises(ValueError):
         merge([HEAD, FIRST])
+
+
+def test_second_subcircuit_fails():
+    with pytest.raises(ValueError):
+        merge([HEAD, FIRST, TAIL, HEAD.replace("cell", "other"), SECOND, TAIL])
 
 
 def test_command_fails_on_missing_or_empty_input(tmp_path):

@@ -102,3 +102,10 @@ def test_garbled_params_fail(tmp_path):
     path.write_text("vos1_v 1e-3\nr1p_ohm\n")
     with pytest.raises(ValueError):
         post.read_params(path, ("vos1_v", "r1p_ohm"))
+
+
+def test_clock_count_survives_rounded_tclk():
+    time = np.array([0.0, TEDGE + 20 * TCLK])
+    assert post.whole_clocks(time, TCLK * (1 + 2e-6), TEDGE) == 20
+    assert post.whole_clocks(time, TCLK * (1 - 2e-6), TEDGE) == 20
+    assert post.whole_clocks(np.array([0.0, TEDGE + 19.6 * TCLK]), TCLK, TEDGE) == 19
