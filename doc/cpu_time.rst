@@ -238,6 +238,9 @@ close to its CPU time there):
 
 The clean-clone run of commit 3532fef before it gave the same figures in 30.4 minutes and 204 CPU
 minutes, except that its power run stopped (doc/failures/convert_timestep.md).
+The clean-clone run of commit e659d02 after it gave the same figures in 36.6 minutes and 264 CPU
+minutes (262.3 user, 1.2 system); no circuit or deck that a convert run reads changed, so the
+rise is the machine's speed, which varies by about 25 % between spells.
 
 The convert runs are 90 % of the run. Alone, the plan's ceiling of 12 minutes a convert run
 would need about 0.9 s a clock; these runs take 1.5 to 2 s a clock eight at a time. The profile above

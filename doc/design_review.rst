@@ -137,7 +137,7 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - CPU time of the sign-off run (363 CPU minutes).
      - moderate
      - reltol 1e-3 in the long transients (measured on a short convert run), fewer fingers in the drawn devices where they are not mirrors or dump switches, two R1 segments a side, the decimator's flip-flop on dout as its pin capacitance, 32 clocks in the power bench. Trapezoidal integration was measured and dropped (D3).
-     - doc/cpu_time.rst. Open: the clean-clone run of commit f12b7bb took 29.7 minutes of wall time and 218 CPU minutes against the 150 of this stage, 197 of them in the eight convert runs (21 to 28 minutes each, eight together). The merged fingers (D5) and the cheaper comparator and mismatch benches took the run down from 331 CPU minutes.
+     - doc/cpu_time.rst. Open: the clean-clone run of commit f12b7bb took 29.7 minutes of wall time and 218 CPU minutes (commit e659d02: 36.6 and 264 on a slower spell) against the 150 of this stage, 197 of them in the eight convert runs (21 to 28 minutes each, eight together). The merged fingers (D5) and the cheaper comparator and mismatch benches took the run down from 331 CPU minutes.
    * - L10
      - The pm and noise benches reached their operating points by the transient fallback.
      - moderate

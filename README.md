@@ -31,7 +31,9 @@ function" (ISSCC 2005).
 
 Every figure below comes from the `.ci/run` made on a clean clone of commit f12b7bb with an empty
 HOME. That run took 29.7 minutes on 8 cores and 218 CPU minutes, above the 150 set for this stage
-(doc/cpu_time.rst). It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every
+(doc/cpu_time.rst). The clean-clone run of commit e659d02 (a mismatch post and finger-merge
+clean-up) gave every figure again unchanged, in 36.6 minutes and 264 CPU minutes on a slower spell
+of the machine. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every
 failing row on the pending list and the planted faults of both configurations caught (the crossed
 Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and
 every bench that holds it simulates its extracted netlist with the fingers merged; the other blocks
