@@ -1,6 +1,8 @@
 * pm_ota1 loop margins of the first integrator
 .param wide=1
 .include ip/sulcus_int2.spice
+.include ip/sulcus_bias.spice
+.csparam range_wide={wide}
 
 * supply, references and common mode
 Vdd vdd 0 {vdd}
@@ -31,13 +33,11 @@ Rp2c p2c_source p2c 100
 Vp2cb_source p2cb_source 0 {vdd}
 Rp2cb p2cb_source p2cb 100
 
-* bias sinks from a bench mirror, halved in the narrow range
-Iref1 vdd nref1 {10u*(1+wide)}
-XMR1 nref1 nref1 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMS1 ib1 nref1 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-Iref2 vdd nref2 {10u*(1+wide)}
-XMR2 nref2 nref2 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMS2 ib2 nref2 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* bias from sulcus_bias, 10 uA into ibias
+Ibias vdd ibias 10u
+XBIAS ibias wide ib1_bias ib2_bias vdd 0 sulcus_bias
+Vib1 ib1 ib1_bias 0
+Vib2 ib2 ib2_bias 0
 
 * input held at vcm through the source resistance
 Rinp vcm vinp 25
@@ -58,9 +58,21 @@ Iprobe_n 0 x1n dc 0 ac 0
 Vprobe_c cmi1 cmo1 dc 0 ac 0
 Iprobe_c 0 cmi1 dc 0 ac 0
 
-* operating point guess at the integrators' resting state
-.nodeset v(x1p)=0.6 v(x1n)=0.6 v(ox1p)=0.6 v(ox1n)=0.6 v(x2p)=0.6 v(x2n)=0.6
-.nodeset v(xint1.xota.gnp)=0.45 v(xint1.xota.gnn)=0.45
+* Start Newton at the resting state of every corner and range, so that no operating point
+* needs gmin or source stepping or the transient fallback. Nodes that hang from vdd follow it,
+* and the DAC's slice-2 gates take their logic levels in phi2.
+.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(ox1p)=0.6 v(ox1n)=0.6
+.nodeset v(cmo1)=0.42 v(cmi1)=0.42 v(cm2)={vdd-0.58}
+.nodeset v(ibias)=0.59 v(ib1)={vdd-0.55} v(ib2)={vdd-0.45}
+.nodeset v(xint1.xota.ap)={vdd-0.55} v(xint1.xota.an)={vdd-0.55}
+.nodeset v(xint1.xota.ccp)={vdd-0.55} v(xint1.xota.ccn)={vdd-0.55}
+.nodeset v(xint1.xota.gnp)=0.42 v(xint1.xota.gnn)=0.42 v(xint1.xota.nb)=0.33 v(xint1.xota.tail)=0.32
+.nodeset v(xint1.xota.pl)={vdd-0.65} v(xint1.xota.spl)={vdd-0.13}
+.nodeset v(xint2.xota.ap)={vdd-0.55} v(xint2.xota.an)={vdd-0.55}
+.nodeset v(xint2.xota.ccp)={vdd-0.55} v(xint2.xota.ccn)={vdd-0.55}
+.nodeset v(xint2.xota.nb)=0.35 v(xint2.xota.tail)=0.28
+.nodeset v(xint1.xdac.wideb)={(1-wide)*vdd} v(xint1.xdac.g1n2)={wide*vdd} v(xint1.xdac.g1p2)={(1-wide)*vdd}
+.nodeset v(xint1.xdac.g2s2)={wide*vdd} v(xint1.xdac.g2s2n)={(1-wide)*vdd} v(xint1.xdac.g2c2)={vdd} v(xint1.xdac.g2c2n)=0
 
 * tail replicas
 * Each replica copies the geometry of its tail in sulcus_ota1 and takes the tail's gate and
@@ -82,6 +94,13 @@ if v(vdd) < 0.5
 end
 echo "op_x1p = $&v(x1p)"
 echo "op_x1n = $&v(x1n)"
+let ib1_ua = 1e6 * i(vib1)
+let ib2_ua = 1e6 * i(vib2)
+echo "ib1_ua = $&ib1_ua"
+echo "ib2_ua = $&ib2_ua"
+
+* range of this run, for the post
+echo "wide $&range_wide" > pm_range.txt
 
 * tail headroom, VDS minus VDSAT
 let tail_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tail.nsg13_lv_nmos[vdss])
