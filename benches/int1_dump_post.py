@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DAC dump figures of the int1 dump bench."""
+"""DAC dump figures of the int1 dump bench"""
 
 import os
 import sys
@@ -7,20 +7,19 @@ from pathlib import Path
 
 import numpy as np
 
-from comp_post import crossings
-from convert_post import read_params, read_wave
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from comp_post import crossings  # noqa: E402
+from convert_post import read_params, read_wave  # noqa: E402
+from design.coefficients import REFERENCE  # noqa: E402
 
-# design values that the figures are referred to
-C_DAC = 347e-15
-C1_UNIT = 1e-12
 UNITS_WIDE = 4
-SWING = 0.8
 FIRST_DUMP = 4
 DUMPS = 4
+OUTPUT_DEVICES = {"xmop": "mop_i", "xmon": "mon_i", "xmopn": "mopn_i", "xmonn": "monn_i"}
 
 
 def phases(wave, vdd):
-    """Edges of every complete phi2 with the phi1 edges around it."""
+    """Edges of every complete phi2 with the phi1 and phi2 edges around it."""
     time = wave["time"]
     phi2 = np.maximum(wave["p2s"], wave["p2c"])
     p1_fall = crossings(time, wave["p1"], vdd / 2, False)
@@ -38,21 +37,66 @@ def phases(wave, vdd):
         previous_p1 = p1_rise[p1_rise < before[-1]]
         if next_p1.size == 0 or previous_p1.size == 0:
             continue
-        dumps.append({"p1_rise": previous_p1[-1], "p1_fall": before[-1], "p2_rise": start,
-                      "p2_fall": end, "next_p1_rise": next_p1[0]})
+        previous_p2 = p2_fall[p2_fall < previous_p1[-1]]
+        dumps.append({"p2_fall_before": previous_p2[-1] if previous_p2.size else None,
+                      "p1_rise": previous_p1[-1], "p1_fall": before[-1], "p2_rise": start, "p2_fall": end,
+                      "next_p1_rise": next_p1[0]})
     return dumps
+
+
+def across(wave, plate_a, plate_b, at):
+    return float(np.interp(at, wave["time"], wave[plate_a] - wave[plate_b]))
 
 
 def residue(wave, dump, plate_a, plate_b):
     """Voltage left on the DAC capacitor after phi2, as a share of what phi1 put on it."""
-    time = wave["time"]
-    across = wave[plate_a] - wave[plate_b]
     # both gaps hold the capacitor floating, so read it in the middle of each
-    start = np.interp((dump["p1_fall"] + dump["p2_rise"]) / 2, time, across)
-    end = np.interp((dump["p2_fall"] + dump["next_p1_rise"]) / 2, time, across)
+    start = across(wave, plate_a, plate_b, (dump["p1_fall"] + dump["p2_rise"]) / 2)
+    end = across(wave, plate_a, plate_b, (dump["p2_fall"] + dump["next_p1_rise"]) / 2)
     if abs(start) < 0.1:
         raise ValueError(f"{plate_a} holds {start:.3f} V before phi2")
     return end / start
+
+
+def integral(wave, name, start, end):
+    """Integral of one column between two times, by the trapezoid rule on the solver's points."""
+    time = wave["time"]
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, wave[name])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def held_charge(wave, dump, slices):
+    """Charge the drawn C_D holds at the reference voltage, from the phi1 before this dump.
+
+    Over a whole clock each plate network takes from its reference exactly what it later gives to
+    the virtual grounds, MIM and plate wiring alike. That charge over the plate step of phi1 is
+    the capacitance seen from the references, which is then taken at the full reference.
+    """
+    if dump["p2_fall_before"] is None:
+        raise ValueError(f"no phi2 before the phi1 at {dump['p1_rise']:.3e} s")
+    start = (dump["p2_fall_before"] + dump["p1_rise"]) / 2
+    end = (dump["p1_fall"] + dump["p2_rise"]) / 2
+    from_refp = integral(wave, "refp_i", start, end)
+    into_refn = integral(wave, "refn_i", start, end)
+    if from_refp <= 0 or into_refn <= 0:
+        raise ValueError(f"reference charges of {from_refp:.3e} and {into_refn:.3e} C in phi1 at {start:.3e} s")
+    steps = [across(wave, a, b, end) - across(wave, a, b, start) for a, b in slices]
+    step = float(np.mean(steps))
+    if min(steps) < 0.1:
+        raise ValueError(f"plate step of {min(steps):.3f} V in phi1 at {start:.3e} s")
+    return REFERENCE * (from_refp + into_refn) / 2 / step
+
+
+def window_mean(wave, values, start, end):
+    time = wave["time"]
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no points in the measured window")
+    points, values = time[inside], values[inside]
+    area = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2
+    return float(area / (points[-1] - points[0]))
 
 
 def analyse(wave, vdd, wide, slope):
@@ -62,6 +106,8 @@ def analyse(wave, vdd, wide, slope):
     time = wave["time"]
     dumps = dumps[FIRST_DUMP:FIRST_DUMP + DUMPS]
     slices = [("a1", "b1")] + ([("a2", "b2")] if wide < 0.5 else [])
+    first, last = dumps[0]["p1_fall"], dumps[-1]["next_p1_rise"]
+    window = (time >= first) & (time <= last)
 
     # worst residue over the dumps and slices
     residues = [residue(wave, dump, a, b) for dump in dumps for a, b in slices]
@@ -76,24 +122,41 @@ def analyse(wave, vdd, wide, slope):
         steps.append(abs(after - before))
     step = float(np.mean(steps))
 
-    # corner capacitance from the replica of one C1 unit, driven by a voltage ramp
+    # delivered charge on C1, whose unit a replica on a voltage ramp reads at this corner
     c1_unit = float(np.median(np.abs(wave["replica_i"])) / slope)
     units = UNITS_WIDE * (2 - round(wide))
     charge = units * c1_unit * step / 2
-    ideal = SWING * C_DAC * (2 - round(wide)) * c1_unit / C1_UNIT
+
+    # what the drawn C_D holds, read from the references in the same clocks
+    held = float(np.mean([held_charge(wave, dump, slices) for dump in dumps]))
+
+    # peak dump current in phi2, the held capacitance times the slew across the plates
+    capacitance = held / REFERENCE / len(slices)
+    slew = sum(np.gradient(wave[a] - wave[b], time) for a, b in slices)
+    phi2 = np.zeros_like(window)
+    for dump in dumps:
+        phi2 |= (time >= dump["p2_rise"]) & (time <= dump["p2_fall"])
+    dump_peak = capacitance * float(np.max(np.abs(slew[phi2])))
 
     # differential virtual-ground excursion over the same dumps
-    window = (time >= dumps[0]["p1_fall"]) & (time <= dumps[-1]["next_p1_rise"])
     vg = wave["vg1p"][window] - wave["vg1n"][window]
-    return {
+
+    figures = {
         "vg_excursion_mv": 1e3 * float(np.max(np.abs(vg))),
         "dump_residue_pct": 100 * float(worst),
         "dump_charge_fc": 1e15 * charge,
-        "dump_charge_ratio": charge / ideal,
+        "dump_held_fc": 1e15 * held,
+        "dump_charge_ratio": charge / held,
         "x1_step_mv": 1e3 * step,
         "c1_unit_ff": 1e15 * c1_unit,
         "phi2_ns": 1e9 * float(np.mean([d["p2_fall"] - d["p2_rise"] for d in dumps])),
+        "gnp_gnn_mv": 1e3 * window_mean(wave, wave["gnp"] - wave["gnn"], first, last),
+        "gates_nab_mv": 1e3 * window_mean(wave, (wave["gnp"] + wave["gnn"]) / 2 - wave["nab"], first, last),
+        "dump_peak_ua": 1e6 * dump_peak,
     }
+    for device, column in OUTPUT_DEVICES.items():
+        figures[f"{device}_peak_ua"] = 1e6 * float(np.max(np.abs(wave[column][window])))
+    return figures
 
 
 def main():
@@ -107,4 +170,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, OSError) as error:
+        print(f"int1_dump_post: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

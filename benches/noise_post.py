@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input-referred noise budget of the first integrator."""
+"""Input-referred noise budget of the first integrator"""
 
 import math
 import os
@@ -7,16 +7,19 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from design.coefficients import FULL_SCALE, REFERENCE  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
-GROUPS = (
-    ("r1", re.compile(r"xint1\.xr1")),
-    ("ota1", re.compile(r"xint1\.xota\.")),
-    ("int2", re.compile(r"xint2\.")),
-)
-# extracted first integrator: flat instances, grouped by the nets they touch
-EXTRACTED = re.compile(r"\.xint1\.(x\d+)(?:\.|_|$)")
+GROUPS = ("r1", "ota1", "dac", "bank", "int2", "other")
+INT1_DEVICE = re.compile(r"\.xint1\.([^.]+)\.")
+INT2_DEVICE = re.compile(r"\.xint2\.")
+TRANSISTOR = re.compile(r"nsg13_lv_[np]mos")
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+BLOCKS = {"sulcus_ota1": "ota1", "sulcus_dac": "dac"}
 R1_NETS = {"vinp", "vinn", "vgp", "vgn"}
-OTA1_PORTS = {"ox1p", "ox1n", "cmo1", "cmi1"}
+OTA1_PORTS = {"ox1p", "ox1n", "cmo1", "cmi1", "ib1"}
+BANK_NETS = {"c1bp", "c1bn"}
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -42,9 +45,11 @@ def read_params(path):
         if len(fields) != 2:
             raise ValueError(f"unparsed line in {path}: {line!r}")
         params[fields[0]] = float(fields[1])
-    for name in ("r1_ohm", "c_dac_f", "fclk"):
+    for name in ("r1_ohm", "fclk"):
         if name not in params:
             raise ValueError(f"{path} lacks {name}")
+        if not params[name] > 0:
+            raise ValueError(f"{path}: {name} is {params[name]}")
     return params
 
 
@@ -53,6 +58,11 @@ def density(total_rms, low, high):
     if high <= low:
         raise ValueError("empty band")
     return total_rms / math.sqrt(high - low)
+
+
+def dac_capacitance(r1, fclk):
+    """C_D that sets the specified full scale with this R1: FS / (2 R1 V_ref fs)."""
+    return FULL_SCALE / (2 * r1 * REFERENCE * fclk)
 
 
 def kt_c_term(r1, c_dac, fclk, kelvin):
@@ -82,54 +92,98 @@ def noise_gain(r1, c_dac, fclk):
     return 1 + 2 * r1 * c_dac * fclk
 
 
-def extracted_groups(text):
-    """Group of each device of an extracted sulcus_int1, from the nets that it touches.
+def _statements(text):
+    """Netlist lines with continuations joined and comments removed."""
+    statements = []
+    for line in text.splitlines():
+        line = line.split(" $")[0].split("\t$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
 
-    R1 is the poly resistors on the input and virtual-ground nets; OTA1 is every device on an
-    inner net of the amplifier or on its own ports.
+
+def _group_of_device(model, nodes):
+    nets = set(nodes)
+    if model in BLOCKS:
+        return BLOCKS[model]
+    if model == "rppd" and nets & R1_NETS:
+        return "r1"
+    if any(net.startswith("xota_") for net in nets) or nets & OTA1_PORTS:
+        return "ota1"
+    if any(net.startswith("xdac_") for net in nets):
+        return "dac"
+    if nets & BANK_NETS:
+        return "bank"
+    return None
+
+
+def device_groups(text):
+    """Group of every instance of sulcus_int1, by its whole instance name.
+
+    Schematic blocks go by their subcircuit; drawn devices by the nets they touch, since the
+    extracted and merged netlist names them X0, XM7 and so on. A transistor that fits no group
+    fails, so that OTA1 can never lose its devices to the rest.
     """
     groups = {}
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
+    inside = found = False
+    for statement in _statements(text):
+        fields = statement.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "sulcus_int1"
+            found = found or inside
             continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == "sulcus_int1"
+        if keyword.startswith(".ends"):
+            inside = False
             continue
-        if fields[0].lower() == ".ends" or not inside or not fields[0].lower().startswith("x"):
+        if not inside or keyword.startswith("."):
             continue
-        words = [word for word in fields if "=" not in word]
-        model, nodes = words[-1], words[1:-1]
-        if model == "rppd" and R1_NETS & set(nodes):
-            groups[fields[0].lower()] = "r1"
-        elif any(node.startswith("xota_") or node in OTA1_PORTS for node in nodes):
-            groups[fields[0].lower()] = "ota1"
+        if keyword.startswith("x"):
+            words = [word for word in fields if "=" not in word]
+            model, nodes = words[-1].lower(), [word.lower() for word in words[1:-1]]
+        else:
+            model, nodes = keyword[0], [word.lower() for word in fields[1:3]]
+        group = _group_of_device(model, nodes)
+        if group is None and model in MOS_MODELS:
+            raise ValueError(f"transistor {fields[0]} of sulcus_int1 ({' '.join(nodes)}) is in no group")
+        groups[keyword] = group or "other"
+    if not found:
+        raise ValueError("no subcircuit sulcus_int1 in the netlist")
+    if not groups:
+        raise ValueError("sulcus_int1 holds no device")
     return groups
 
 
-def group_of(name, extracted):
+def group_of(name, devices):
     """Device group of one noise generator name."""
-    match = EXTRACTED.search(name)
-    if match and match.group(1) in extracted:
-        return extracted[match.group(1)]
-    for group, pattern in GROUPS:
-        if pattern.search(name):
-            return group
+    match = INT1_DEVICE.search(name)
+    if match:
+        if match.group(1) not in devices:
+            raise ValueError(f"{name} is not a device of the netlist of sulcus_int1")
+        return devices[match.group(1)]
+    if INT2_DEVICE.search(name):
+        return "int2"
     return "other"
 
 
-def group_totals(values, low, high, extracted=None):
+def group_totals(values, low, high, devices):
     """In-band input-referred density of each device group, from ngspice's integrated totals."""
-    totals = {name: 0.0 for name, _ in GROUPS}
-    totals["other"] = 0.0
+    totals = {name: 0.0 for name in GROUPS}
     prefix = "inoise_total_"
-    devices = [name for name in values if name.startswith(prefix)]
     if "inoise_total" not in values:
         raise ValueError("no inoise_total")
-    leaves = _leaves(devices)
+    leaves = _leaves([name for name in values if name.startswith(prefix)])
+    ota1_transistors = 0
     for name in leaves:
-        totals[group_of(name, extracted or {})] += values[name] ** 2
+        group = group_of(name, devices)
+        totals[group] += values[name] ** 2
+        ota1_transistors += group == "ota1" and bool(TRANSISTOR.search(name))
+    if ota1_transistors == 0:
+        raise ValueError("no transistor noise was found in the ota1 group")
     grouped = sum(totals.values())
     total = values["inoise_total"] ** 2
     if not 0.9 * total <= grouped <= 1.1 * total:
@@ -142,13 +196,15 @@ def _leaves(devices):
     return [name for name in devices if not any(name.startswith(other + "_") for other in devices if other != name)]
 
 
-def budget(inband, dump, params, kelvin, low, high, extracted=None):
-    """Lines of the noise budget in nV/rtHz."""
-    groups = group_totals(inband, low, high, extracted)
+def budget(inband, dump, params, kelvin, low, high, devices):
+    """Lines of the noise budget in nV/rtHz, with C_D set by the full scale and this run's R1."""
+    groups = group_totals(inband, low, high, devices)
     for name in ("r1", "ota1"):
         if groups[name] <= 0:
             raise ValueError(f"no device of the {name} group was found")
-    r1, c_dac, fclk = params["r1_ohm"], params["c_dac_f"], params["fclk"]
+    r1, fclk = params["r1_ohm"], params["fclk"]
+    c_dac = dac_capacitance(r1, fclk)
+    gain = noise_gain(r1, c_dac, fclk)
     if "onoise_total" not in dump:
         raise ValueError("no onoise_total for the dump path")
     lines = {
@@ -156,12 +212,16 @@ def budget(inband, dump, params, kelvin, low, high, extracted=None):
         "dac_ktc_nv": kt_c_term(r1, c_dac, fclk, kelvin),
         "dac_sampled_nv": sampled_term(r1, c_dac, fclk,
                                        sampled_excess(dump["onoise_total"] ** 2, c_dac, kelvin)),
-        "ota1_nv": groups["ota1"] * noise_gain(r1, c_dac, fclk),
+        "ota1_nv": groups["ota1"] * gain,
+        "dac_switch_nv": groups["dac"],
+        "bank_nv": groups["bank"],
         "int2_nv": groups["int2"],
         "other_nv": groups["other"],
     }
     lines = {name: value * 1e9 for name, value in lines.items()}
     lines["vn_nv"] = math.sqrt(sum(value**2 for value in lines.values()))
+    lines["c_dac_ff"] = c_dac * 1e15
+    lines["noise_gain"] = gain
     return lines
 
 
@@ -170,12 +230,12 @@ def main():
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise SystemExit("SIGNOFF_TEMP is not set")
+    print(f"noise_post: reading {folder}", file=sys.stderr)
     params = read_params(folder / "noise_params.txt")
     inband = read_values(folder / "noise_inband.txt")
     dump = read_values(folder / "noise_dump.txt")
-    cells = folder / "cells.spice"
-    extracted = extracted_groups(cells.read_text()) if cells.exists() else {}
-    lines = budget(inband, dump, params, float(temperature) + 273.15, 10e3, 1296e3, extracted)
+    devices = device_groups((folder / "cells.spice").read_text())
+    lines = budget(inband, dump, params, float(temperature) + 273.15, 10e3, 1296e3, devices)
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
 

@@ -8,15 +8,52 @@ netlists and which view (schematic or extracted) it was read on.
 DAC charge into the first integrator (``make dump``)
 ----------------------------------------------------
 
-``benches/int1_dump.sp`` runs eight clocks of sulcus_int1 with its real loads (sulcus_int2,
+``benches/int1_dump.sp`` runs eight dumps of sulcus_int1 with its real loads (sulcus_int2,
 sulcus_sum and sulcus_comp), driven by sulcus_clkgen with a registered bit that alternates every
-clock, and a zero input through 25 Ohm. ``benches/int1_dump_post.py`` prints the peak differential
-excursion of the virtual grounds (design target 150 mV), the voltage left on C_D at the end of phi2
-as a share of what phi1 put there (target 0.7 %), and the delivered charge of a dump with its ratio
-to C_D times 0.8 V.
+clock, and a zero input through 25 Ohm. The run starts from the circuit's own operating point,
+found from nodesets at the resting state of both amplifiers, so OTA1 and its class-AB gates are
+settled before the first dump. No ``.ic`` holds the integrators. ``benches/int1_dump_post.py``
+reads the fifth to the eighth dump and prints these figures:
 
-The figures below were read with the DAC and OTA1 of commit c3cc281 and the OTA1 of that time,
-on the schematic, by the DAC's designer (``signoff sim ... dump --corner C --at wide=0,1``):
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Design target
+   * - ``vg_excursion_mv``
+     - peak differential excursion of the virtual grounds
+     - 150 mV or less
+   * - ``dump_residue_pct``
+     - voltage left on C_D at the end of phi2, as a share of what phi1 put there, worst dump and
+       slice
+     - 0.7 % or less
+   * - ``dump_charge_fc``
+     - charge of one dump on C1, from the step of x1 and a replica of one C1 unit
+     -
+   * - ``dump_held_fc``
+     - charge that the drawn C_D holds at 0.8 V with its plate wiring, read in the same run as the
+       charge each reference gives in phi1 over the plate step of that phi1
+     -
+   * - ``dump_charge_ratio``
+     - ``dump_charge_fc`` over ``dump_held_fc``
+     - within 1.5 % of 1
+   * - ``gnp_gnn_mv``, ``gates_nab_mv``
+     - mean of gnp minus gnn, and of the mean of both class-AB gates less nab, over the measured
+       dumps
+     -
+   * - ``dump_peak_ua``
+     - peak dump current, the held capacitance times the slew across the plates in phi2
+     -
+   * - ``xmop_peak_ua``, ``xmon_peak_ua``, ``xmopn_peak_ua``, ``xmonn_peak_ua``
+     - peak current of each class-AB output device of OTA1, from a replica driven with the
+       device's own gate and drain voltages
+     - 1.3 times ``dump_peak_ua`` or more
+
+The figures below were read on the extracted first integrator, with its fingers merged, of commit
+a2e9afc and the bench as it now stands, by ``signoff sim signoff/sulcus.toml dump --corner
+tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m20C,ff_1p32V_m20C --at wide=0,1 -j 2``. Every operating point
+converged without gmin or source stepping. Each run took about 98 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -24,183 +61,146 @@ on the schematic, by the DAC's designer (``signoff sim ... dump --corner C --at 
    * - Corner, range
      - Excursion, mV
      - Residue, %
-     - Charge, fC
+     - Delivered, fC
+     - Held, fC
      - Ratio
    * - tt_1p20V_27C, wide
-     - 136.8
-     - 0.48
-     - 260.6
-     - 0.940
+     - 133.3
+     - -0.19
+     - 262.4
+     - 259.4
+     - 1.012
    * - tt_1p20V_27C, narrow
-     - 235.2
-     - -2.59
-     - 484.5
-     - 0.874
+     - 207.1
+     - -1.35
+     - 526.1
+     - 533.8
+     - 0.986
    * - ss_1p08V_85C, wide
-     - 116.4
-     - 1.85
-     - 258.4
-     - 0.847
+     - 123.3
+     - -0.33
+     - 279.2
+     - 279.1
+     - 1.000
    * - ss_1p08V_85C, narrow
-     - 183.1
-     - 0.23
-     - 571.9
-     - 0.938
+     - 197.4
+     - -2.83
+     - 567.6
+     - 573.7
+     - 0.989
    * - ss_1p08V_m20C, wide
-     - 90.8
-     - 2.37
-     - 290.4
-     - 0.953
+     - 101.8
+     - 1.33
+     - 274.9
+     - 278.3
+     - 0.988
    * - ss_1p08V_m20C, narrow
-     - 141.7
-     - 0.40
-     - 570.4
-     - 0.936
+     - 169.3
+     - -1.13
+     - 571.4
+     - 572.0
+     - 0.999
    * - ff_1p32V_m20C, wide
-     - 148.5
-     - -0.13
-     - 238.9
-     - 0.957
+     - 137.2
+     - 0.19
+     - 245.3
+     - 239.9
+     - 1.023
    * - ff_1p32V_m20C, narrow
-     - 238.2
-     - -1.57
-     - 435.6
-     - 0.873
+     - 208.9
+     - 0.35
+     - 489.4
+     - 494.3
+     - 0.990
 
-With ideal virtual grounds the same DAC leaves at most 0.41 % on C_D at every corner, so the
-residues above 0.7 % and the excursions above 150 mV in the narrow range come from OTA1's settling
-after each dump and not from the DAC's time constant. Both stay open.
-
-The same bench at tt_1p20V_27C on commit 20274fe's predecessor (C_D halves of 9.75 um) gave
-247.8 fC (wide) and 479.6 fC (narrow) on the schematic and 309.1 fC and 565.9 fC on the extracted
-first integrator, whose plate wiring adds to every dump. The halves were trimmed to 8.85 um from
-that comparison. The bench has not been run at every corner on the trimmed, extracted block.
-
-``make dump`` on the extracted first integrator of commit 09b678c (C_D halves 8.43 and 8.66 um,
-PMOS dump switches at two fingers) read, before it stopped at ss_1p08V_m20C, where the
-operating point of the bench failed in both ranges ("Transient op failed"); ff_1p32V_m20C was not
-reached. The charge ratio is against C_D times 0.8 V with the typical C_D of the post's constants,
-which belong to an earlier C_D, so only its changes across corners mean something.
+The same runs read OTA1 as follows (currents in uA):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, range
-     - Excursion, mV
-     - Residue, %
-     - Charge, fC
+     - gnp - gnn, mV
+     - Gates - nab, mV
+     - Dump peak
+     - XMOP
+     - XMON
+     - XMOPN
+     - XMONN
    * - tt_1p20V_27C, wide
-     - 106.9
-     - 1.40
-     - 256.4
+     - -1.30
+     - 1.93
+     - 410.5
+     - 371.4
+     - 241.8
+     - 358.9
+     - 241.7
    * - tt_1p20V_27C, narrow
-     - 202.3
-     - -3.45
-     - 463.6
+     - -0.85
+     - 2.25
+     - 428.3
+     - 336.5
+     - 196.2
+     - 318.8
+     - 200.0
    * - ss_1p08V_85C, wide
-     - 91.3
-     - 10.05
-     - 238.8
+     - -1.69
+     - 2.02
+     - 310.1
+     - 281.6
+     - 198.5
+     - 275.9
+     - 198.2
    * - ss_1p08V_85C, narrow
-     - 151.8
-     - 2.16
-     - 551.0
-
-The 10 % residue at ss_1p08V_85C wide led to doc/failures/dac_dump_fingers.md. The same bench on
-the schematic at ss_1p08V_85C wide (``--schematic``) read 7.39 % with the two-finger DAC, 1.21 %
-with the DAC of commit cfc7928 (four fingers, 8.85 um halves), 1.05 % with only the PMOS dump
-switches back at four fingers and 8.35 % with only the NMOS switches back.
-
-On the extracted first integrator of commit 3b71d17 (PMOS dump switches back at four fingers),
-``signoff sim ... dump`` read:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, range
-     - Excursion, mV
-     - Residue, %
-     - Charge, fC
-   * - tt_1p20V_27C, wide
-     - 124.8
-     - 0.45
-     - 258.5
-   * - tt_1p20V_27C, narrow
-     - 213.1
-     - -3.65
-     - 462.8
-   * - ss_1p08V_85C, wide
-     - 113.6
-     - 1.58
-     - 261.4
-   * - ss_1p08V_85C, narrow
-     - 175.9
-     - -0.81
-     - 559.2
-
-ss_1p08V_m20C and ff_1p32V_m20C were not read on this circuit when this was written. The narrow
-range misses the 150 mV excursion target at both corners and the 0.7 % residue target at typical,
-and the wide range misses the residue target at ss_1p08V_85C; all stay open under L4.
-
-With the extracted fingers merged into multi-finger devices and C_D trimmed again (halves of 8.53
-and 8.92 um, doc/failures/convert_full_scale_trim.md; the circuit of commit 3532fef), ``make dump``
-ran at every corner in both ranges, and the operating point converged at ss_1p08V_m20C this time:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, range
-     - Excursion, mV
-     - Residue, %
-     - Charge, fC
-     - Ratio
-   * - tt_1p20V_27C, wide
-     - 125.7
-     - 0.61
-     - 257.2
-     - 0.928
-   * - tt_1p20V_27C, narrow
-     - 217.1
-     - -3.39
-     - 481.6
-     - 0.869
-   * - ss_1p08V_85C, wide
-     - 114.5
-     - 1.56
-     - 264.6
-     - 0.868
-   * - ss_1p08V_85C, narrow
-     - 180.3
+     - -0.86
+     - 2.72
+     - 320.0
+     - 240.5
+     - 162.4
+     - 234.2
+     - 164.1
+   * - ss_1p08V_m20C, wide
+     - -1.69
+     - 1.26
+     - 274.1
+     - 325.4
+     - 231.2
+     - 316.0
+     - 232.1
+   * - ss_1p08V_m20C, narrow
+     - -1.12
+     - 1.81
+     - 282.1
+     - 283.3
+     - 190.0
+     - 276.2
+     - 193.1
+   * - ff_1p32V_m20C, wide
      - -0.72
-     - 567.4
-     - 0.930
-   * - ss_1p08V_m20C, wide
-     - 94.4
-     - 2.14
-     - 266.7
-     - 0.875
-   * - ss_1p08V_m20C, narrow
-     - 146.7
-     - 0.37
-     - 566.9
-     - 0.930
-   * - ff_1p32V_m20C, wide
-     - 147.7
-     - -2.55
-     - 226.7
-     - 0.908
+     - 1.74
+     - 519.7
+     - 431.9
+     - 277.2
+     - 418.7
+     - 275.8
    * - ff_1p32V_m20C, narrow
-     - 242.2
-     - -5.61
-     - 388.1
-     - 0.777
+     - -0.36
+     - 1.84
+     - 567.0
+     - 388.7
+     - 219.1
+     - 369.8
+     - 222.7
 
-Against the design targets, the excursion exceeds 150 mV in the narrow range at tt_1p20V_27C,
-ss_1p08V_85C and ff_1p32V_m20C, the residue exceeds 0.7 % in six of the eight runs
-(all but tt_1p20V_27C wide and ss_1p08V_m20C narrow), and the
-delivered charge moves by -12 to +4 % from its typical value in the wide range, against 1.5 %.
-The charge follows the corner's MIM capacitance and reference, which the convert bench's full
-scale also follows, so convert_corners is the row that judges it. These targets stay open under L4.
+The class-AB gates stay within 3 mV of their resting level over the measured dumps, so these
+figures describe a settled OTA1. Against the design targets, the excursion exceeds 150 mV in the
+narrow range at every corner (169 to 209 mV), the residue exceeds 0.7 % in the narrow range at
+tt_1p20V_27C, ss_1p08V_85C and ss_1p08V_m20C and in the wide range at ss_1p08V_m20C, and the
+delivered charge is 2.3 % above what C_D holds at ff_1p32V_m20C in the wide range. No output device
+reaches 1.3 times the peak dump current at any corner. These stay open
+(doc/failures/dump_settled_targets.md).
+
+Earlier records of this bench started OTA1 from an ``.ic`` on x1, which left its class-AB gates
+unsettled, and are not repeated here.
 
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------
