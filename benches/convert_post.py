@@ -12,10 +12,10 @@ RECORD = 256
 RECORDS = 3
 INPUTS = (-0.5, 0.0, 0.5)
 TYPICAL_CORNER = "tt_1p20V_27C"
-# replica R1 segment and DAC capacitor read by the convert bench at tt_1p20V_27C
-TYPICAL_REPLICA_R = 1875.2
-TYPICAL_REPLICA_C = 348.99e-15
-REPLICA_TOLERANCE = 1e-3
+# DAC reference, vrefp minus vrefn
+REFERENCE = 0.8
+# x1 read for its steps this far into phase 1, in clocks
+STEP_PHASE = 0.3
 SETTLE_CM = 0.05
 SETTLE_DIFFERENTIAL = 0.5
 VCM = 0.6
@@ -26,7 +26,7 @@ SETTLE_PROBES = {
 }
 
 
-def read_params(path, names=("replica_r_ohm", "replica_c_f", "tclk", "tclock0", "tstart", "tramp")):
+def read_params(path, names=("replica_r_ohm", "refp_c", "refn_c", "tclk", "tclock0", "tstart", "tend", "tramp", "wide")):
     """Name and value pairs written by the deck, which must hold every name given."""
     params = {}
     for line in Path(path).read_text().splitlines():
@@ -62,14 +62,108 @@ def triangular_mean(values):
     return float(np.sum(weight * values) / np.sum(weight))
 
 
-def full_scale_ratio(corner, replica_r, replica_c, typical_r, typical_c):
-    """Corner full scale over the specified one: 1 at typical, else the R1 C_D ratio."""
-    ratio = replica_r * replica_c / (typical_r * typical_c)
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def plate_swing(wave, params, vdd):
+    """Mean voltage across C_D at the end of phase 1 less that at the end of phase 2.
+
+    Phase 1 ends where p1 falls; phase 2 ends in the gap before p1 rises, where the plates float.
+    In the narrow range both slices dump, and their swings are averaged.
+    """
+    slices = ("1",) if params["wide"] else ("1", "2")
+    probes = ["v(xdut.p1)"] + [f"v(xdut.xint1.xdac_{plate}{name})" for name in slices for plate in "ab"]
+    missing = [probe for probe in probes if probe not in wave]
+    if missing:
+        raise ValueError(f"the wave lacks {', '.join(missing)}")
+    time = wave["time"]
+    start, stop = params["tstart"], params["tend"]
+    p1 = wave["v(xdut.p1)"]
+    charged = crossings(time, p1, vdd / 2, rising=False) - 100e-12
+    dumped = crossings(time, p1, vdd / 2, rising=True) - 50e-12
+    charged = charged[(charged > start) & (charged < stop)]
+    dumped = dumped[(dumped > start) & (dumped < stop)]
+    clocks = round((stop - start) / params["tclk"])
+    if min(charged.size, dumped.size) < clocks - 2:
+        raise ValueError(f"p1 switched {charged.size} and {dumped.size} times in {clocks} clocks")
+    swings = []
+    for name in slices:
+        across = wave[f"v(xdut.xint1.xdac_a{name})"] - wave[f"v(xdut.xint1.xdac_b{name})"]
+        swings.append(np.mean(sample(time, across, charged)) - np.mean(sample(time, across, dumped)))
+    return float(np.mean(swings))
+
+
+def held_charge(params, swing):
+    """Charge that the drawn C_D holds at the full reference, from the reference currents.
+
+    Each clock the DAC takes from vrefp and returns to vrefn what its plates lost since the
+    last phase 1, MIM and plate wiring alike, which scaled from the plate swing to the reference
+    is C_D times 0.8 V. It leaves out the charge that the dump switches' gates inject.
+    """
+    clocks = round((params["tend"] - params["tstart"]) / params["tclk"])
+    from_refp, into_refn = -params["refp_c"] / clocks, params["refn_c"] / clocks
+    if min(from_refp, into_refn) <= 0 or abs(from_refp - into_refn) > 0.1 * (from_refp + into_refn):
+        raise ValueError(f"reference charges of {from_refp:.4g} and {into_refn:.4g} C a clock do not match")
+    if not 0.5 * REFERENCE < swing < 1.05 * REFERENCE:
+        raise ValueError(f"plate swing of {swing:.4g} V")
+    return (from_refp + into_refn) / 2 * REFERENCE / swing
+
+
+def window_charge(time, current, start, stop):
+    """Charge a current carries from start to stop, trapezoidal on the solver's own points."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+
+
+def delivered_charge(steps, input_charges, x2, bits):
+    """Charge a dump delivers to each virtual ground, from the first integrator's steps.
+
+    Over a clock x1 (x1p less x1n) steps down by the differential charge that came in through R1
+    and by the resonator's, which follows x2, and up by twice the dump's charge for a one, all
+    over the same C1. A fit of the steps on the measured input charge, x2 and the bit gives C1
+    from the input and the dump's charge against it, whatever the drawn C1 holds.
+    """
+    steps, input_charges, x2, bits = (np.asarray(values, dtype=float) for values in (steps, input_charges, x2, bits))
+    if not steps.shape == input_charges.shape == x2.shape == bits.shape or steps.size < 8:
+        raise ValueError("steps, input charges, x2 and bits do not match")
+    columns = np.column_stack([input_charges, bits] + ([x2] if np.any(x2) else []))
+    scale = np.max(np.abs(columns), axis=0)
+    if np.any(scale == 0):
+        raise ValueError("the input charge or the bit never moves")
+    fit, *_ = np.linalg.lstsq(columns / scale, steps, rcond=None)
+    per_charge, per_bit = fit[0] / scale[0], fit[1] / scale[1]
+    if per_charge >= 0 or per_bit <= 0:
+        raise ValueError(f"x1 steps {per_charge:+.4g} V/C with the input and {per_bit:+.4g} V with a one")
+    return -per_bit / per_charge / 2
+
+
+def clock_steps(wave, starts, tclk):
+    """Step of x1 over each clock from each start, with the input charge and x2 of that clock."""
+    time = wave["time"]
+    for probe in ("i(vsense_p)", "i(vsense_n)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"):
+        if probe not in wave:
+            raise ValueError(f"the wave lacks {probe}")
+    bounds = np.append(starts, starts[-1] + tclk)
+    x1 = sample(time, wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"], bounds)
+    x2 = sample(time, wave["v(xdut.x2p)"] - wave["v(xdut.x2n)"], starts)
+    current = wave["i(vsense_p)"] - wave["i(vsense_n)"]
+    charges = np.array([window_charge(time, current, start, start + tclk) for start in starts])
+    return np.diff(x1), charges, x2
+
+
+def full_scale_ratio(corner, full_scale):
+    """Full scale the levels are held against, over the specified one: 1 at typical."""
     if corner == TYPICAL_CORNER:
-        if abs(ratio - 1.0) > REPLICA_TOLERANCE:
-            raise ValueError(f"replica reads {ratio:.5f} of its typical value at {corner}")
         return 1.0
-    return ratio
+    return full_scale / FULL_SCALE
 
 
 def sample(time, values, at):
@@ -118,7 +212,7 @@ def swing(wave, start, stop):
     return figures
 
 
-def analyse(wave, params, corner, typical_r, typical_c):
+def analyse(wave, params, corner):
     """Figures of one convert run."""
     time = wave["time"]
     tclk, tclock0, tstart = params["tclk"], params["tclock0"], params["tstart"]
@@ -130,8 +224,15 @@ def analyse(wave, params, corner, typical_r, typical_c):
     edges = tclock0 + 50e-12 + (first + np.arange(count)) * tclk
     bits = np.where(sample(time, wave["v(dout)"], edges + tclk) > vdd / 2, 1.0, -1.0)
 
-    ratio = full_scale_ratio(corner, params["replica_r_ohm"], params["replica_c_f"], typical_r, typical_c)
-    figures = {}
+    # charge of a dump, sampled in phase 1 after the dump has settled, and the full scale it sets
+    steps, input_charges, x2 = clock_steps(wave, edges + STEP_PHASE * tclk, tclk)
+    charge = delivered_charge(steps, input_charges, x2, bits)
+    held = held_charge(params, plate_swing(wave, params, vdd))
+    full_scale = 2 * charge * params["replica_r_ohm"] / tclk
+    ratio = full_scale_ratio(corner, full_scale)
+    figures = {"r1_ohm": params["replica_r_ohm"], "dac_charge_fc": 1e15 * charge,
+               "held_charge_fc": 1e15 * held, "fs_ratio": full_scale / FULL_SCALE}
+    x1 = wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"]
     errors = []
     for index, level in enumerate(INPUTS):
         mean = triangular_mean(bits[index * RECORD : (index + 1) * RECORD])
@@ -141,7 +242,6 @@ def analyse(wave, params, corner, typical_r, typical_c):
     figures["err_pct"] = max(errors)
 
     # first integrator at the record edges
-    x1 = wave["v(xdut.x1p)"] - wave["v(xdut.x1n)"]
     record_edges = tstart + np.arange(RECORDS + 1) * RECORD * tclk
     figures["x1_edge_v"] = float(np.max(np.abs(sample(time, x1, record_edges))))
 
@@ -177,7 +277,7 @@ def main():
         raise SystemExit("SIGNOFF_CORNER is not set")
     params = read_params(folder / "convert_params.txt")
     wave = read_wave(folder / "convert_wave.txt")
-    figures = analyse(wave, params, corner, TYPICAL_REPLICA_R, TYPICAL_REPLICA_C)
+    figures = analyse(wave, params, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -34,8 +34,12 @@ Vclock clock_source 0 PULSE(0 {vdd} {tedge} 100p 100p {tclk/2-100p} {tclk})
 Rclock clock_source clk 50
 
 * input through 25 ohm a side, with current sense
-Vinp inp_source 0 0.6
-Vinn inn_source 0 0.6
+* The input steps to +0.25 and then -0.25 FS after two clocks, so that the integrator's steps
+* carry the input's charge as well as the dump's and C1 drops out of the charge of a dump.
+Vinp inp_dc 0 0.6
+Vinn inn_dc 0 0.6
+Vstep_p inp_source inp_dc PWL(0 0 {tedge+2*tclk} 0 {tedge+2*tclk+1n} 0.05 {tedge+11*tclk} 0.05 {tedge+11*tclk+1n} -0.05)
+Vstep_n inn_source inn_dc PWL(0 0 {tedge+2*tclk} 0 {tedge+2*tclk+1n} -0.05 {tedge+11*tclk} -0.05 {tedge+11*tclk+1n} 0.05)
 Rinp inp_source inp_sense 25
 Rinn inn_source inn_sense 25
 Vsense_p inp_sense vinp 0
@@ -50,7 +54,7 @@ XCLOAD dout 0 cparasitic c=20f
 .nodeset v(xdut.xcomp.set)=0 v(xdut.xcomp.reset)={vdd}
 
 .control
-* closed loop at zero input
+* closed loop from zero input
 * The transient's own operating point keeps the default solver ladder, because some samples
 * converge by gmin stepping and others by source stepping, and the flip-flop state each one lands
 * in sets the first decisions of the loop.
@@ -60,8 +64,7 @@ XCLOAD dout 0 cparasitic c=20f
 * figures by less than 0.01 % FS.
 option klu chgtol=5e-14
 save v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.vg1p) v(xdut.vg1n) v(xdut.x1p) v(xdut.x1n)
-save v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
-save v(vinp) v(vinn) i(vsense_p) i(vsense_n)
+save v(xdut.x2p) v(xdut.x2n) i(vrefp_source) i(vrefn_source) v(vinp) v(vinn) i(vsense_p) i(vsense_n)
 tran 20p $&tstop 0 100p
 
 * OTA1 offset from the first point
@@ -73,11 +76,10 @@ echo "tclk $&tclk" >> mismatch_params.txt
 echo "wide $&wide_pin" >> mismatch_params.txt
 echo "tedge $&tedge" >> mismatch_params.txt
 
-* The drawn first integrator is flat, so its inner nets are named as extracted (xdac/a1 is xdac_a1).
-* DAC charge in both states, plate voltage before and after each dump, and the summing node at each decision
+* integrator steps and reference currents for the DAC charge of each dump, and the summing node at each decision
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
+wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) i(vsense_p) i(vsense_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vrefp_source) i(vrefn_source)
 
 * R1 of each side at 0.1 V differential
 * Go straight to source stepping. The default ladder reaches the same R1, but in some samples only

@@ -10,19 +10,14 @@ from functools import lru_cache
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convert_post import read_params, read_wave  # noqa: E402
-from design.coefficients import design  # noqa: E402
+from benches.convert_post import (RECORD, STEP_PHASE, clock_steps, delivered_charge, read_params, read_wave,  # noqa: E402
+                                  triangular_mean, window_charge)
+from design.coefficients import design, loop_for  # noqa: E402
 
 FULL_SCALE = 0.4
 LEVELS = (-0.5, 0.0, 0.5)
 RANGES = {1: "wide"}
 
-# R1 a side and mean plate step of one dump at tt_1p20V_27C: means over the 8 samples of the
-# mismatch bench on the circuit with C_D halves of 8.53 and 8.92 um and the merged extraction
-TYPICAL_R1 = {1: 7507.0}
-TYPICAL_STEP = {1: 0.80454}
-# averaged bitstream at -0.5, 0 and +0.5 FS, convert bench at tt_1p20V_27C, wide, on that circuit
-TYPICAL_MEANS = {1: (-0.50097, -0.0010901, 0.4977)}
 
 
 def whole_clocks(time, tclk, tedge):
@@ -30,35 +25,53 @@ def whole_clocks(time, tclk, tedge):
     return int(np.floor((time[-1] - tedge) / tclk + 1e-3))
 
 
-def dump_steps(wave, tclk, tedge, vdd, wide):
-    """Plate step and registered bit of every dump after the first."""
+def dump_charges(wave, tclk, tedge, vdd):
+    """Charge each dump takes from the references, and its registered bit, for every dump after the first.
+
+    What a dump takes from the plates the next phase 1 draws again from vrefp and returns to vrefn,
+    so each window runs from the middle of one dump to the middle of the next and holds exactly
+    one recharge. The dump switches' gates inject charge that this leaves out, so it serves the
+    asymmetry between the states and not the gain.
+    """
     time = wave["time"]
     clock_count = whole_clocks(time, tclk, tedge)
     if clock_count < 6:
         raise ValueError(f"record holds {clock_count} clocks, need 6 or more")
-    plates = wave["v(xdut.xint1.xdac_a1)"] - wave["v(xdut.xint1.xdac_b1)"]
-    if not wide:
-        plates = plates + wave["v(xdut.xint1.xdac_a2)"] - wave["v(xdut.xint1.xdac_b2)"]
-    clocks = np.arange(1, clock_count)
-    falling = tedge + clocks * tclk - tclk / 2
-    rising = tedge + clocks * tclk
-    if rising[-1] > time[-1]:
-        raise ValueError("last dump ends after the record")
-    before = np.interp(falling - tclk / 10, time, plates)
-    after = np.interp(rising - tclk / 20, time, plates)
-    bits = np.interp(falling + tclk / 4, time, wave["v(dout)"]) > vdd / 2
-    return bits, before - after
+    for probe in ("i(vrefp_source)", "i(vrefn_source)", "v(dout)"):
+        if probe not in wave:
+            raise ValueError(f"the wave lacks {probe}")
+    middles = tedge + np.arange(1, clock_count) * tclk - tclk / 4
+    charges = []
+    for start, stop in zip(middles[:-1], middles[1:]):
+        from_refp = -window_charge(time, wave["i(vrefp_source)"], start, stop)
+        into_refn = window_charge(time, wave["i(vrefn_source)"], start, stop)
+        charges.append((from_refp + into_refn) / 2)
+    bits = np.interp(middles[:-1], time, wave["v(dout)"]) > vdd / 2
+    return bits, np.array(charges)
 
 
-def state_means(bits, steps):
-    """Mean plate step of the one dumps and of the zero dumps."""
+def dump_steps(wave, tclk, tedge, vdd):
+    """Charge a dump delivers, from the first integrator's steps over every clock after the first."""
+    time = wave["time"]
+    if "v(dout)" not in wave:
+        raise ValueError("the wave lacks v(dout)")
+    edges = tedge + np.arange(1, whole_clocks(time, tclk, tedge) - 1) * tclk
+    steps, input_charges, x2 = clock_steps(wave, edges + STEP_PHASE * tclk, tclk)
+    bits = np.where(np.interp(edges + 0.75 * tclk, time, wave["v(dout)"]) > vdd / 2, 1.0, -1.0)
+    return delivered_charge(steps, input_charges, x2, bits)
+
+
+def state_means(bits, charges):
+    """Mean charge of the one dumps and of the zero dumps."""
     bits = np.asarray(bits, dtype=bool)
-    steps = np.asarray(steps, dtype=float)
-    if bits.shape != steps.shape:
-        raise ValueError("bits and steps differ in length")
+    charges = np.asarray(charges, dtype=float)
+    if bits.shape != charges.shape:
+        raise ValueError("bits and charges differ in length")
     if np.sum(bits) < 2 or np.sum(~bits) < 2:
         raise ValueError(f"{np.sum(bits)} one and {np.sum(~bits)} zero dumps, need two of each")
-    return float(np.mean(steps[bits])), float(np.mean(steps[~bits]))
+    if np.any(charges <= 0):
+        raise ValueError("a dump took no charge from the references")
+    return float(np.mean(charges[bits])), float(np.mean(charges[~bits]))
 
 
 def decision_threshold(wave, tclk, tedge, vdd):
@@ -87,35 +100,44 @@ def range_values(wide):
     return design()["values"][RANGES[wide]]
 
 
-def predicted_means(vos1, x1, comparator, r1, one_step, zero_step, wide):
-    """Averaged bitstream at each level, the typical means moved by this sample's DC terms.
+@lru_cache(maxsize=None)
+def ideal_means(wide):
+    """Triangular means of the ideal loop over the convert bench's records, after its 64 settling clocks.
 
-    Charge balance at the first virtual grounds: the input through R1 against the DAC charge,
-    which a one dumps into the negative side. The plate steps hold C_D's return of the
-    virtual-ground offset, and the resonator carries the comparator threshold back to the
-    input through x2, whose mean the comparator holds at its threshold.
+    The resonator returns x2 to the first integrator, so even the ideal loop reads a little below
+    each level.
+    """
+    inputs = np.concatenate([np.full(64, LEVELS[0])] + [np.full(RECORD, level) for level in LEVELS])
+    bits, _ = loop_for(range_values(wide)).run(inputs)
+    return tuple(triangular_mean(bits[64 + index * RECORD : 64 + (index + 1) * RECORD])
+                 for index in range(len(LEVELS)))
+
+
+def predicted_means(vos1, x1, comparator, r1, charge, asymmetry, tclk, wide):
+    """Error of the averaged bitstream at each level from this sample's DC terms.
+
+    Charge balance at the first virtual grounds: the input through R1 against the DAC charge
+    a dump delivers, which a one dumps into the negative side. The specified full scale sets the
+    design charge of a dump, full scale times the clock period over twice R1. The asymmetry is
+    half the difference of the two states' charges over their mean. The resonator carries the comparator
+    threshold back to the input through x2, whose mean the comparator holds at its threshold.
     """
     values = range_values(wide)
     weight_1 = values["rb_ohm"] / (values["ra_ohm"] + values["rb_ohm"])
     weight_2 = values["ra_ohm"] / (values["ra_ohm"] + values["rb_ohm"])
     x2 = (comparator + weight_1 * x1) / weight_2
-    mean_step = (one_step + zero_step) / 2
-    asymmetry = (one_step - zero_step) / 2 / mean_step
-    gain = TYPICAL_R1[wide] * TYPICAL_STEP[wide] / (r1 * mean_step)
+    gain = FULL_SCALE * tclk / (2 * r1 * charge)
     offset = vos1 + x2 * values["r1_ohm"] / values["rg_ohm"]
-    means = []
-    for level, typical in zip(LEVELS, TYPICAL_MEANS[wide]):
-        model = gain * (level - offset / FULL_SCALE) - asymmetry
-        means.append(typical + model - level)
-    return means, {"gain_error_pct": 100 * (gain - 1), "dac_asymmetry_pct": 100 * asymmetry,
+    errors = [gain * (level - offset / FULL_SCALE) - asymmetry - level for level in LEVELS]
+    return errors, {"gain_error_pct": 100 * (gain - 1), "dac_asymmetry_pct": 100 * asymmetry,
                    "offset_pct": 100 * offset / FULL_SCALE}
 
 
-def worst_error(means):
-    """Largest distance of the means from their levels, in percent of full scale."""
-    if len(means) != len(LEVELS):
-        raise ValueError("one mean a level is needed")
-    return max(100 * abs(mean - level) for mean, level in zip(means, LEVELS))
+def worst_error(errors):
+    """Largest error of the levels, in percent of full scale."""
+    if len(errors) != len(LEVELS):
+        raise ValueError("one error a level is needed")
+    return max(100 * abs(error) for error in errors)
 
 
 def main():
@@ -128,16 +150,21 @@ def main():
     if wide not in RANGES:
         raise ValueError("the mismatch bench runs in the wide range only")
     wave = read_wave(folder / "mismatch_wave.txt")
-    bits, steps = dump_steps(wave, params["tclk"], params["tedge"], vdd, wide)
-    one_step, zero_step = state_means(bits, steps)
+    bits, charges = dump_charges(wave, params["tclk"], params["tedge"], vdd)
+    one_charge, zero_charge = state_means(bits, charges)
+    asymmetry = (one_charge - zero_charge) / (one_charge + zero_charge)
+    charge = dump_steps(wave, params["tclk"], params["tedge"], vdd)
     comparator, bracket = decision_threshold(wave, params["tclk"], params["tedge"], vdd)
     r1 = (params["r1p_ohm"] + params["r1n_ohm"]) / 2
-    means, terms = predicted_means(params["vos1_v"], params["x1_v"], comparator, r1, one_step, zero_step, wide)
+    errors, terms = predicted_means(params["vos1_v"], params["x1_v"], comparator, r1, charge, asymmetry,
+                                   params["tclk"], wide)
     figures = {"vos1_mv": 1e3 * params["vos1_v"], "comp_offset_mv": 1e3 * comparator,
-               "comp_bracket_mv": 1e3 * bracket, "r1_ohm": r1}
+               "comp_bracket_mv": 1e3 * bracket, "r1_ohm": r1, "dac_charge_fc": 1e15 * charge,
+               "held_charge_fc": 1e15 * (one_charge + zero_charge) / 2}
     figures.update(terms)
-    figures.update({f"mean_{index}": mean for index, mean in enumerate(means)})
-    figures["err_pct"] = worst_error(means)
+    ideal = ideal_means(wide)
+    figures.update({f"mean_{index}": mean + error for index, (mean, error) in enumerate(zip(ideal, errors))})
+    figures["err_pct"] = worst_error(errors)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

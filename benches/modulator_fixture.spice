@@ -24,8 +24,10 @@ Rclock clock_source clk 50
 * differential input through 25 ohm a side
 Vinp inp_source 0 PWL(0 0 {tramp} {0.6+vin0/2} {tstep1} {0.6+vin0/2} {tstep1+1n} {0.6+vin1/2} {tstep2} {0.6+vin1/2} {tstep2+1n} {0.6+vin2/2})
 Vinn inn_source 0 PWL(0 0 {tramp} {0.6-vin0/2} {tstep1} {0.6-vin0/2} {tstep1+1n} {0.6-vin1/2} {tstep2} {0.6-vin1/2} {tstep2+1n} {0.6-vin2/2})
-Rinp inp_source vinp 25
-Rinn inn_source vinn 25
+Rinp inp_source inp_sense 25
+Rinn inn_source inn_sense 25
+Vsense_p inp_sense vinp 0
+Vsense_n inn_sense vinn 0
 
 * solver of the long transients
 * Gear at reltol 1e-3 with the 200 ps step (doc/cpu_time.rst). Trapezoidal integration rang on
@@ -48,9 +50,9 @@ XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod
 XDLOAD dout 0 cparasitic c=1.6f
 XCLOAD dout 0 cparasitic c=20f
 
-* replicas of one R1 segment and of the DAC capacitor, for the corner's full scale
-Vreplica_r replica_r 0 1
-XREPLICA_R replica_r 0 0 rppd w=2u l=14.24u b=0
-Ireplica_c 0 replica_c PWL(0 0 {tramp} 0 {tramp+100p} 1u {tramp+100n} 1u {tramp+100.1n} 0)
-XREPLICA_C replica_c 0 cap_cmim w=15.2u l=15.2u
-Rreplica_c replica_c 0 1T
+* replica of one side of R1 as drawn, for the corner's full scale
+* Its ends sit 50 mV either side of vcm, as R1's do at half full scale.
+Vreplica_r replica_top 0 0.65
+XREPLICA_R1 replica_top replica_mid 0 rppd w=2u l=28.75u b=0
+XREPLICA_R2 replica_mid replica_bottom 0 rppd w=2u l=28.75u b=0
+Vreplica_bottom replica_bottom 0 0.55
