@@ -5,9 +5,12 @@ The plan of sulcus-modulator was reviewed by reading it against the specificatio
 circuit was drawn, and the findings R1 to R10 were fixed in the plan. S1 and S2 came from a second
 reading of the plan. L1 to L12 came from the review of the first whole circuit, P1 to P4 from the
 review of the revised plan, D1, D2 and D5 from the extracted first integrator, D3, D4 and D6 from
-the work on the CPU time and the long transients, and X1 from the crossed corners. Each row names the case that fails, how serious it is, the fix, and the test or
-run in this repository that covers it. "Done" means the fix is in the circuit or bench and the named
-run has been made; "open" means the row stays on the pending list (``signoff/pending``).
+the work on the CPU time and the long transients, and X1 from the crossed corners. V1 to V15 came
+from the review of the drawn first integrator, and Q1 to Q6 from the review of the plan revised for
+it. Each row names the case that fails, how serious it is, the fix, and the test or run in this
+repository that covers it. "Done" means the fix is in the circuit or bench and the named run has
+been made. "Open" means the fix is not made yet, and a row of the specification that it leaves
+unmet stays on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +145,12 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - The pm and noise benches reached their operating points by the transient fallback.
      - moderate
      - Floating bank plates tied, nodesets at the integrator outputs and class-AB gates.
-     - signoff notes of the sign-off runs. Open: in the clean-clone run of commit 3532fef pm_ota1 no longer notes a fallback, but pm_ota2 does, and so does the noise bench of ``signoff/sulcus_int1.toml`` at ss_1p08V_m20C, where gmin and source stepping stop on a singular matrix at the node between the two R1 segments (doc/failures/transient_operating_points.md).
+     - signoff notes of the sign-off runs. The pm benches and the noise bench now carry nodesets at the resting state of both amplifiers, the bias lines and the DAC's gating, and every operating point of their runs at the four corners in both ranges converged by plain Newton (runs of commits e7e557d and c0868a0). Done.
    * - L11
      - The noise bench's C_D replica was 10 % larger than C_D.
      - minor
-     - The replica is drawn as C_D: two halves of opposite orientation, 9.75 um each, the MIM size that delivered the loop's charge before the drawn plate wiring was added; the drawn MIM halves are smaller (8.53 and 8.92 um) because the wiring carries the rest.
-     - benches/noise.sp. Done.
+     - The replica is gone: the noise bench takes C_D from the specified full scale and the R1 of its own run (V9).
+     - benches/noise.sp, ``tests/test_noise_post.py``. Done.
    * - L12
      - The DAC dump PMOS wells were forward-biased by 0.4 V in phi1.
      - minor
@@ -193,3 +196,88 @@ run has been made; "open" means the row stays on the pending list (``signoff/pen
      - serious
      - trtol 5.5 in the long transients, which shortens the steps that the truncation-error test sets (doc/failures/convert_timestep.md). The failure is made less likely, not impossible.
      - convert runs at every corner in both ranges; see L5. The power bench stopped the same way at typical in the clean-clone run of commit 3532fef and now runs at a 150 ps maximum step, which ran through in the clean-clone run of commit f12b7bb. Open in part: the setting lowers the chance of a stop, and any change of the circuit draws it again.
+   * - V1
+     - The convert bench scaled the corner's full scale by a replica of one MIM square, while about a third of the drawn C_D's charge sits in plate wiring, wells and junctions that do not follow the MIM corner, so convert_corners was normalised wrongly by up to 2.9 % FS. The typical replica readings were typed into the post script.
+     - serious
+     - The full scale at a corner is twice the charge of a dump times R1 over the clock period, both read in the same run: R1 from a replica of one side as drawn, the charge from a fit of each clock's step of x1 to the input charge through R1 (read by zero-volt sources), x2 and the bit, so C1 drops out. The charge taken from the references, which leaves out the charge that the dump switches' gates put into the virtual grounds (about 3.5 %), is printed beside it (doc/failures/convert_full_scale_reference.md). Nothing typical is typed in.
+     - ``tests/test_convert_post.py``; convert_tt and convert_corners at every corner in both ranges in the clean-clone run. At tt_1p20V_27C wide the fit gives 277.6 fC against the design's 277.8 fC.
+   * - V2, Q5
+     - The mismatch row added each sample's terms to typical means, R1 and plate step typed in from earlier runs, its DAC charge was the plate voltage step (blind to C_D), systematic terms were counted twice, and the whole terms were held to the 1.5 % limit.
+     - serious
+     - Every term comes from the sample's own run, with the design charge of the specified full scale as the only reference: the charge of a dump from the same fit as the convert bench (the input steps to +0.25 and -0.25 FS), the asymmetry from the reference charges of each state. The row holds the terms to 0.7 % FS (doc/failures/mismatch_typed_in_reference.md).
+     - ``tests/test_mismatch_post.py``; the mismatch row (8 samples) in the clean-clone run; the whole-circuit sample and the C_D change in a copy, recorded in ``doc/bench_records.rst``.
+   * - V3
+     - The phase-margin benches biased the OTAs from a bench mirror, 12 to 21 % above sulcus_bias.
+     - serious
+     - Both benches bias through sulcus_bias fed by 10 uA (doc/failures/pm_ota1_margin_sulcus_bias.md).
+     - pm rows at every corner in both ranges: pm_ota1_cm 55.75 deg and pm_ota1_dm 58.63 deg at ff_1p32V_m20C narrow. Done; the 58 deg of the plan is missed by the common-mode loop (V14).
+   * - V4
+     - The drawn virtual grounds and dump paths carry 140 to 220 Ohm of track, which no check sees.
+     - serious
+     - Wide straps with via arrays, joined pins side by side, one resistance extraction recorded.
+     - Open: the redraw of sulcus_int1 as a hand floorplan.
+   * - V5
+     - The layout is a netlist placed in one row and routed on tracks, 0.2725 mm2.
+     - serious
+     - A hand floorplan of the core, about 0.05 mm2.
+     - Open: the redraw of sulcus_int1.
+   * - V6
+     - The virtual grounds carry 220 fF of wiring and the C_D plates 55 to 90 fF each.
+     - serious
+     - C_D and its switches on the virtual-ground spines, plates 10 fF or less.
+     - Open: the redraw of sulcus_int1.
+   * - V7
+     - OTA1's common-mode margin is lost in the stubs of its CMFB error amplifier.
+     - serious
+     - The error amplifier drawn as one cell on the axis, its nets 3 fF or less.
+     - Open: the redraw of sulcus_int1.
+   * - V8
+     - Matched devices are common-centroid in one dimension at most, and the two sides are routed differently.
+     - serious
+     - Cross-quad pair, 4 x 4 common-centroid C1 with dummies, one half mirrored.
+     - Open: the redraw of sulcus_int1.
+   * - V9
+     - The noise post left OTA1's extracted transistors out of the DAC noise gain, and its C_D was a typed-in MIM size.
+     - serious
+     - Devices grouped by their whole instance names, a run that fails when a transistor of xint1 falls outside a group, C_D from the full scale and the run's R1.
+     - ``tests/test_noise_post.py`` on a netlist written by ``scripts/merge_fingers.py``; noise and noise_int1 rows: 20.2 to 26.64 nV/rtHz over the four corners (estimate, extracted). Done.
+   * - V10
+     - The phase-margin post judged only the last unity crossing.
+     - moderate
+     - Every falling crossing is judged, except inside a stated band around the resonance of each range widened by the RC corners.
+     - ``tests/test_pm.py`` (two crossings in both orders, a crossing in the band, single pole with delay). Done.
+   * - V11
+     - The dump bench measured OTA1 before its class-AB gates had settled.
+     - moderate
+     - Nodesets at the resting state, and the bench prints gnp minus gnn and each output device's peak current.
+     - ``make dump`` at every corner in both ranges, recorded in ``doc/bench_records.rst``. Done; the dump targets it reads stay open (V12, V13, doc/failures/dump_settled_targets.md).
+   * - V12, Q6
+     - The narrow range does not keep the dump time constant relative to its phase: 169 to 209 mV of excursion against 150 mV. Five time constants leave no residue margin at ss_1p08V_85C.
+     - moderate
+     - Both narrow slices through twice the wide-range resistance, 5.3 tau at the worse slow corner.
+     - Open: the repair of OTA1 and the DAC. ``make dump``.
+   * - V13
+     - OTA1's class-AB output delivers 0.69 to 1.19 times the peak dump current against the 1.3 the plan asks.
+     - moderate
+     - A class-AB control of low impedance.
+     - Open: the repair of OTA1. ``make dump`` prints each output device's peak.
+   * - V14, Q2
+     - OTA1's common-mode share swings by two across corners, and its correction enters at the tail of the input pair; pm_ota1_cm reads 55.75 deg with sulcus_bias against the plan's 58.
+     - moderate
+     - XMNL a finger of XMNB's unit, the share within 20 % of nominal, the correction closed around the Miller stage.
+     - Open: the repair of OTA1. pm_ota1_cm at every corner and at the crossed corners.
+   * - V15, Q1
+     - CPU: the sign-off run took 218 and 264 CPU minutes, which would not fit a 2-core machine.
+     - serious
+     - See doc/cpu_time.rst.
+     - Clean-clone run, user plus system time.
+   * - Q3
+     - The C_D plate and virtual-ground budgets cannot be met with far charge switches and Metal2 spines.
+     - moderate
+     - Charge switches beside C_D, virtual-ground spines on TopMetal1.
+     - Open: the redraw of sulcus_int1.
+   * - Q4
+     - C_D cannot be built from C1's 1 pF unit.
+     - moderate
+     - C_D from its own unit of about 170 fF.
+     - Open: the redraw of sulcus_int1.

@@ -25,3 +25,12 @@ at ss_1p08V_m20C, where gmin and source stepping each stop on a singular matrix 
 between the two R1 segments of the positive side (`xint1.net_247_5_83_2`). That node joins only
 two rppd resistors, so the singular matrix means that the kit's resistor model gave no conductance
 at some point of the stepping. It was not traced further.
+
+## Later repair
+
+The pm benches and the noise bench now carry nodesets near the resting state of both amplifiers,
+the bias lines and the gating of the DAC's second slice, written relative to vdd where a node hangs
+from it. With them every operating point of pm_ota1 and pm_ota2 at the four corners in both ranges
+(commit e7e557d) and of the noise bench at the four corners in both phases (commit c0868a0)
+converged by plain Newton, without gmin or source stepping. Without the nodesets on the slice-2
+gate outputs the wide-range point of the pm benches still fell back to stepping.
