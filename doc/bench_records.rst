@@ -262,36 +262,254 @@ run.
 Mismatch reference against a whole-circuit sample
 -------------------------------------------------
 
-The mismatch row refers each sample's offsets, R1 and DAC charges to the conversion error through
-the loop's DC relations (``benches/mismatch.sp``, ``benches/mismatch_post.py``). To check that
-reference, the convert bench ran once with mismatch at tt_1p20V_27C in the wide range, with the
-seed of mismatch sample 1, on a scratch configuration that holds the convert bench with the row's
-``samples`` key (``signoff sim ... convert --samples 2 --at wide=1``, commit 3532fef's circuit).
-Both benches place the modulator first in the deck, so the sample gets the same draw in both.
+The mismatch row (``benches/mismatch.sp``, ``benches/mismatch_post.py``) refers each sample's own
+DC terms to the conversion error through the loop's DC relations: OTA1's offset, R1, the
+comparator threshold, the charge of a dump fitted from the first integrator's steps against the
+input charge, and the asymmetry between the two states from the reference currents. The errors
+are added to the triangular means of the ideal loop over the convert bench's records, which are
+-0.49782, +0.00036 and +0.49818 at -0.5, 0 and +0.5 FS. Two checks of that reference were made
+once, outside CI, on the circuit of commit d624baf with the extracted first integrator (fingers
+merged), at tt_1p20V_27C in the wide range.
+
+The working tree held uncommitted changes to sulcus_clkgen and sulcus_comp while these runs were
+made, so the commit was exported into a scratch tree and every run was started there, with the
+built layout and extraction copied in. ``signoff sim`` copies the netlists into its ``--out``
+folder at the start, and the copies (``netlists/``, and ``cells.spice`` and ``run.sp`` of each
+run) hold the clock generator and comparator of d624baf and the extraction of
+``build/extracted/sulcus_int1_merged.spice``. You can repeat the runs as follows:
+
+.. code-block:: bash
+
+   R=/work/main/build/records
+   mkdir -p $R/tree && git archive d624baf | tar -x -C $R/tree
+   mkdir -p $R/tree/build/extracted $R/tree/build/layout
+   cp build/extracted/sulcus_int1_merged.spice $R/tree/build/extracted/
+   cp build/layout/sulcus_int1.gds $R/tree/build/layout/
+   mkdir -p $R/cd
+   sed '/cap_cmim l=8.53u w=8.53u/s/8.53u/8.85u/g' build/extracted/sulcus_int1_merged.spice > $R/cd/sulcus_int1_merged.spice
+   sed '/^XC1[AB] /s/8.53u/8.85u/g' $R/tree/ip/sulcus_dac.spice > $R/cd/sulcus_dac.spice
+   cd $R/tree
+   signoff sim $R/mm.toml convert --corner tt_1p20V_27C --at wide=1 --samples 2 -j 2 --out $R/sample
+   signoff sim signoff/sulcus.toml mismatch --corner tt_1p20V_27C --samples 2 -j 2 --out $R/mismatch
+   signoff sim $R/cd.toml convert --corner tt_1p20V_27C --at wide=1 --samples 0 -j 1 --out $R/cd_convert
+   signoff sim $R/cd.toml mismatch --corner tt_1p20V_27C --samples 2 -j 2 --out $R/cd_mismatch
+   python3 $R/compare.py
+
+``mm.toml`` holds the ``[library]``, ``[[cell]]``, ``[spice]`` and the convert and mismatch
+``[[bench]]`` entries of ``signoff/sulcus.toml``, and one row of its own, ``convert_sample``
+(``convert.err_pct``, ``samples = 2``, tt_1p20V_27C, at most 3 % FS). Because the locked convert
+rows are in it as well, the sample run also made the typical convert run without mismatch, which
+is the base of the second check. ``cd.toml`` is ``signoff/sulcus.toml`` with the cell's
+``extracted`` netlist and its DAC schematic pointed at copies in ``build/records/cd/``, whose
+slice-1 C_D halves (XC1A and XC1B, X1 and X26 in the extraction) are 8.85 um instead of 8.53 um.
+The schematic copy is needed because ``signoff sim`` compares the extracted devices with the
+schematic, and it refused the changed extraction alone as "not an extraction of this cell".
+``compare.py`` reads every figure below from the runs' ``post.log`` files and waves. These
+scratch files stay under ``build/records/`` and are not committed.
+
+The sample run took 45 minutes (67 CPU minutes for its three runs), the changed convert run 24
+minutes and each mismatch run about a minute.
+
+Same draw in both benches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sample N of both the convert and the mismatch run has ``.option seed=N`` and the kit's mismatch
+libraries (``mos_tt_mismatch``, ``res_typ_mismatch``, ``cap_typ_mismatch``). The two benches'
+``cells.spice`` are equal apart from their title line, and XDUT is the first subcircuit instance in
+both decks, so both draw the same mismatch if ngspice draws in netlist order. The draw itself was
+not compared between the runs.
+
+Whole-circuit sample
+~~~~~~~~~~~~~~~~~~~~
+
+The whole circuit's triangular means (``convert_post.py``) against the means predicted by the
+mismatch bench for the same seed:
 
 .. list-table::
    :header-rows: 1
 
    * - Record
-     - Whole circuit, sample 1
-     - Reference, sample 1
-     - Difference
+     - Sample 1, whole circuit
+     - Sample 1, reference
+     - Difference, % FS
+     - Sample 2, whole circuit
+     - Sample 2, reference
+     - Difference, % FS
    * - -0.5 FS
      - -0.50000
-     - -0.49994
-     - 0.006 % FS
+     - -0.50031
+     - +0.031
+     - -0.50024
+     - -0.49582
+     - -0.442
    * - 0
      - -0.00351
-     - -0.00188
-     - 0.163 % FS
+     - -0.00156
+     - -0.195
+     - -0.00121
+     - +0.00049
+     - -0.170
    * - +0.5 FS
      - +0.49358
-     - +0.49509
-     - 0.151 % FS
+     - +0.49682
+     - -0.324
+     - +0.49758
+     - +0.49643
+     - +0.115
+   * - err_pct
+     - 0.642
+     - 0.249
+     -
+     - 0.242
+     - 0.200
+     -
 
-The reference agrees with the transistors within 0.2 % of full scale, as the plan asks. On the
-chaos-corrected means of ``scripts/solver_compare.py`` (-0.50003, -0.00396, +0.49310) the
-differences are 0.009, 0.208 and 0.199 % FS, so the agreement is at the edge of what one
-256-clock record resolves. The second sample of that run did not give a figure, because the
-convert post script refuses a typical run whose R1 and C_D replicas read off their typical values,
-and in a mismatch run the replicas draw mismatch too.
+The typical run without mismatch reads -0.50097, -0.00133 and +0.49794 (err_pct 0.206). A
+triangular mean of one 256-clock record still carries a few tenths of a percent of the loop's
+state, so the same comparison was made on the chaos-corrected means of
+``scripts/solver_compare.py``, which ran on these folders without change. These estimate the
+level plus its error, which the reference gives as its predicted mean less the ideal loop's mean
+plus the level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Sample 1, whole circuit
+     - Sample 1, reference
+     - Difference, % FS
+     - Sample 2, whole circuit
+     - Sample 2, reference
+     - Difference, % FS
+   * - -0.5 FS
+     - -0.50011
+     - -0.50249
+     - +0.238
+     - -0.49991
+     - -0.49800
+     - -0.191
+   * - 0
+     - -0.00390
+     - -0.00193
+     - -0.197
+     - -0.00165
+     - +0.00012
+     - -0.177
+   * - +0.5 FS
+     - +0.49310
+     - +0.49863
+     - -0.553
+     - +0.49744
+     - +0.49824
+     - -0.080
+
+The typical run's corrected means are -0.50095, -0.00172 and +0.49752.
+
+This check did not hold. The plan asks for agreement within 0.2 % FS, and sample 1 differs by
+0.32 % FS at +0.5 FS and sample 2 by 0.44 % FS at -0.5 FS on the triangular means (0.55 and 0.19 %
+FS on the corrected means). The middle record differs by 0.17 to 0.20 % FS in both samples, about
+the typical circuit's own offset from the ideal loop (-0.17 % FS), which the reference leaves out
+because it starts from the ideal loop. Taken as changes from the typical run, the corrected means
+of sample 2 agree with the reference's errors within 0.17 % FS, but those of sample 1 still differ
+by +0.33 and -0.31 % FS at -0.5 and +0.5 FS. The whole circuit's gain in sample 1 (its corrected
+mean at +0.5 FS less that at -0.5 FS) is 0.53 % below that of the typical run, while the reference
+puts that sample's gain 0.11 % above design. The dump charge that the convert bench fits over 768
+clocks (277.40 and 277.05 fC) and the one the mismatch bench fits over its 20 clocks (276.79 and
+278.34 fC) differ by 0.22 and 0.46 % for the same seed. Which term the reference misses was not
+found, and two samples are all that was run.
+
+C_D change in a copy
+~~~~~~~~~~~~~~~~~~~~
+
+The convert bench without mismatch and the mismatch bench (samples 1 and 2) were run on the base
+circuit and on the copy with the slice-1 C_D halves at 8.85 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - C_D half, um
+     - -0.5 FS
+     - 0
+     - +0.5 FS
+     - err_pct
+     - Dump charge, fC
+   * - convert, typical
+     - 8.53
+     - -0.50097
+     - -0.00133
+     - +0.49794
+     - 0.206
+     - 277.60
+   * - convert, typical
+     - 8.85
+     - -0.47674
+     - -0.00157
+     - +0.47396
+     - 2.604
+     - 291.55
+   * - mismatch, sample 1
+     - 8.53
+     - -0.50031
+     - -0.00156
+     - +0.49682
+     - 0.249
+     - 276.79
+   * - mismatch, sample 1
+     - 8.85
+     - -0.47376
+     - -0.00171
+     - +0.46997
+     - 2.821
+     - 292.38
+   * - mismatch, sample 2
+     - 8.53
+     - -0.49582
+     - +0.00049
+     - +0.49643
+     - 0.200
+     - 278.34
+   * - mismatch, sample 2
+     - 8.85
+     - -0.47309
+     - +0.00020
+     - +0.47312
+     - 2.506
+     - 291.82
+
+The changes from 8.53 to 8.85 um, in % FS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - -0.5 FS
+     - 0
+     - +0.5 FS
+     - err_pct
+   * - convert, triangular means
+     - +2.422
+     - -0.024
+     - -2.398
+     - +2.398
+   * - convert, corrected means
+     - +2.420
+     - -0.042
+     - -2.399
+     -
+   * - mismatch, sample 1
+     - +2.655
+     - -0.015
+     - -2.684
+     - +2.572
+   * - mismatch, sample 2
+     - +2.273
+     - -0.029
+     - -2.331
+     - +2.306
+
+This check held. The mismatch figure moves with the convert bench, from about 0.2 to 2.5 and 2.8 %
+FS, so the row fails the changed circuit as the convert bench's 2.60 % FS says it should. Each
+sample's change at -0.5 and +0.5 FS is within 0.29 % FS of the convert bench's change (94 to 112 %
+of it). The spread follows the dump charge that the mismatch bench fits, which rose by 5.6 and 4.8
+% in the two samples against 5.0 % on the convert bench.

@@ -205,7 +205,7 @@ unmet stays on the pending list (``signoff/pending``).
      - The mismatch row added each sample's terms to typical means, R1 and plate step typed in from earlier runs, its DAC charge was the plate voltage step (blind to C_D), systematic terms were counted twice, and the whole terms were held to the 1.5 % limit.
      - serious
      - Every term comes from the sample's own run, with the design charge of the specified full scale as the only reference: the charge of a dump from the same fit as the convert bench (the input steps to +0.25 and -0.25 FS), the asymmetry from the reference charges of each state. The row holds the terms to 0.7 % FS (doc/failures/mismatch_typed_in_reference.md).
-     - ``tests/test_mismatch_post.py``; the mismatch row (8 samples) in the clean-clone run; the whole-circuit sample and the C_D change in a copy, recorded in ``doc/bench_records.rst``.
+     - ``tests/test_mismatch_post.py``; the mismatch row (8 samples) in the clean-clone run; two checks on the circuit of commit d624baf, recorded in ``doc/bench_records.rst``. C_D halves of 8.85 um in a copy move the mismatch figure by 94 to 112 % of what the convert bench moves (0.21 to 2.60 % FS). Two whole-circuit convert samples with the seeds of mismatch samples 1 and 2 differ from the terms by up to 0.32 and 0.44 % FS, against the 0.2 % FS the plan asks. Open in part: which term the reference misses was not found.
    * - V3
      - The phase-margin benches biased the OTAs from a bench mirror, 12 to 21 % above sulcus_bias.
      - serious
