@@ -50,16 +50,11 @@ XLD dout vss cparasitic c=20f
 * SR latch starts in a defined state
 .ic v(xcomp.set)={latch * vdd} v(xcomp.reset)={(1 - latch) * vdd}
 
-* start the comparator in reset and the bit register in the latch state
+* start the comparator in reset and the bit latch in the latch state
 * Without these the operating point fails plain Newton and falls back to gmin stepping.
-* The register is bistable while ck is low, so its internal nodes are set as well
-* (master net6 and net4, slave net5, net2 and net1 of sg13g2_dfrbp_1).
 .nodeset v(xcomp.xn)={vdd} v(xcomp.xp)={vdd} v(xcomp.outn)={vdd} v(xcomp.outp)={vdd}
 .nodeset v(xcomp.bufn)={vdd} v(xcomp.bufp)={vdd} v(xcomp.ckb)={vdd}
 .nodeset v(q)={latch * vdd} v(qb)={(1 - latch) * vdd}
-.nodeset v(xcomp.xf.net4)={latch * vdd} v(xcomp.xf.net5)={latch * vdd}
-.nodeset v(xcomp.xf.net6)={(1 - latch) * vdd} v(xcomp.xf.net2)={(1 - latch) * vdd}
-.nodeset v(xcomp.xf.net1)={(1 - latch) * vdd}
 
 .control
 * find the offset by bisection over 2^steps input codes, 10 uV apart

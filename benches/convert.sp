@@ -23,7 +23,8 @@
 .control
 save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2s) v(xdut.p2c) v(xdut.p1) v(vdd) i(vreplica_r) i(vsense_p) i(vsense_n) v(xdut.ib1) v(xdut.ib2) v(xdut.xint1.xota_gnp) v(xdut.xint1.xota_gnn)
 save i(vrefp_source) i(vrefn_source) v(xdut.xint1.xdac_a1) v(xdut.xint1.xdac_b1) v(xdut.xint1.xdac_a2) v(xdut.xint1.xdac_b2)
-tran 20p $&tstop 0 200p
+let step_max = tclk/20
+tran 20p $&tstop 0 $&step_max
 
 * R1 replica, and the charge the DAC takes from each reference over the three records
 meas tran replica_r_a find i(vreplica_r) at=$&tstart

@@ -30,12 +30,12 @@ Vsense_p inp_sense vinp 0
 Vsense_n inn_sense vinn 0
 
 * solver of the long transients
-* Gear at reltol 1e-3 with the 200 ps step (doc/cpu_time.rst). Trapezoidal integration rang on
-* the phase lines and stopped runs at the ss corners. trtol is lowered from 7 to 5.5, because a
-* comparator decision that ran into a 200 ps step stopped the typical run with a failed Newton
-* solve (doc/failures/convert_timestep.md). rshunt ties the DAC plates, which float between the
-* phases, to ground through 1 TOhm.
-.options method=gear reltol=1e-3 trtol=5.5 rshunt=1e12
+* Gear at reltol 1e-3 and trtol 10, chosen against the setting before on whole convert runs.
+* Each deck sets its own maximum step (doc/cpu_time.rst). Trapezoidal integration rang on the
+* phase lines and stopped runs at the ss corners. A slow comparator decision in the first clocks
+* after the supply ramp can still stop a run (doc/failures/convert_timestep.md). rshunt ties the
+* DAC plates, which float between the phases, to ground through 1 TOhm.
+.options method=gear reltol=1e-3 trtol=10 rshunt=1e12
 
 * device under test
 XDUT vinp vinn clk wide vrefp vrefn vcm ibias dout vdd 0 sulcus_mod

@@ -55,3 +55,44 @@ typical in 3.2 CPU minutes. The convert runs keep 200 ps: ngspice repeats a run 
 eight runs of this circuit passed, but any change to the circuit or the deck draws the stops again.
 Both stops came within the first 20 clocks after the supply ramp, where the loop starts at rest
 and the comparator sees inputs near zero.
+
+## Why the solve fails and the step cuts cannot recover
+
+The stop of the power bench (commit 3532fef at tt_1p20V_27C, 0.2913 us) was reproduced in a copy
+of that deck and examined with the comparator nodes saved at every point.
+
+- The comparator input common mode was 0.28 and 0.33 V (sp, sn). In the first 20 clocks after the
+  supply ramp the integrators' common mode settles, and the comparator inputs fall from 0.92 V at
+  the first clock to 0.08 V at 265 ns before they recover. With the input pair near its threshold
+  the StrongARM took 4.5 ns to decide, a slow drift that the truncation-error test does not see.
+  Every decision slower than 2 ns in the start-up copies of this round came with an input common
+  mode of 0.27 to 0.35 V.
+- In the last accepted 200 ps step bufp fell from 1.20 to 0.90 V. The attempt at the next step
+  failed. In that attempt, and at no earlier point of the run, the kit's r3_cmc model reported a
+  voltage beyond its vmax on XRAN and XRBN of sulcus_sum and XR2P and XR2N of sulcus_int2: the
+  Newton iterate had carried sn and x1p, x1n far outside the rails before the values turned NaN.
+- ngspice raises the iteration limit of a time point to 100 whatever itl4 is (itl4 = 3 and 4
+  gave identical counts), so the solve keeps iterating after it has diverged.
+- The OSDI devices (PSP, r3_cmc) evaluate at prev_solve, the last iterate (src/osdi/osdiload.c
+  of ngspice), and have no prediction from the accepted states, which the built-in devices use
+  after a rejected step. ngspice cuts the step by eight without restoring that vector, so every
+  retry starts from the NaN iterate and the step falls to 2.5e-22 s.
+
+Steps in which a whole latch turns are common and usually converge: before the stop, 105 accepted
+steps moved a latch node of the comparator by more than 0.2 V, four of them 200 ps long.
+chgtol = 1e-15 (below the few femtocoulombs on the latch nodes) let the reproduction run through,
+but it did not bound the step at a latch turn (with trtol 20 one 464 ps step still turned reset by
+1.1 V) and it cost 1.5 times the Newton iterations on 40 clocks at ss_1p08V_m20C. No step setting
+short of one far below the start-up regeneration time excludes the stop.
+
+## What removes it
+
+Two circuit causes were found. The first is new in this round: the first RC phase generator ended
+phase 2 during the comparator's regeneration, and four of four whole runs stopped in normal
+operation (doc/failures/cpu_phase2_end.md). Phase 2 now ends one gate after the clock rises, as
+it did with the delay line. The second is the start-up: the comparator's slow decisions come only
+from an input common mode below the input pair's threshold while the integrators' common-mode
+loops settle, in the first 20 clocks after the supply ramp, which no record reads. Keeping the
+comparator input common mode within range during the start-up (integrators, summing network or
+the fixture's start) removes the slow decisions. That part is not in the files of this round and
+stays open.
