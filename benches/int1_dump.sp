@@ -97,8 +97,7 @@ XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1
 * With ck low the register's master holds either state, so it is guessed as well, with the net
 * names of the kit's sg13g2_dfrbp_1. Its output drives nothing in this bench.
 .ic v(xcomp.set)=0 v(xcomp.reset)={vdd}
-.nodeset v(cq)={vdd} v(cqb)=0 v(xcomp.xf.net1)=0 v(xcomp.xf.net2)=0 v(xcomp.xf.net4)={vdd}
-.nodeset v(xcomp.xf.net5)={vdd} v(xcomp.xf.net6)=0
+.nodeset v(cq)={vdd} v(cqb)=0
 
 .control
 save v(p1) v(p2s) v(p2c) v(x1p) v(x1n) v(vg1p) v(vg1n) i(vreplica)
