@@ -93,9 +93,9 @@ XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1
 .nodeset v(xint1.xdac.a2)={1.0-0.4*(1-wide)} v(xint1.xdac.a2s)={1.0-0.4*(1-wide)}
 .nodeset v(xint1.xdac.b2)={0.2+0.4*(1-wide)} v(xint1.xdac.b2s)={0.2+0.4*(1-wide)}
 
-* comparator latch and register from a defined state
-* With ck low the register's master holds either state, so it is guessed as well, with the net
-* names of the kit's sg13g2_dfrbp_1. Its output drives nothing in this bench.
+* comparator latch and bit latch from a defined state
+* With ck low the bit latch follows the SR latch, so its output is guessed as well. It drives
+* nothing in this bench.
 .ic v(xcomp.set)=0 v(xcomp.reset)={vdd}
 .nodeset v(cq)={vdd} v(cqb)=0
 
