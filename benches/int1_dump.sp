@@ -83,10 +83,9 @@ XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1
 .nodeset v(xint2.xota.nb)=0.37 v(cm2)={vdd-0.62} v(ib2)={vdd-0.46}
 
 * logic and DAC plates at the start: clock low, bit low, so phase 2 crossed
-* The delay line and the plates are set too, because a guess that leaves them at zero sends the
+* The phase ramp and the plates are set too, because a guess that leaves them at zero sends the
 * operating point to gmin and source stepping.
-.nodeset v(clk)=0 v(ck)=0 v(xclk.clkn)={vdd} v(xclk.t1)={vdd} v(xclk.t2)=0 v(xclk.t3)={vdd}
-.nodeset v(xclk.t4)=0 v(xclk.t5)={vdd} v(xclk.t6)=0 v(xclk.t7)={vdd}
+.nodeset v(clk)=0 v(ck)=0 v(xclk.clkn)={vdd} v(xclk.rd)=0 v(xclk.b)={vdd}
 .nodeset v(p1)=0 v(p1b)={vdd} v(p2s)=0 v(p2sb)={vdd} v(p2c)={vdd} v(p2cb)=0
 .nodeset v(q)=0 v(dout)=0 v(wide)={wide*vdd} v(wideb)={(1-wide)*vdd}
 .nodeset v(xint1.xdac.a1)=0.6 v(xint1.xdac.a1s)=0.6 v(xint1.xdac.b1)=0.6 v(xint1.xdac.b1s)=0.6

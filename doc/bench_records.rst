@@ -55,6 +55,15 @@ a2e9afc and the bench as it now stands, by ``signoff sim signoff/sulcus.toml dum
 tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m20C,ff_1p32V_m20C --at wide=0,1 -j 2``. Every operating point
 converged without gmin or source stepping. Each run took about 98 s of CPU time.
 
+Note that ``dump_charge_fc`` reads about 5 % low. The first integrator's steps see about 5 % more
+capacitance than four MIM units of C1 hold, as the convert bench found by fitting the same steps
+against the input charge through R1 (doc/failures/convert_full_scale_reference.md). At
+tt_1p20V_27C wide that fit gives 277.6 fC where this bench gives 262.4 fC, so the delivered
+charge exceeds what C_D holds by about 4 % and not by the 1.2 % of the table. The bench's charge
+figure is not corrected yet. After the clock generator and the bit latch were replaced (commit
+2153e64), the bench at tt_1p20V_27C wide gave 133.0 mV, -0.16 %, 261.9 fC and 259.1 fC, within
+0.3 % of the row below.
+
 .. list-table::
    :header-rows: 1
 
