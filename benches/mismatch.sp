@@ -81,15 +81,20 @@ set wr_singlescale
 set wr_vecnames
 wrdata mismatch_wave.txt v(clk) v(dout) v(xdut.sp) v(xdut.sn) i(vsense_p) i(vsense_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vrefp_source) i(vrefn_source)
 
-* R1 of each side at 0.1 V differential
-* Go straight to source stepping. The default ladder reaches the same R1, but in some samples only
-* after gmin stepping has failed, and R1 does not depend on the flip-flop state.
-option noopiter gminsteps=0
-alter Vinp dc = 0.65
-alter Vinn dc = 0.55
-op
-let r1p = (v(vinp) - v(xdut.vg1p)) / i(vsense_p)
-let r1n = (v(vinn) - v(xdut.vg1n)) / i(vsense_n)
+* R1 of each side over the eight whole clocks at +0.25 FS
+* A second operating point at a DC input fell back to the transient operating point in some
+* samples, so R1 is read from the transient itself. The means over whole clocks leave out the
+* charge that the resistors' own capacitance carries.
+let r1_start = tedge + 3 * tclk
+let r1_stop = tedge + 11 * tclk
+let across_p = v(vinp) - v(xdut.vg1p)
+let across_n = v(vinn) - v(xdut.vg1n)
+meas tran drop_p avg across_p from=$&r1_start to=$&r1_stop
+meas tran drop_n avg across_n from=$&r1_start to=$&r1_stop
+meas tran sense_p avg i(vsense_p) from=$&r1_start to=$&r1_stop
+meas tran sense_n avg i(vsense_n) from=$&r1_start to=$&r1_stop
+let r1p = drop_p / sense_p
+let r1n = drop_n / sense_n
 echo "r1p_ohm $&r1p" >> mismatch_params.txt
 echo "r1n_ohm $&r1n" >> mismatch_params.txt
 .endc

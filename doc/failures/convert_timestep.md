@@ -9,6 +9,9 @@ with node vdd), the time step falling to 2.5e-22 s within one point:
 | sign-off run of commit fe2b688 | trapezoidal, trtol 15, rshunt | ss_1p08V_85C narrow at 5.14 us, ss_1p08V_m20C narrow at 11.8 us and wide at 8.06 us |
 | gear runs of commit 09b678c (two-finger dump switches) | gear, rshunt | none of the six that finished |
 | clean-clone runs of commits 3b71d17 and 76f6557 | gear, rshunt | tt_1p20V_27C wide at 0.331 us |
+| copies of the convert deck with the first RC clock generator | gear, trtol 5.5, 200 ps | ss_1p08V_m20C wide at 1.673 us |
+| the same | gear, trtol 20, 1 ns wide, 2 ns narrow | ss_1p08V_m20C wide at 1.14 us, tt_1p20V_27C narrow at 1.02 us and wide at 3.17 us |
+| convert with the final logic | gear, trtol 10, a tenth of a clock (2.08 ns narrow) | tt_1p20V_27C narrow at 9.787 us |
 
 ## Cause
 
@@ -71,8 +74,8 @@ of that deck and examined with the comparator nodes saved at every point.
   failed. In that attempt, and at no earlier point of the run, the kit's r3_cmc model reported a
   voltage beyond its vmax on XRAN and XRBN of sulcus_sum and XR2P and XR2N of sulcus_int2: the
   Newton iterate had carried sn and x1p, x1n far outside the rails before the values turned NaN.
-- ngspice raises the iteration limit of a time point to 100 whatever itl4 is (itl4 = 3 and 4
-  gave identical counts), so the solve keeps iterating after it has diverged.
+- itl4 does not limit the solve: itl4 = 3 and 4 gave identical counts, and the failed point took
+  1414 iterations over its cuts, so the solve keeps iterating after it has diverged.
 - The OSDI devices (PSP, r3_cmc) evaluate at prev_solve, the last iterate (src/osdi/osdiload.c
   of ngspice), and have no prediction from the accepted states, which the built-in devices use
   after a rejected step. ngspice cuts the step by eight without restoring that vector, so every
@@ -96,3 +99,9 @@ loops settle, in the first 20 clocks after the supply ramp, which no record read
 comparator input common mode within range during the start-up (integrators, summing network or
 the fixture's start) removes the slow decisions. That part is not in the files of this round and
 stays open.
+
+The narrow run at a tenth of a clock stopped in the first step after the clock source's
+breakpoint at a rising edge, after a 1.44 ns step through a quiet loop: the dump was over, the
+comparator was in reset and its inputs stood 5 mV apart at 0.6 V. A copy with the comparator and
+clock nodes saved stopped at the same time and showed nothing moving. Its cause was not found.
+The maximum step is now a twentieth of a clock in both ranges (doc/cpu_time.rst).
