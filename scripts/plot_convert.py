@@ -51,7 +51,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].legend(loc="upper left", fontsize=8)
     axes[1].set_xlabel("clock")
-    figure.suptitle("sulcus_mod at tt_1p20V_27C (schematic, convert bench)", fontsize=10)
+    figure.suptitle("sulcus_mod at tt_1p20V_27C (extracted first integrator, convert bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"wrote {sys.argv[2]}")

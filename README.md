@@ -29,46 +29,47 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit f12b7bb with an empty
-HOME. That run took 29.7 minutes on 8 cores and 218 CPU minutes, above the 150 set for this stage
-(doc/cpu_time.rst). The clean-clone run of commit e659d02 (a mismatch post and finger-merge
-clean-up) gave every figure again unchanged, in 36.6 minutes and 264 CPU minutes on a slower spell
-of the machine. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every
-failing row on the pending list and the planted faults of both configurations caught (the crossed
-Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and
-every bench that holds it simulates its extracted netlist with the fingers merged; the other blocks
-are schematics. No model figure exists yet.
+Every figure below comes from the `.ci/run` made on a clean clone of commit cf5b061 with an empty
+HOME, except the mismatch row, which comes from `signoff sim` of its 8 samples on commit 2b68a55
+(the bench then read R1 from its transient, because a second operating point had fallen back to
+the transient solution in two samples of the clean-clone run, whose figures were 0.25 to 0.56 %
+FS). That run took 23.9 minutes on 8 cores and 141 CPU minutes (doc/cpu_time.rst). It ended SIGNOFF
+PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every failing row on the pending list and
+the planted faults of both configurations caught (the crossed Miller capacitors of OTA2 by
+pm_ota2_dm, the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and every bench that holds it
+simulates its extracted netlist with the fingers merged; the other blocks are schematics. No model
+figure exists yet.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| convert_tt | at most 1.5 % FS | 0.23 % FS wide (-0.5010, -0.0011, +0.4977), 0.69 % FS narrow (-0.5016, -0.0042, +0.4931) | tt_1p20V_27C, narrow | extracted int1 | met |
-| convert_corners | at most 3 % FS | wide: 0.83 (ss_1p08V_85C), 1.90 (ss_1p08V_m20C), 1.97 (ff_1p32V_m20C) % FS; narrow: 0.61 (ss_1p08V_85C), 1.23 (ss_1p08V_m20C), 1.53 (ff_1p32V_m20C) % FS; tt as above | ff_1p32V_m20C, wide | extracted int1 | met |
-| pm_ota1_dm | at least 55 deg | 60.03 deg (60.03 to 77.11) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota1_cm | at least 55 deg | 56.41 deg (56.41 to 67.2) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota2_dm | at least 55 deg | 66.5 deg (66.5 to 83.67) | ff_1p32V_m20C, narrow | schematic | met |
-| pm_ota2_cm | at least 55 deg | 59.31 deg (59.31 to 66.37) | ff_1p32V_m20C, wide | schematic | met |
-| noise (estimate) | at most 35 nV/rtHz | 25.6 nV/rtHz (17.44 to 25.6) | ss_1p08V_85C | extracted int1 | met |
+| convert_tt | at most 1.5 % FS | 0.17 % FS wide (-0.5011, -0.0011, +0.4983), 0.75 % FS narrow (-0.5010, -0.0042, +0.4925) | tt_1p20V_27C, narrow | extracted int1 | met |
+| convert_corners | at most 3 % FS | wide: 0.75 (ss_1p08V_85C), 1.10 (ss_1p08V_m20C), 0.85 (ff_1p32V_m20C) % FS; narrow: 1.86 (ss_1p08V_85C), 0.84 (ss_1p08V_m20C), 1.49 (ff_1p32V_m20C) % FS; tt as above | ss_1p08V_85C, narrow | extracted int1 | met |
+| pm_ota1_dm | at least 55 deg | 58.63 deg (58.63 to 77.18) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_cm | at least 55 deg | 55.75 deg (55.75 to 67.11) | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota2_dm | at least 55 deg | 64.59 deg (64.59 to 82.66) | ff_1p32V_m20C, narrow | schematic | met |
+| pm_ota2_cm | at least 55 deg | 60.45 deg (60.45 to 66.71) | ff_1p32V_m20C, wide | schematic | met |
+| noise (estimate) | at most 35 nV/rtHz | 26.64 nV/rtHz (20.2 to 26.64) | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
-| power_tt | at most 2.0 mW | 0.968 mW (32 clocks) | tt_1p20V_27C, wide | extracted int1 | met |
-| mismatch (project row) | at most 1.5 % FS each sample | 0.13 to 0.49 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
+| power_tt | at most 2.0 mW | 0.967 mW (32 clocks) | tt_1p20V_27C, wide | extracted int1 | met |
+| mismatch (project row) | at most 0.7 % FS each sample | 0.25 to 0.56 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 | dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
 | decimator rows | | decimator not built | | | pending |
 
-C_D was trimmed on the converting loop once more after the extracted fingers were merged
-(doc/failures/convert_full_scale_trim.md), and the conversion gain at typical is 0.998 (wide) and
-0.994 (narrow); the narrow figure is set by the middle record's offset of -0.42 % FS. The mismatch
-post adds each sample's offsets and charge asymmetry to the typical means of the convert bench and
-a typical plate step, read on this circuit; one whole-circuit convert sample with the seed of
-mismatch sample 1 agrees with that reference within 0.17 % FS (doc/bench_records.rst). Each noise
-figure is an estimate for a clocked circuit. OTA1 draws about 0.5 mW of the 0.97 mW. The CPU time
-of the sign-off run is above the 150 minutes set for this stage (doc/cpu_time.rst).
+The benches were repaired before this run, so these figures differ from earlier ones in what they
+measure. The phase-margin benches bias the OTAs through sulcus_bias, which costs OTA1 0.7 deg in its
+common-mode loop and 1.4 deg in its differential loop at ff_1p32V_m20C narrow. The convert bench holds the corners against the full
+scale that the charge of a dump and R1 set in the same run (doc/failures/convert_full_scale_reference.md).
+The noise bench now counts OTA1's extracted transistors in the DAC's noise gain. The mismatch row
+holds each sample's own terms to 0.7 % FS. OTA1's common-mode loop keeps 0.75 deg over the
+specification's 55 deg, and misses the 58 deg of the plan (doc/failures/pm_ota1_margin_sulcus_bias.md).
+Each noise figure is an estimate for a clocked circuit. OTA1 draws about 0.5 mW of the 0.97 mW.
 
-![Averaged bitstream against the input at typical, both ranges (schematic, convert bench)](doc/convert_tt.png)
+![Averaged bitstream against the input at typical, both ranges (extracted first integrator, convert bench)](doc/convert_tt.png)
 
-`doc/convert_tt.png` was made by `make convert` from the convert runs of commit 3482f59, on the
-first circuit. It has not been made again.
+`doc/convert_tt.png` was drawn by `scripts/plot_convert.py` from the two tt_1p20V_27C convert runs
+of the clean-clone run of commit cf5b061.
 
 ## Quick start
 
