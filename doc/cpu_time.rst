@@ -134,7 +134,7 @@ wide range, three to five at a time, of the circuit as committed (C_D trimmed, D
      - 1246 s
      - +0.185, -0.001, -0.277 % FS
 
-No setting met the issue's test of 0.05 % FS against the setting then, not even the trapezoidal
+No setting met the test of 0.05 % FS against the setting then, not even the trapezoidal
 run at the default trtol, which moved the outer records by 0.06 to 0.11 % FS in the direction
 opposite to the trtol 15 run. The corrected mean itself does not resolve much better than
 0.1 % FS, because the resonator's leak through x2 is left in it.
@@ -197,6 +197,61 @@ about 0.003 % FS. Both decks ran all eight samples on the circuit of commit 3532
 
 The whole sign-off run
 ----------------------
+
+The ``.ci/run`` on a clean clone of commit cf5b061 with an empty HOME took 23.9 minutes of wall
+time and 141.2 CPU minutes (140.0 user, 1.2 system) on this 8-core machine, against 60 minutes
+and the 150 CPU minutes set for this stage. Up to three convert runs of other work ran on the
+machine at the same time, so the runs below shared 8 cores with up to 11 processes. Each figure
+is the wall time of one run, from its deck's and its log's time stamps, which bounds its CPU time
+from above on that loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert
+     - 4 corners x 2 ranges
+     - 15.6 to 16.6 min wide (ss_1p08V_m20C 16.6), 18.6 to 21.5 min narrow (ss_1p08V_m20C 21.0)
+     - 149 min
+   * - mismatch
+     - 8 mismatch samples
+     - 51 to 77 s
+     - 8.3 min
+   * - comp
+     - 30 mismatch samples
+     - 7 to 16 s
+     - 5.7 min
+   * - power
+     - 1, at a 150 ps step
+     - 3.6 min
+     - 3.6 min
+   * - pm_ota1, pm_ota2
+     - 8 each
+     - 2 to 6 s, and about 8 s for each post script
+     - 3 min
+   * - noise
+     - 4, and 4 more in ``signoff/sulcus_int1.toml``
+     - 4 to 5 s
+     - under 1 min
+   * - faults, DRC, LVS, extraction
+     - OTA2 fault on pm_ota2 (8 runs); LVS of the drawn block with its fault
+     - under 1 min each
+     - about 1 min
+
+The cut came from the clock generator and the comparator's register, which lost 60 of about 120
+transistors (the delay line and decode became one RC ramp cut by two inverters, the kit's
+flip-flop a latch open while the clock is low), and from the solver setting, trtol 10 and a
+maximum step of a tenth of the clock in both ranges, so that the narrow range takes the same
+number of steps a clock as the wide one. A convert run alone was not measured on an idle machine
+in this round except as noted in the section of that round; the plan's ceiling of 11 minutes
+alone at ss_1p08V_m20C is not shown to be met, since the wide run there took 12.9 CPU minutes and
+the narrow run 16.3 with three runs together.
+
+Earlier whole runs
+------------------
 
 The ``.ci/run`` on a clean clone of commit f12b7bb with an empty HOME took 29.7 minutes of wall
 time and 218 CPU minutes (216.9 user, 1.0 system) on this 8-core machine, against 60 minutes and
