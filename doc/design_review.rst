@@ -195,7 +195,7 @@ unmet stays on the pending list (``signoff/pending``).
      - A slow comparator decision whose SR latch turned within one 200 ps step made the Newton solve fail, left NaN in every node, and stopped the typical wide convert run at 0.331 us.
      - serious
      - trtol 5.5 in the long transients, which shortens the steps that the truncation-error test sets (doc/failures/convert_timestep.md). The failure is made less likely, not impossible.
-     - convert runs at every corner in both ranges; see L5. The power bench stopped the same way at typical in the clean-clone run of commit 3532fef and now runs at a 150 ps maximum step, which ran through in the clean-clone run of commit f12b7bb. Open in part: the setting lowers the chance of a stop, and any change of the circuit draws it again.
+     - convert runs at every corner in both ranges; see L5. The cause was traced (doc/failures/convert_timestep.md): the OSDI devices restart every retried step from the diverged Newton iterate, so one failed solve ends the run, and the slow decisions come from the comparator's input common mode falling below its pair's threshold in the first 20 clocks after the supply ramp. The first RC phase generator ended phase 2 during the comparator's regeneration and stopped runs in normal operation; phase 2 now ends one gate after the clock rises. All eight convert runs of the clean-clone run of commit cf5b061 ran through. Open in part: the start-up common mode of the comparator input is not mended.
    * - V1
      - The convert bench scaled the corner's full scale by a replica of one MIM square, while about a third of the drawn C_D's charge sits in plate wiring, wells and junctions that do not follow the MIM corner, so convert_corners was normalised wrongly by up to 2.9 % FS. The typical replica readings were typed into the post script.
      - serious
@@ -269,8 +269,8 @@ unmet stays on the pending list (``signoff/pending``).
    * - V15, Q1
      - CPU: the sign-off run took 218 and 264 CPU minutes, which would not fit a 2-core machine.
      - serious
-     - See doc/cpu_time.rst.
-     - Clean-clone run, user plus system time.
+     - The clock generator's delay line and decode became one RC ramp cut by two inverters of different thresholds, and the comparator's kit flip-flop a latch open while the clock is low (about 60 transistors fewer); gear at trtol 10 with a maximum step of a tenth of the clock in both ranges (doc/cpu_time.rst, doc/failures/cpu_phase1_drive.md, cpu_phase2_end.md, cpu_bit_latch_pass_gate.md).
+     - The clean-clone run of commit cf5b061 took 23.9 minutes and 141.2 CPU minutes, against 150 for this stage. Open in part: a convert run at ss_1p08V_m20C took 12.9 CPU minutes wide and 16.3 narrow with three runs together, over the plan's 11 minutes alone.
    * - Q3
      - The C_D plate and virtual-ground budgets cannot be met with far charge switches and Metal2 spines.
      - moderate
