@@ -26,25 +26,38 @@ Xsum x1p x1n x2p x2n sp sn vdd vss sulcus_sum
 Xcomp sp sn ck q qb vdd vss sulcus_comp
 
 * drive and load ck as in sulcus_clkgen
-* The delay line past t1, the phase decode and the DAC are left out, since they do
-* not reach ck or the comparator.
+* The phase ramp and its two threshold inverters load ck through the ramp resistor. The drivers
+* of the phase lines and the DAC are left out, since they do not reach ck or the comparator.
 XB1 clkn clk vdd vss sg13g2_inv_2
 XB2 ck clkn vdd vss sg13g2_inv_4
-XT1 t1 ck vdd vss sg13g2_inv_1
+XRD ck rd vss rppd w=0.5u l=10u b=0
+XCD rd vss cap_cmim w=5u l=5u
+XHP h rd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XHN h rd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLP b rd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLN b rd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XT t ck vdd vss sg13g2_inv_2
 XCB1 clkn vss cparasitic c=3f
 XCB2 ck vss cparasitic c=10f
-XCT1 t1 vss cparasitic c=3f
+XCRD rd vss cparasitic c=2f
+XCT t vss cparasitic c=2f
 
 * load ck with the clock input of the decimator flop
 * Its first two stages have the sizes of sg13g2_inv_1, so two of those load ck as the flop does.
 XDN dckn ck vdd vss sg13g2_inv_1
 XDP dckp dckn vdd vss sg13g2_inv_1
 
-* load q as in sulcus_clkgen, less the phase decode
+* load q as in sulcus_clkgen
+* The bit reaches one gate pair in each phase 2 decode, the decode's inverter and, through it,
+* the dout inverter; the pairs' outputs are left open.
 XQB qbl q vdd vss sg13g2_inv_1
-XO dout q vdd vss sg13g2_buf_2
+XSPQ sdn q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSNQ sdn q vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XCPQ cdn qbl vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCNQ cdn qbl vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XO dout qbl vdd vss sg13g2_inv_2
 XCQ q vss cparasitic c=5f
-XCQB qbl vss cparasitic c=2f
+XCQB qbl vss cparasitic c=3f
 XLD dout vss cparasitic c=20f
 
 * SR latch starts in a defined state

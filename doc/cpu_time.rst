@@ -195,6 +195,172 @@ R1 are unchanged, the gain, offset and asymmetry terms and err_pct moved by less
 and the comparator threshold moved by up to 0.47 mV, which the loop's DC relations turn into
 about 0.003 % FS. Both decks ran all eight samples on the circuit of commit 3532fef.
 
+Fourth round: logic, solver stops, maximum step of each range
+--------------------------------------------------------------
+
+**Logic.** The comparator's falling-edge register and the clock generator were drawn again with
+as few transistors as their timing allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors before
+     - After
+   * - sulcus_comp (the register sg13g2_dfrbp_1 and its clock inverter became a latch open while
+       ck is low, doc/failures/cpu_bit_latch_pass_gate.md)
+     - 63
+     - 37
+   * - sulcus_clkgen (the delay line and phase decode became one RC ramp, two threshold inverters
+       and two NAND3 gates)
+     - 60
+     - 40
+   * - whole modulator, with the extracted first integrator
+     - 239
+     - 193
+
+The SR latch holds its decision through the whole low phase, so the latch gives q the timing of
+the register. In the clock generator ck charges about 40 fF through 5.2 kOhm (rd). Phase 1 is on
+while rd is above a high threshold. Phase 2 is on while rd is below a low threshold and ck is low,
+and the bit picks its side, so it ends one gate after ck rises, before the comparator
+regenerates (doc/failures/cpu_phase2_end.md). The gaps follow R, C and the threshold ratio rather
+than gate delays alone, so they spread less over the corners than the delay line did.
+
+Two 24-clock copies of the convert deck at tt_1p20V_27C in the wide range ran back to back on the
+same machine load: the old logic took 32.5 and 32.8 s, the new 24.9 s. They took 4323 and 4408
+time points and 16172 and 15976 Newton iterations, so the time of a point follows the transistor
+count. The logic alone leaves the time points a clock (about 120) unchanged.
+
+**Timing of the new logic.** Read on copies of the convert deck (whole modulator, extracted first
+integrator, 24 clocks in the wide and 16 in the narrow range after the supply ramp), at half the
+supply. A gap runs from the later of the two lines of one phase turning off to the earlier line of
+the other phase turning on. q is read after ck falls, and its margin before the first phase 2 line
+turns on. The old generator is given in the same way in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap phase 1 to 2, ps
+     - Gap phase 2 to 1, ps
+     - q after ck falls, ps
+     - q before phase 2, ps
+     - Phase 2 on, ns
+   * - tt_1p20V_27C
+     - 226 to 237 (271 to 277)
+     - 253 to 260 (243 to 254)
+     - 170 to 175
+     - 455 to 458
+     - 4.79 to 4.81 (4.78 to 4.79)
+   * - ss_1p08V_m20C
+     - 316 to 336 (452 to 458)
+     - 325 to 337 (386 to 398)
+     - 281 to 302
+     - 634 to 652
+     - 4.63 to 4.66 (4.52 to 4.54)
+   * - ss_1p08V_85C
+     - 316 to 335 (444 to 455)
+     - 289 to 298 (399 to 408)
+     - 280 to 287
+     - 612 to 616
+     - 4.69 to 4.70 (4.50 to 4.52)
+   * - ff_1p32V_m20C
+     - 176 to 179 (182 to 185)
+     - 220 to 225 (161 to 169)
+     - 111 to 113
+     - 350 to 356
+     - 4.88 to 4.89 (4.92 to 4.93)
+
+The narrow range gives the same gaps within 3 ps. At every corner and in both ranges the phase 2
+line that turned on matched dout in every clock, dout changed 0.21 to 0.57 ns after ck fell, set and
+reset moved by 30 mV at most while ck was low, and q by 17 mV at most while ck was high. The lines
+turn in 52 to 193 ps (10 to 90 %), as fast as before or faster, except p1 rising, which turns the
+charge switch NMOS on in 100 to 193 ps against 72 to 161 ps (doc/failures/cpu_phase1_drive.md).
+
+The comp bench (``--samples 2``) gives tdec_1mv_ns of 0.738 to 0.762 at tt_1p20V_27C, 1.246 to
+1.277 at ss_1p08V_m20C and 1.171 to 1.202 at ss_1p08V_85C (1.246 to 1.273 before at
+ss_1p08V_m20C), and tdec_10uv_ns of 0.883 to 0.931, 1.837 to 1.902 and 1.503 to 1.571. Offsets and
+kickback are unchanged within 0.03 mV. Two of the bench's operating points needed gmin stepping,
+against 34 with the register.
+
+The dump bench reads nodes of the old generator and register in its nodesets, so a copy with
+nodesets on the new nodes was run at the slow corners. Against the record in
+doc/bench_records.rst, the residue is -2.78 % (was -2.83 %) at ss_1p08V_85C narrow, -0.40 %
+(-0.33 %) wide, -1.10 % (-1.13 %) at ss_1p08V_m20C narrow and 1.18 % (1.33 %) wide, and the
+delivered charge moved by 0.3 % at most.
+
+**Solver stops.** The cause of the stops and what removes them are in
+doc/failures/convert_timestep.md. In short, the Newton solve of the step in which a slow decision
+completes diverges, and the OSDI devices start every cut of the step from the diverged iterate.
+The slow decisions come from the comparator input common mode falling below the input pair's
+threshold in the first 20 clocks after the supply ramp. A first form of the new clock generator
+ended phase 2 during the comparator's regeneration, and all four whole runs on it stopped in
+normal operation, one of them with the setting then. That cause is removed.
+
+**Maximum step and tolerances.** Whole convert runs of the final logic in copies of the convert
+deck, the reference at the setting then (gear, reltol 1e-3, trtol 5.5, 200 ps in both ranges),
+compared on the corrected means of ``scripts/solver_compare.py``. The runs of a batch ran three
+at a time beside the other helpers' runs, so the CPU times are only comparable within a batch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - CPU, user plus system
+     - Corrected means against the reference, % FS
+   * - reference
+     - tt wide, ss_1p08V_m20C wide, tt narrow, ss_1p08V_m20C narrow
+     - 967, 931, 1089, 1084 s
+     - reference
+   * - trtol 20, 1 ns wide
+     - tt wide
+     - 488 s
+     - +0.248, +0.046, -0.288
+   * - trtol 20, 1 ns wide
+     - ss_1p08V_m20C wide
+     - 593 s
+     - +0.134, +0.136, -0.159
+   * - trtol 10, 1 ns wide
+     - tt wide
+     - 648 s
+     - +0.118, -0.017, -0.154
+   * - trtol 10, a tenth of a clock (1.04 ns wide, 2.08 ns narrow), ``signoff sim``
+     - tt wide
+     - 544 s
+     - +0.129, -0.015, -0.130
+   * - as above
+     - tt narrow
+     - stopped at 9.787 us
+     -
+   * - trtol 10, a twentieth of a clock (521 ps wide, 1.04 ns narrow), ``signoff sim``, the
+       setting kept
+     - tt wide, ss_1p08V_m20C wide, tt narrow, ss_1p08V_m20C narrow
+     - 857, 776, 968, 982 s
+     - +0.096, -0.012, -0.137; +0.007, -0.040, -0.128; +0.162, -0.055, -0.162; +0.031, -0.040,
+       -0.133
+
+trtol 20 moves the step per dump by 2 to 3 % and the outer records by up to 0.29 % FS. trtol 10 stays
+within 0.2 % FS in every record at both corners and in both ranges. The narrow run with a 2.08 ns
+step stopped at a rising clock edge, in the first step after the clock source's breakpoint, after
+a 1.44 ns step through a quiet loop (dump over, comparator in reset, no slow decision near). Its
+cause was not found. The maximum step was halved to a twentieth of a clock in both ranges, which
+keeps every step under the 1.44 ns before that stop, and the four runs of the kept setting ran
+through. Those four ran with the eight convert runs of a CI run beside them (load 8 to 11 on 8
+cores), so their CPU times are high. The kept setting gave err_pct of 0.17 and 0.75 % FS at
+tt_1p20V_27C and 1.10 and 0.84 % FS at ss_1p08V_m20C (wide, narrow), and no clock where the
+phase 2 switches disagreed with dout.
+
+**CPU time of the kept setting.** One convert run at ss_1p08V_m20C in the wide range with the
+kept setting and logic, alone on the machine until its last minute (load about 1), took 740 s user
+and 3 s system, 12.4 minutes, against the 11 minutes of the plan. The circuit and setting before
+this round took 1562 s user and 6 s system (26.1 minutes) there, beside other helpers' runs, with
+120 time points a clock against 81 now. The narrow run at that corner could not be made alone,
+because CI runs took the machine; beside them it took 978 s user and 4 s system (92 points a
+clock), and the typical runs 854 and 964 s user (wide, narrow). The 11 minutes are not met. The
+faster settings tried failed here: trtol 20 moved the outer records by 0.29 % FS, and a tenth of a
+clock stopped the typical narrow run.
+
 The whole sign-off run
 ----------------------
 
@@ -244,11 +410,11 @@ from above on that loaded machine.
 The cut came from the clock generator and the comparator's register, which lost 60 of about 120
 transistors (the delay line and decode became one RC ramp cut by two inverters, the kit's
 flip-flop a latch open while the clock is low), and from the solver setting, trtol 10 and a
-maximum step of a tenth of the clock in both ranges, so that the narrow range takes the same
-number of steps a clock as the wide one. A convert run alone was not measured on an idle machine
-in this round except as noted in the section of that round; the plan's ceiling of 11 minutes
-alone at ss_1p08V_m20C is not shown to be met, since the wide run there took 12.9 CPU minutes and
-the narrow run 16.3 with three runs together.
+maximum step of a twentieth of the clock in both ranges (521 ps wide, 1.04 ns narrow), so that
+the narrow range takes the same number of steps a clock as the wide one. The plan's ceiling of 11
+minutes for one convert run alone at ss_1p08V_m20C is not met: the wide run there took 12.4 CPU
+minutes nearly alone, and the narrow run, which was not timed alone, took 16.4 minutes beside a
+sign-off run (section above).
 
 Earlier whole runs
 ------------------
