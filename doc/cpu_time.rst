@@ -364,6 +364,11 @@ clock stopped the typical narrow run.
 The whole sign-off run
 ----------------------
 
+The ``.ci/run`` on a clean clone of commit bdc5130 with an empty HOME took 17.4 minutes of wall
+time and 120.5 CPU minutes (119.5 user, 1.0 system) on this 8-core machine, with nothing else
+running, against 60 minutes and 150 CPU minutes. It gave the same figures as the run below, except
+the mismatch samples, whose bench then read R1 from its transient.
+
 The ``.ci/run`` on a clean clone of commit cf5b061 with an empty HOME took 23.9 minutes of wall
 time and 141.2 CPU minutes (140.0 user, 1.2 system) on this 8-core machine, against 60 minutes
 and the 150 CPU minutes set for this stage. Up to three convert runs of other work ran on the

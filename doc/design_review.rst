@@ -270,7 +270,7 @@ unmet stays on the pending list (``signoff/pending``).
      - CPU: the sign-off run took 218 and 264 CPU minutes, which would not fit a 2-core machine.
      - serious
      - The clock generator's delay line and decode became one RC ramp cut by two inverters of different thresholds, and the comparator's kit flip-flop a latch open while the clock is low (about 60 transistors fewer); gear at trtol 10 with a maximum step of a twentieth of the clock in both ranges (doc/cpu_time.rst, doc/failures/cpu_phase1_drive.md, cpu_phase2_end.md, cpu_bit_latch_pass_gate.md).
-     - The clean-clone run of commit cf5b061 took 23.9 minutes and 141.2 CPU minutes, against 150 for this stage. Open in part: a convert run at ss_1p08V_m20C took 12.4 CPU minutes wide nearly alone and 16.4 narrow beside a sign-off run, over the plan's 11 minutes alone.
+     - The clean-clone runs of commits cf5b061 and bdc5130 took 23.9 and 17.4 minutes and 141.2 and 120.5 CPU minutes, against 150 for this stage. Open in part: a convert run at ss_1p08V_m20C took 12.4 CPU minutes wide nearly alone and 16.4 narrow beside a sign-off run, over the plan's 11 minutes alone.
    * - Q3
      - The C_D plate and virtual-ground budgets cannot be met with far charge switches and Metal2 spines.
      - moderate

@@ -29,16 +29,18 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit cf5b061 with an empty
-HOME, except the mismatch row, which comes from `signoff sim` of its 8 samples on commit 2b68a55
-(the bench then read R1 from its transient, because a second operating point had fallen back to
-the transient solution in two samples of the clean-clone run, whose figures were 0.25 to 0.56 %
-FS). That run took 23.9 minutes on 8 cores and 141 CPU minutes (doc/cpu_time.rst). It ended SIGNOFF
-PASS for sulcus_int1 and SIGNOFF OPEN for sulcus, with every failing row on the pending list and
-the planted faults of both configurations caught (the crossed Miller capacitors of OTA2 by
-pm_ota2_dm, the misplaced TopVia1 by LVS). sulcus_int1 is drawn, and every bench that holds it
-simulates its extracted netlist with the fingers merged; the other blocks are schematics. No model
-figure exists yet.
+Every figure below comes from the `.ci/run` made on a clean clone of commit bdc5130 with an empty
+HOME. That run took 17.4 minutes on 8 cores and 120.5 CPU minutes (doc/cpu_time.rst), and gave
+every figure of the earlier clean-clone run of commit cf5b061 again, except the mismatch row, whose
+bench reads R1 from its transient since a second operating point fell back to the transient
+solution in two samples of that run. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for
+sulcus, with every failing row on the pending list and the planted faults of both configurations
+caught (the crossed Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS), and no
+bench noted the transient fallback. After it, commit d67dacd loaded ck and q in the comparator
+bench as the new clock generator does, which moved comp_offset from 6.9707 to 6.9713 mV
+(`signoff sim` at tt_1p20V_27C). sulcus_int1 is drawn, and every bench that holds it simulates its
+extracted netlist with the fingers merged; the other blocks are schematics. No model figure exists
+yet.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
@@ -69,7 +71,7 @@ Each noise figure is an estimate for a clocked circuit. OTA1 draws about 0.5 mW 
 ![Averaged bitstream against the input at typical, both ranges (extracted first integrator, convert bench)](doc/convert_tt.png)
 
 `doc/convert_tt.png` was drawn by `scripts/plot_convert.py` from the two tt_1p20V_27C convert runs
-of the clean-clone run of commit cf5b061.
+of the clean-clone run of commit cf5b061, whose convert figures the run of commit bdc5130 repeated.
 
 ## Quick start
 
