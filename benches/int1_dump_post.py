@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from comp_post import crossings  # noqa: E402
-from convert_post import read_params, read_wave  # noqa: E402
+from convert_post import read_params, read_wave, window_charge  # noqa: E402
 from design.coefficients import REFERENCE  # noqa: E402
 
 UNITS_WIDE = 4
@@ -58,15 +58,6 @@ def residue(wave, dump, plate_a, plate_b):
     return end / start
 
 
-def integral(wave, name, start, end):
-    """Integral of one column between two times, by the trapezoid rule on the solver's points."""
-    time = wave["time"]
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(points, time, wave[name])
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
-
-
 def held_charge(wave, dump, slices):
     """Charge the drawn C_D holds at the reference voltage, from the phi1 before this dump.
 
@@ -78,8 +69,8 @@ def held_charge(wave, dump, slices):
         raise ValueError(f"no phi2 before the phi1 at {dump['p1_rise']:.3e} s")
     start = (dump["p2_fall_before"] + dump["p1_rise"]) / 2
     end = (dump["p1_fall"] + dump["p2_rise"]) / 2
-    from_refp = integral(wave, "refp_i", start, end)
-    into_refn = integral(wave, "refn_i", start, end)
+    from_refp = window_charge(wave["time"], wave["refp_i"], start, end)
+    into_refn = window_charge(wave["time"], wave["refn_i"], start, end)
     if from_refp <= 0 or into_refn <= 0:
         raise ValueError(f"reference charges of {from_refp:.3e} and {into_refn:.3e} C in phi1 at {start:.3e} s")
     steps = [across(wave, a, b, end) - across(wave, a, b, start) for a, b in slices]

@@ -199,7 +199,7 @@ unmet stays on the pending list (``signoff/pending``).
    * - V1
      - The convert bench scaled the corner's full scale by a replica of one MIM square, while about a third of the drawn C_D's charge sits in plate wiring, wells and junctions that do not follow the MIM corner, so convert_corners was normalised wrongly by up to 2.9 % FS. The typical replica readings were typed into the post script.
      - serious
-     - The full scale at a corner is twice the charge of a dump times R1 over the clock period, both read in the same run: R1 from a replica of one side as drawn, the charge from a fit of each clock's step of x1 to the input charge through R1 (read by zero-volt sources), x2 and the bit, so C1 drops out. The charge taken from the references, which leaves out the charge that the dump switches' gates put into the virtual grounds (about 3.5 %), is printed beside it (doc/failures/convert_full_scale_reference.md). Nothing typical is typed in.
+     - The full scale at a corner is twice the charge of a dump times R1 over the clock period, both read in the same run: R1 from a replica of one side as drawn, the charge from a fit of each clock's step of x1 to the input charge through R1 (read by zero-volt sources), x2 and the bit, so C1 drops out. The charge taken from the references, which leaves out the charge that the dump switches' gates put into the virtual grounds (about 3.5 % with the old clock generator, 3.5 to 8.5 % over the corners with the new one), is printed beside it (doc/failures/convert_full_scale_reference.md). Nothing typical is typed in.
      - ``tests/test_convert_post.py``; convert_tt and convert_corners at every corner in both ranges in the clean-clone run. At tt_1p20V_27C wide the fit gives 277.6 fC against the design's 277.8 fC.
    * - V2, Q5
      - The mismatch row added each sample's terms to typical means, R1 and plate step typed in from earlier runs, its DAC charge was the plate voltage step (blind to C_D), systematic terms were counted twice, and the whole terms were held to the 1.5 % limit.

@@ -34,3 +34,13 @@ same run it gives the corner's full scale. At tt_1p20V_27C the levels are still 
 specified 0.4 V. The charge taken from the references is printed beside it as held_charge_fc, and
 the same fit serves the mismatch bench, whose input steps to +0.25 and -0.25 FS so that the input
 charge moves.
+
+## With the new clock generator
+
+On the clean-clone run of commit bdc5130, whose clock generator drives the dump switches' gates
+with faster edges, the fit gives 278.1 fC at tt_1p20V_27C wide and the reference currents 256.4
+fC, so the gate charge is now about 8 % of a dump. Over the corners in the wide range 255 to 296 fC
+are delivered against 238 to 277 fC held, 3.5 % more at ss_1p08V_m20C and 7 to 8.5 % more at the
+other three. The full scale follows the delivered charge, so the corner
+figures hold. The share that the switches' gates deliver is a DAC charge error that moves with the
+drivers, and it is left for the repair of the DAC.
