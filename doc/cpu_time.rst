@@ -367,7 +367,10 @@ The whole sign-off run
 The ``.ci/run`` on a clean clone of commit bdc5130 with an empty HOME took 17.4 minutes of wall
 time and 120.5 CPU minutes (119.5 user, 1.0 system) on this 8-core machine, with nothing else
 running, against 60 minutes and 150 CPU minutes. It gave the same figures as the run below, except
-the mismatch samples, whose bench then read R1 from its transient.
+the mismatch samples, whose bench then read R1 from its transient. The run of commit 4cdc8fd
+(comparator bench loads as the new clock generator's) gave the same figures in 19.1 minutes and
+139.0 CPU minutes (137.9 user, 1.1 system), also alone on the machine, so the CPU figure of one
+tree varies by about 15 % between runs.
 
 The ``.ci/run`` on a clean clone of commit cf5b061 with an empty HOME took 23.9 minutes of wall
 time and 141.2 CPU minutes (140.0 user, 1.2 system) on this 8-core machine, against 60 minutes

@@ -37,8 +37,9 @@ solution in two samples of that run. It ended SIGNOFF PASS for sulcus_int1 and S
 sulcus, with every failing row on the pending list and the planted faults of both configurations
 caught (the crossed Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS), and no
 bench noted the transient fallback. After it, commit d67dacd loaded ck and q in the comparator
-bench as the new clock generator does, which moved comp_offset from 6.9707 to 6.9713 mV
-(`signoff sim` at tt_1p20V_27C). sulcus_int1 is drawn, and every bench that holds it simulates its
+bench as the new clock generator does, which moved comp_offset from 6.9707 to 6.9713 mV. The
+clean-clone run of commit 4cdc8fd gave every figure again with that comp_offset, in 19.1 minutes
+and 139.0 CPU minutes. sulcus_int1 is drawn, and every bench that holds it simulates its
 extracted netlist with the fingers merged; the other blocks are schematics. No model figure exists
 yet.
 
