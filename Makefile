@@ -5,7 +5,7 @@ CONFIG_INT1 := signoff/sulcus_int1.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all setup convert test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean
+.PHONY: all setup convert test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean decimator flow model agree agree-start
 
 all: convert
 
@@ -69,3 +69,29 @@ crossed: layout
 
 clean:
 	rm -rf build
+
+# sinc3 decimator: cocotb bench and reset test in Icarus
+decimator:
+	mkdir -p build
+	signoff sim $(CONFIG) decimator --corner $(TYPICAL) | tee build/decimator.log
+
+# sinc3 decimator through the stock OpenROAD flow at both Liberty corners
+flow:
+	mkdir -p build
+	signoff sim $(CONFIG) flow --corner $(TYPICAL) | tee build/flow.log
+
+# block simulations and the model's amplitude sweeps, every corner
+model: layout
+	mkdir -p build
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/sim_model_$$corner || exit 1; \
+	done | tee build/model.log
+
+# model against the whole circuit over 256 clocks of a sine, at typical
+agree: layout
+	mkdir -p build
+	signoff sim $(CONFIG) agree --corner $(TYPICAL) --out build/sim_agree | tee build/agree.log
+
+# agreement figure with the model started 1 mV away from the circuit's state
+agree-start: agree
+	$(PYTHON) scripts/agree_start.py build/sim_agree/spec/agree/$(TYPICAL) --vdd 1.2 | tee build/agree_start.log

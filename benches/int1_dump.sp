@@ -93,10 +93,10 @@ XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1
 .nodeset v(xint1.xdac.b2)={0.2+0.4*(1-wide)} v(xint1.xdac.b2s)={0.2+0.4*(1-wide)}
 
 * comparator latch and bit latch from a defined state
-* With ck low the bit latch follows the SR latch, so its output is guessed as well. It drives
-* nothing in this bench.
+* With ck low the bit latch follows the SR latch (set low gives q low), so its output is guessed
+* to match. It drives nothing in this bench.
 .ic v(xcomp.set)=0 v(xcomp.reset)={vdd}
-.nodeset v(cq)={vdd} v(cqb)=0
+.nodeset v(cq)=0 v(cqb)={vdd}
 
 .control
 save v(p1) v(p2s) v(p2c) v(x1p) v(x1n) v(vg1p) v(vg1n) i(vreplica)

@@ -60,7 +60,7 @@ XREPLICA_R2 replica_mid 0 0 rppd w=2u l=28.75u b=0
 .nodeset v(vdd)={vdd} v(vrefp)=1.0 v(vrefn)=0.2 v(vcm)=0.6 v(vinp)=0.6 v(vinn)=0.6
 .nodeset v(wide)={wide*vdd} v(wideb)={(1-wide)*vdd}
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(vg1p)=0.6 v(vg1n)=0.6 v(sp)=0.6 v(sn)=0.6
-.nodeset v(ibias)=0.6 v(xbias.vcw)=0.6 v(xbias.g)=0.39
+.nodeset v(ibias)=0.6 v(xbias.vcw)={0.6*wide} v(xbias.g)=0.39
 .nodeset v(xint1.xota.ap)={vdd-0.55} v(xint1.xota.an)={vdd-0.55} v(xint1.xota.tail)=0.31
 .nodeset v(xint1.xota.gnp)=0.43 v(xint1.xota.gnn)=0.43 v(xint1.xota.nab)=0.43
 .nodeset v(xint1.xota.cms)=0.6 v(xint1.xota.ec)={vdd-0.57} v(xint1.xota.ed)={vdd-0.57}

@@ -9,7 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sulcus_model.loop import Loop, ntf_impulse, run_many  # noqa: E402
-from sulcus_model.sndr import coherent_bin, sndr_db  # noqa: E402
+from sulcus_model.sweep import (FLOOR_LEVELS, PEAK_LEVELS, PEAK_SMOOTHING, RECORD,  # noqa: E402,F401
+                                 TONES_IN_BAND, averaged_sndr, dynamic_range_from_sweep,
+                                 sine_rows)
 
 FULL_SCALE = 0.4
 REFERENCE = 0.8
@@ -42,13 +44,6 @@ RANGES = {
 RC_SCALES = (0.81, 1.0, 1.21)
 CENTRE_CANDIDATES = (1.0, 1.05, 1.1, 1.15, 1.2)
 DR_LIMIT_DB = 63.0
-
-# amplitude sweep, noise averaged over two tones (fractions of the band)
-RECORD = 16384
-TONES_IN_BAND = (0.2, 0.13)
-FLOOR_LEVELS = np.arange(-50.0, -14.9, 5.0)
-PEAK_LEVELS = np.arange(-12.0, 0.01, 0.5)
-PEAK_SMOOTHING = 5
 
 
 def resonator_omega(band, fs):
@@ -93,59 +88,12 @@ def design_loops():
     return loops, weights, misfit
 
 
-def dynamic_range_from_sweep(floor_levels, floor_sndr, peak_levels, peak_sndr,
-                             smoothing=PEAK_SMOOTHING):
-    """Level at peak SNDR minus the level at 0 dB SNR, both in dBFS.
-
-    Below the peak the in-band noise does not depend on the level, so the 0 dB level is the
-    mean of level minus SNDR over the floor levels. Near overload the noise is smoothed over
-    `smoothing` points of the fine peak grid before the peak is taken.
-    Returns (dynamic range, peak level, 0 dB level).
-    """
-    floor_levels, floor_sndr, peak_levels, peak_sndr = (
-        np.asarray(values, dtype=float)
-        for values in (floor_levels, floor_sndr, peak_levels, peak_sndr))
-    if floor_levels.shape != floor_sndr.shape or peak_levels.shape != peak_sndr.shape:
-        raise ValueError("levels and SNDR values differ in length")
-    if floor_levels.size < 3 or peak_levels.size < smoothing + 2:
-        raise ValueError("too few levels in the sweep")
-    for values in (floor_levels, floor_sndr, peak_levels, peak_sndr):
-        if not np.all(np.isfinite(values)):
-            raise ValueError("sweep holds non-finite values")
-    if np.any(np.diff(peak_levels) <= 0) or np.ptp(np.diff(peak_levels)) > 1e-9:
-        raise ValueError("peak levels must rise in equal steps")
-    if floor_levels.max() >= peak_levels.min():
-        raise ValueError("floor levels must lie below the peak levels")
-
-    zero_level = float(np.mean(floor_levels - floor_sndr))
-
-    noise = peak_levels - peak_sndr
-    half = smoothing // 2
-    smooth = np.convolve(noise, np.ones(smoothing) / smoothing, mode="valid")
-    levels = peak_levels[half: half + smooth.size]
-    index = int(np.argmax(levels - smooth))
-    if index in (0, smooth.size - 1):
-        raise ValueError(f"SNDR peaks at the edge of the sweep ({levels[index]:.2f} dBFS)")
-    peak_level = float(levels[index])
-    return peak_level - zero_level, peak_level, zero_level
-
-
 def sweep_sndr(loops, osr, levels):
     """SNDR of every loop at every level, with the in-band noise averaged over the tones."""
-    band_bins = int(RECORD / (2 * osr))
-    rows = [loop for loop in loops for _ in TONES_IN_BAND for _ in levels]
-    inputs, bins = [], []
-    for _ in loops:
-        for tone in TONES_IN_BAND:
-            signal_bin = coherent_bin(tone * 0.5 / osr, 1.0, RECORD)
-            sine = np.sin(2 * np.pi * signal_bin * np.arange(RECORD) / RECORD)
-            inputs += [10 ** (level / 20) * sine for level in levels]
-            bins += [signal_bin] * levels.size
-    bits = run_many(rows, np.array(inputs))
-    sndr = np.array([sndr_db(row, signal_bin, band_bins) for row, signal_bin in zip(bits, bins)])
-    noise = 10 ** ((np.tile(levels, len(loops) * len(TONES_IN_BAND)) - sndr) / 10)
-    noise = noise.reshape(len(loops), len(TONES_IN_BAND), levels.size).mean(axis=1)
-    return levels - 10 * np.log10(noise)
+    inputs, bins = sine_rows(osr, levels)
+    rows = [loop for loop in loops for _ in inputs]
+    bits = run_many(rows, np.tile(inputs, (len(loops), 1)))
+    return averaged_sndr(bits, bins * len(loops), levels, osr, groups=len(loops))
 
 
 def dynamic_ranges(loops, osr):

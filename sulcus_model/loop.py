@@ -16,22 +16,7 @@ exponential of time constant tau_d from t = 1/2, scaled to unit area.
 from dataclasses import dataclass
 
 import numpy as np
-
-
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series."""
-    matrix = np.asarray(matrix, dtype=float)
-    norm = np.max(np.sum(np.abs(matrix), axis=1))
-    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
-    scaled = matrix / 2.0**squarings
-    result = np.eye(matrix.shape[0])
-    term = np.eye(matrix.shape[0])
-    for order in range(1, 20):
-        term = term @ scaled / order
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
+from scipy.linalg import expm
 
 
 @dataclass

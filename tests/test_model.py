@@ -1,0 +1,307 @@
+"""Behavioural model against the ideal loop and against each error term's equation"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from design import coefficients
+from sulcus_model.loop import run_many
+from sulcus_model.model import (FULL_SCALE, X1, E1, X2, Y, Blocks, dump_charges, dynamic_range,
+                                run)
+from sulcus_model.sndr import spectrum
+from sulcus_model.sweep import (FLOOR_LEVELS, PEAK_LEVELS, averaged_sndr,
+                                dynamic_range_from_sweep, sine_rows)
+
+WIDE = coefficients.RANGES["wide"]
+FS = WIDE["fs"]
+OSR = coefficients.oversampling(WIDE)
+N = 16384
+
+
+@pytest.fixture(scope="module")
+def loop():
+    print("\ndesigning and centring the loop for the wide range")
+    loops, weights, _ = coefficients.design_loops()
+    centre, _ = coefficients.centre_loop(loops["wide"], OSR)
+    values = coefficients.component_values(loops, weights, centre)["wide"]
+    return coefficients.loop_for(values)
+
+
+@pytest.fixture(scope="module")
+def ideal(loop):
+    return Blocks.ideal(loop, FS)
+
+
+def mean_bit(blocks, level, clocks=N):
+    return run(blocks, np.full(clocks, level)).bits.mean()
+
+
+# ideal limit
+
+def test_ideal_model_follows_the_loop_bit_for_bit(loop, ideal):
+    print("running the ideal model beside the ideal loop")
+    u = 0.6 * np.sin(2 * np.pi * np.arange(3000) / 173.0)
+    bits, states = run(ideal, u, states=True)
+    loop_bits, loop_states = loop.run(u)
+    assert np.array_equal(bits, loop_bits)
+    assert np.allclose(states[:, [X1, X2, Y]], loop_states, atol=1e-6)
+    assert np.max(np.abs(states[:, E1])) < 1e-6
+
+
+def test_ideal_model_dynamic_range_is_the_loop_dynamic_range(loop, ideal):
+    print("sweeping the ideal model and the ideal loop, wide range")
+    model = dynamic_range(ideal, OSR)
+
+    levels = np.concatenate([FLOOR_LEVELS, PEAK_LEVELS])
+    inputs, bins = sine_rows(OSR, levels, phases=3)
+    sndr, = averaged_sndr(run_many([loop] * len(inputs), inputs), bins, levels, OSR)
+    floor = FLOOR_LEVELS.size
+    same_sweep = dynamic_range_from_sweep(FLOOR_LEVELS, sndr[:floor], PEAK_LEVELS, sndr[floor:])[0]
+    design_sweep, = coefficients.dynamic_ranges([loop], OSR)
+
+    print(f"model {model.dr_db:.2f} dB, loop {same_sweep:.2f} dB (three phases),"
+          f" {design_sweep:.2f} dB (design sweep)")
+    assert model.dr_db == pytest.approx(same_sweep, abs=0.5)
+    assert model.dr_db == pytest.approx(design_sweep, abs=0.5)
+    assert model.levels.shape == model.sndr_db.shape == (FLOOR_LEVELS.size + PEAK_LEVELS.size,)
+    assert model.peak_dbfs - model.zero_db_dbfs == pytest.approx(model.dr_db)
+
+
+# OTAs
+
+def test_halving_ota1_gain_lowers_the_dynamic_range(ideal):
+    # Down to a gain of 100 the leak moves the DR by less than the sweep's 0.5 dB grid,
+    # so the test halves a gain of 10.
+    print("sweeping OTA1 gains of 10 and 5")
+    high = dynamic_range(dataclasses.replace(ideal, ota1_gain=10.0, ota1_unity_hz=2e9), OSR)
+    low = dynamic_range(dataclasses.replace(ideal, ota1_gain=5.0, ota1_unity_hz=2e9), OSR)
+    reference = dynamic_range(ideal, OSR)
+    print(f"DR {reference.dr_db:.1f} dB ideal, {high.dr_db:.1f} dB at 10, {low.dr_db:.1f} dB at 5")
+    assert low.dr_db < high.dr_db - 1.0
+    assert high.dr_db < reference.dr_db - 1.0
+    assert low.zero_db_dbfs > high.zero_db_dbfs + 1.0
+
+
+def open_loop(blocks, clocks, level=1.5):
+    """Integrator states with every bit +1, held there by a large negative offset."""
+    blocks = dataclasses.replace(blocks, kg=0.0, comp_offset_v=-100.0)
+    bits, states = run(blocks, np.full(clocks, level), states=True)
+    assert np.all(bits == 1.0)
+    return states
+
+
+def test_finite_gain_integrator_leaks_by_one_over_gain(ideal):
+    # C1 d(e1 + x1)/dt = i1 with x1 = A0 e1 gives dx1/dt = k1 (A0 u - x1) / (A0 + 1)
+    print("stepping the open first integrator with an OTA gain of 100")
+    gain, net = 100.0, 0.5
+    blocks = dataclasses.replace(ideal, ota1_gain=gain, ota1_unity_hz=2e9)
+    states = open_loop(blocks, 3000)
+    leak = ideal.k1 / (gain + 1)
+    clocks = np.arange(3000)
+    expected = gain * net * (1 - np.exp(-leak * clocks))
+    assert np.allclose(states[:, X1], expected, rtol=0.01, atol=0.01 * gain * net)
+    assert states[291, X1] < 0.7 * ideal.k1 * net * 291
+    assert states[-1, X1] == pytest.approx(gain * net, rel=0.01)
+    assert states[-1, E1] == pytest.approx(net, rel=0.02)
+
+
+def test_finite_bandwidth_integrator_slows_by_unity_over_unity_plus_k1(ideal):
+    # with A = wu / s the integrator's slope is k1 wu / (wu + k1)
+    print("stepping the open first integrator with a unity-gain frequency of 2 rad a clock")
+    unity = 2.0
+    blocks = dataclasses.replace(ideal, ota1_unity_hz=unity * FS / (2 * np.pi))
+    states = open_loop(blocks, 200)
+    slope = np.diff(states[100:, X1]).mean()
+    assert slope == pytest.approx(0.5 * ideal.k1 * unity / (unity + ideal.k1), rel=0.01)
+
+
+# noise
+
+def test_four_times_the_noise_power_moves_the_zero_db_level_6_db(ideal):
+    print("sweeping input noise of 1 and 4 pV^2/Hz")
+    white = 1e-12
+    once = dynamic_range(dataclasses.replace(ideal, noise_white_v2hz=white), OSR)
+    four = dynamic_range(dataclasses.replace(ideal, noise_white_v2hz=4 * white), OSR)
+    band = WIDE["band"]
+    expected = 10 * np.log10(2 * white / FULL_SCALE**2 * band)
+    print(f"0 dB SNR at {once.zero_db_dbfs:.2f} and {four.zero_db_dbfs:.2f} dBFS,"
+          f" {expected:.2f} dBFS expected")
+    assert once.zero_db_dbfs == pytest.approx(expected, abs=0.5)
+    assert four.zero_db_dbfs - once.zero_db_dbfs == pytest.approx(6.02, abs=0.5)
+
+
+def test_flicker_raises_the_low_bins_by_its_corner(ideal):
+    print("measuring the bitstream density with a 200 kHz flicker corner")
+    white, corner, rows = 1e-11, 200e3, 16
+    blocks = dataclasses.replace(ideal, noise_white_v2hz=white, noise_corner_hz=corner)
+    bits = run(blocks, np.zeros((rows, N))).bits
+    measured = np.mean([spectrum(row) for row in bits], axis=0)
+
+    # periodogram of the density after the Hann window, per bin, a full-scale sine at 0 dB
+    frequency = np.arange(measured.size) * FS / N
+    density = np.zeros(measured.size)
+    density[1:] = white / FULL_SCALE**2 * (1 + corner / frequency[1:])
+    density[1:-1] = (density[1:-1] + 0.25 * (density[:-2] + density[2:])) / 1.5
+    expected = 3 * density * FS / N
+
+    low, high = slice(3, 9), slice(60, 120)
+    ratio = measured[low].mean() / measured[high].mean()
+    print(f"low over high bins {ratio:.2f}, {expected[low].mean() / expected[high].mean():.2f} expected")
+    assert measured[high].mean() == pytest.approx(expected[high].mean(), rel=0.1)
+    assert measured[low].mean() == pytest.approx(expected[low].mean(), rel=0.2)
+    assert ratio == pytest.approx(expected[low].mean() / expected[high].mean(), rel=0.2)
+
+
+# comparator, DAC and clock
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_comparator_offset_refers_to_the_input_through_the_resonator(ideal, offset):
+    # holding y at the offset takes x2 = offset / w2, which the resonator returns to the input
+    print(f"comparator offset of {offset:+g} V")
+    blocks = dataclasses.replace(ideal, comp_offset_v=offset)
+    shift = mean_bit(blocks, 0.1) - mean_bit(ideal, 0.1)
+    expected = -ideal.kg * offset / FULL_SCALE / (ideal.w2 * ideal.k1)
+    assert shift == pytest.approx(expected, rel=0.1)
+
+
+def test_dac_gain_scales_the_bitstream(ideal):
+    print("DAC gain of 0.5")
+    half = dataclasses.replace(ideal, dac_gain=0.5)
+    assert mean_bit(half, 0.1) == pytest.approx(0.2, abs=0.003)
+    assert mean_bit(ideal, 0.1) == pytest.approx(0.1, abs=0.003)
+    u = 0.4 * np.sin(2 * np.pi * np.arange(4000) / 211.0)
+    assert np.array_equal(run(half, 0.5 * u).bits, run(ideal, u).bits)
+
+
+def test_late_decision_truncates_the_dump(ideal):
+    print("decision 0.7 of a clock after the edge")
+    late = dataclasses.replace(ideal, comp_delay_s=0.7 / FS)
+    tau = ideal.tau_d
+    truncated = (1 - math.exp(-0.3 / tau)) / (1 - math.exp(-0.5 / tau))
+    assert late.dump_charge == pytest.approx(truncated, rel=1e-12)
+    assert mean_bit(late, 0.3) / mean_bit(ideal, 0.3) == pytest.approx(1 / truncated, rel=0.003)
+
+    early = dataclasses.replace(ideal, comp_delay_s=0.4 / FS)
+    u = 0.4 * np.sin(2 * np.pi * np.arange(4000) / 211.0)
+    assert np.array_equal(run(early, u).bits, run(ideal, u).bits)
+
+
+def test_residue_of_the_dump(ideal):
+    assert ideal.residue == pytest.approx(math.exp(-0.5 / 0.1))
+    assert dataclasses.replace(ideal, pulse_start=0.6, tau_d=0.2).residue == pytest.approx(math.exp(-2))
+    assert ideal.dump_charge == pytest.approx(1.0)
+
+
+def test_zero_jitter_is_exactly_the_unjittered_loop(ideal):
+    print("zero jitter with input noise on")
+    noisy = dataclasses.replace(ideal, noise_white_v2hz=1e-12, noise_corner_hz=1e5)
+    u = 0.4 * np.sin(2 * np.pi * np.arange(4000) / 211.0)
+    assert np.all(dump_charges(noisy, 0, 4000) == noisy.dump_charge)
+    reference = run(noisy, u).bits
+    assert np.array_equal(run(dataclasses.replace(noisy, jitter_s=0.0), u).bits, reference)
+    assert not np.array_equal(run(dataclasses.replace(noisy, jitter_s=1e-11), u).bits, reference)
+
+
+def test_jitter_adds_the_dump_slope_times_the_edge_noise(ideal):
+    # each dump moves by residue / (1 - residue) / tau_d times the end minus the start jitter
+    print("jitter of 0.03 clock with a dump of 0.2 clock")
+    sigma = 0.03
+    blocks = dataclasses.replace(ideal, tau_d=0.2, jitter_s=sigma / FS)
+    slope = blocks.residue / (1 - blocks.residue) / blocks.tau_d
+    charges = dump_charges(blocks, 0, 200000)
+    assert charges.mean() == pytest.approx(1.0, abs=1e-3)
+    assert charges.std() == pytest.approx(slope * math.sqrt(2) * sigma, rel=0.02)
+
+    result = dynamic_range(blocks, OSR)
+    expected = 10 * np.log10(2 * 2 * (slope * sigma) ** 2 / OSR)
+    print(f"0 dB SNR at {result.zero_db_dbfs:.2f} dBFS, {expected:.2f} dBFS expected")
+    assert result.zero_db_dbfs == pytest.approx(expected, abs=0.5)
+
+
+# running
+
+def test_start_state_continues_a_run(ideal):
+    print("restarting a run from its state at clock 256")
+    u = 0.5 * np.sin(2 * np.pi * np.arange(512) / 97.0)
+    bits, states = run(ideal, u, states=True)
+    rest_bits, rest_states = run(ideal, u[256:], start=states[256], states=True)
+    assert np.array_equal(rest_bits, bits[256:])
+    assert np.array_equal(rest_states, states[256:])
+    assert np.any(np.abs(states[256]) > 0.1)
+
+
+def test_rows_of_different_blocks_match_single_runs(ideal):
+    print("two Blocks in one run")
+    other = dataclasses.replace(ideal, ota1_gain=30.0, ota1_unity_hz=1e9, dac_gain=0.9)
+    u = 0.4 * np.sin(2 * np.pi * np.arange(2000) / 97.0)
+    bits, states = run([ideal, other], np.array([u, 0.5 * u]), states=True)
+    assert states.shape == (2, 2000, 5)
+    assert np.array_equal(bits[0], run(ideal, u).bits)
+    assert np.array_equal(bits[1], run(other, 0.5 * u).bits)
+    assert not np.array_equal(bits[0], bits[1])
+
+
+def test_noise_is_seeded(ideal):
+    noisy = dataclasses.replace(ideal, noise_white_v2hz=1e-12, jitter_s=1e-11)
+    u = np.zeros((2, 4000))
+    first, second = run(noisy, u).bits, run(noisy, u).bits
+    assert np.array_equal(first, second)
+    assert not np.array_equal(first[0], first[1])
+    assert not np.array_equal(run(dataclasses.replace(noisy, seed=2), u).bits, first)
+
+
+# garbled input
+
+@pytest.mark.parametrize("change", [
+    {"ota1_gain": -100.0}, {"ota2_gain": 1.0}, {"k1": float("nan")}, {"tau_s": float("inf")},
+    {"dac_gain": 0.0}, {"pulse_start": 1.2}, {"pulse_start": -0.1}, {"tau_d": -0.1},
+    {"noise_white_v2hz": -1e-15}, {"jitter_s": -1e-12}, {"comp_delay_s": 1.0 / 96e6},
+    {"ota1_unity_hz": 0.0}, {"seed": 1.5}, {"w1": 0.0, "w2": 0.0},
+])
+def test_garbled_blocks_fail(ideal, change):
+    with pytest.raises(ValueError):
+        dataclasses.replace(ideal, **change)
+
+
+@pytest.mark.parametrize("change", [{"k2": "0.45"}, {"comp_offset_v": None}, {"seed": True}])
+def test_unparsed_blocks_fail(ideal, change):
+    with pytest.raises(TypeError):
+        dataclasses.replace(ideal, **change)
+
+
+def test_missing_block_parameter_fails(ideal):
+    values = dataclasses.asdict(ideal)
+    del values["ota2_unity_hz"]
+    with pytest.raises(TypeError):
+        Blocks(**values)
+
+
+def test_garbled_run_fails(ideal):
+    u = np.zeros(300)
+    broken = u.copy()
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        run(ideal, broken)
+    with pytest.raises(ValueError):
+        run(ideal, np.zeros((2, 3, 300)))
+    with pytest.raises(ValueError):
+        run([ideal], np.zeros((2, 300)))
+    with pytest.raises(ValueError):
+        run(ideal, u, start=np.zeros(3))
+    with pytest.raises(ValueError):
+        run(ideal, u, start=[0.0, 0.0, np.nan, 0.0, 0.0])
+
+
+def test_garbled_sweep_fails(ideal):
+    with pytest.raises(ValueError):
+        dynamic_range(ideal, 0.5)
+    with pytest.raises(ValueError):
+        dynamic_range(ideal, OSR, phases=0)
+    with pytest.raises(ValueError):
+        dynamic_range(ideal, OSR, tones=(1.5,))
+    with pytest.raises(ValueError):
+        dynamic_range(ideal, OSR, record=N - 1)
+    with pytest.raises(TypeError):
+        dynamic_range([ideal], OSR)
