@@ -4,6 +4,7 @@
 import math
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +15,9 @@ from blocks import FULL_SCALE, BlockError  # noqa: E402
 from parameters import corner_blocks, corner_conditions  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sulcus_model.model import run  # noqa: E402
+from sulcus_model.model import X1, run  # noqa: E402
 
+SEEDS = 16
 FIXTURE = blocks.ROOT / "benches" / "modulator_fixture.spice"
 # each sine source's positive node faces the input resistor, so vinp rises with the sine
 SINE_SOURCES = {
@@ -76,6 +78,11 @@ def clock_samples(wave, params, vdd):
     return edges, states, bits
 
 
+def previous_bit(wave, edge, tclk, vdd):
+    """Bit decided at the clock edge before `edge`, registered half a clock after it."""
+    return 1.0 if np.interp(edge - tclk / 4, wave["time"], wave["dout"]) > vdd / 2 else -1.0
+
+
 def sine_inputs(edges, params):
     """Input at the middle of each clock, in units of the full scale."""
     middle = edges[:-1] + params["tclk"] / 2
@@ -83,18 +90,30 @@ def sine_inputs(edges, params):
     return level * np.sin(2 * math.pi * params["fsine"] * (middle - params["tsine"]))
 
 
-def rms_error_pct(model_x1, circuit_x1):
-    """RMS of the model's x1 against the circuit's, as a percentage of the circuit's."""
-    model_x1, circuit_x1 = np.asarray(model_x1, float), np.asarray(circuit_x1, float)
-    if model_x1.shape != circuit_x1.shape or model_x1.size < 16:
-        raise BlockError("x1 records differ in length or are too short")
-    if not (np.all(np.isfinite(model_x1)) and np.all(np.isfinite(circuit_x1))):
-        raise BlockError("x1 records hold non-finite values")
-    circuit = math.sqrt(float(np.mean(circuit_x1**2)))
-    if circuit <= 0:
-        raise BlockError("the circuit's x1 is zero")
-    model = math.sqrt(float(np.mean(model_x1**2)))
-    return 100 * abs(model - circuit) / circuit, model, circuit
+def rms(values):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
+        raise BlockError("x1 record is too short or holds non-finite values")
+    return math.sqrt(float(np.mean(values**2)))
+
+
+def model_rms(blocks, inputs, start, pending=0.0, seeds=SEEDS):
+    """RMS of the model's x1 over the record, the mean over runs of `seeds` noise seeds.
+
+    One run is one draw of the loop's pattern, which moves its RMS by a few percent, so the
+    model's figure is the mean of several and the spread is returned with it.
+    """
+    rows = [replace(blocks, seed=seed) for seed in range(1, seeds + 1)]
+    result = run(rows, np.tile(inputs, (seeds, 1)), start=start, states=True, pending=pending)
+    values = [rms(row[:, X1]) for row in result.states]
+    return float(np.mean(values)), float(np.std(values)), result.bits
+
+
+def rms_error_pct(model, circuit):
+    """The model's RMS of x1 against the circuit's, as a percentage of the circuit's."""
+    if not (math.isfinite(model) and math.isfinite(circuit)) or circuit <= 0 or model < 0:
+        raise BlockError(f"RMS values {model!r} and {circuit!r} are not valid")
+    return 100 * abs(model - circuit) / circuit
 
 
 def main():
@@ -112,15 +131,19 @@ def main():
     edges, states, bits = clock_samples(wave, params, vdd)
 
     # run the model from the circuit's state at the first edge
-    result = run(corner["wide"], sine_inputs(edges, params), start=states[0], states=True)
-    model_x1, circuit_x1 = result.states[:, 0], states[:-1, 0]
-    error, model_rms, circuit_rms = rms_error_pct(model_x1, circuit_x1)
+    # the dump decided at the edge before the record still has its tail to deliver
+    previous = previous_bit(wave, edges[0], params["tclk"], vdd)
+    model, spread, model_bits = model_rms(corner["wide"], sine_inputs(edges, params), states[0],
+                                          pending=previous * corner["wide"].dump_charge)
+    circuit = rms(states[:-1, X1])
+    error = rms_error_pct(model, circuit)
 
     for key, value in figures["wide"].items():
         print(f"{key} = {value:.6g}")
-    print(f"x1_rms_model = {model_rms:.5g}")
-    print(f"x1_rms_circuit = {circuit_rms:.5g}")
-    print(f"bit_mean_model = {np.mean(result.bits):.4f}")
+    print(f"x1_rms_model = {model:.5g}")
+    print(f"x1_rms_model_spread = {spread:.5g}")
+    print(f"x1_rms_circuit = {circuit:.5g}")
+    print(f"bit_mean_model = {np.mean(model_bits):.4f}")
     print(f"bit_mean_circuit = {np.mean(bits[:-1]):.4f}")
     print(f"rms_err_pct = {error:.3f}")
     say(f"agree: done in {time.process_time() - start:.1f} s of this process's CPU")

@@ -17,7 +17,10 @@ from sulcus_model.model import dynamic_range  # noqa: E402
 PHASES = 4
 
 # The slow corners' full scale lies about 1 dB above the specified one, so the sweep runs past it.
-PEAK_LEVELS = np.arange(-12.0, 4.01, 0.5)
+# It starts low enough to find the peak of a loop that overloads early, and the floor levels lie
+# below it.
+PEAK_LEVELS = np.arange(-24.0, 4.01, 0.5)
+FLOOR_LEVELS = np.arange(-60.0, -29.9, 5.0)
 
 
 def say(text):
@@ -35,7 +38,8 @@ def main():
         setting = RANGES[name]
         osr = setting["fclk"] / (2 * setting["band"])
         say(f"model: sweeping the {name} range")
-        result = dynamic_range(blocks, osr, phases=PHASES, peak_levels=PEAK_LEVELS)
+        result = dynamic_range(blocks, osr, phases=PHASES, peak_levels=PEAK_LEVELS,
+                               floor_levels=FLOOR_LEVELS)
         print(f"peak_dbfs_{name} = {result.peak_dbfs:.2f}")
         print(f"zero_db_dbfs_{name} = {result.zero_db_dbfs:.2f}")
         print(f"dr_{name}_db = {result.dr_db:.2f}")

@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "model")]
 import blocks  # noqa: E402
-from agree_bench import clock_samples, rms_error_pct, sine_inputs  # noqa: E402
+from agree_bench import (clock_samples, model_rms, previous_bit, rms, rms_error_pct,  # noqa: E402
+                         sine_inputs)
 from sulcus_model.model import X1, X2, Blocks, run  # noqa: E402
 
 SHIFT_V = 1e-3
@@ -41,7 +42,7 @@ def blocks_from_figures(figures, fclk):
             noise_white_v2hz=(1e-9 * figures["noise_nv"]) ** 2,
             noise_corner_hz=1e3 * figures["noise_corner_khz"],
             comp_offset_v=1e-3 * figures["comp_offset_mv"], comp_delay_s=1e-9 * figures["comp_delay_ns"],
-            jitter_s=1e-12 * figures["jitter_ps"], seed=1)
+            jitter_s=1e-12 * figures["jitter_ps"], seed=1, dac_tail=figures["dac_tail"])
     except KeyError as error:
         raise SystemExit(f"agree_start: the run printed no {error}")
 
@@ -59,7 +60,7 @@ def main():
     edges, states, _ = clock_samples(wave, params, args.vdd)
     model_blocks = blocks_from_figures(figures, 1 / params["tclk"])
     inputs = sine_inputs(edges, params)
-    circuit_x1 = states[:-1, X1]
+    circuit = rms(states[:-1, X1])
 
     # the run prints the band-average density, so the white part is derived as the bench derives it
     corner = model_blocks.noise_corner_hz
@@ -72,8 +73,8 @@ def main():
                                 ("x2 +1 mV", X2, SHIFT_V), ("x2 -1 mV", X2, -SHIFT_V)):
         start = states[0].copy()
         start[state] += shift / blocks.FULL_SCALE
-        result = run(model_blocks, inputs, start=start, states=True)
-        results[label] = rms_error_pct(result.states[:, X1], circuit_x1)[0]
+        pending = previous_bit(wave, edges[0], params["tclk"], args.vdd) * model_blocks.dump_charge
+        results[label] = rms_error_pct(model_rms(model_blocks, inputs, start, pending)[0], circuit)
         print(f"  {label:<10} rms_err_pct = {results[label]:.3f}"
               f"  (printed by the run: {figures.get('rms_err_pct', float('nan')):.3f})")
     change = max(abs(value - results["as run"]) for value in results.values())

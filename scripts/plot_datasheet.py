@@ -19,7 +19,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "model"
 import blocks as block_sims  # noqa: E402
 from datasheet_tables import (InputError, load_config, load_runs, merged_models, say,  # noqa: E402
                               typical_corner)
-from model_bench import PEAK_LEVELS, PHASES  # noqa: E402
+from model_bench import FLOOR_LEVELS, PEAK_LEVELS, PHASES  # noqa: E402
 from parameters import NOISE_LOW, SEED  # noqa: E402
 from sulcus_model.model import Blocks, dynamic_range, run  # noqa: E402
 from sulcus_model.sndr import coherent_bin, spectrum  # noqa: E402
@@ -70,7 +70,7 @@ def blocks_from_figures(figures, name):
             ota2_gain=10 ** (get("ota2_gain_db") / 20), ota2_unity_hz=1e6 * get("ota2_unity_mhz"),
             noise_white_v2hz=white, noise_corner_hz=corner,
             comp_offset_v=1e-3 * get("comp_offset_mv"), comp_delay_s=1e-9 * get("comp_delay_ns"),
-            jitter_s=1e-12 * get("jitter_ps"), seed=SEED)
+            jitter_s=1e-12 * get("jitter_ps"), seed=SEED, dac_tail=get("dac_tail"))
     except (ValueError, TypeError, block_sims.BlockError) as error:
         raise InputError(f"the {name} range figures do not make a model: {error}") from error
 
@@ -138,7 +138,7 @@ def sweep(figures, corner, name):
     """Amplitude sweep of one corner and range, checked against the levels that the run printed."""
     say(f"plot: sweeping the model at {corner}, {name} range")
     result = dynamic_range(blocks_from_figures(figures, name), oversampling(name), phases=PHASES,
-                           peak_levels=PEAK_LEVELS)
+                           peak_levels=PEAK_LEVELS, floor_levels=FLOOR_LEVELS)
     printed = {}
     for key in (f"zero_db_dbfs_{name}", f"peak_dbfs_{name}", f"dr_{name}_db"):
         if key not in figures:

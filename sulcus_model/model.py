@@ -49,6 +49,7 @@ class Blocks:
     comp_delay_s: float
     jitter_s: float
     seed: int
+    dac_tail: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -72,6 +73,8 @@ class Blocks:
             raise ValueError(f"pulse_start = {self.pulse_start} lies outside 0..1")
         if self.comp_delay_s * self.fs_hz >= 1:
             raise ValueError(f"a decision of {self.comp_delay_s:g} s leaves no time to dump")
+        if not -0.5 < self.dac_tail < 0.5:
+            raise ValueError(f"dac_tail = {self.dac_tail} must lie between -0.5 and 0.5")
         if int(self.seed) != self.seed or self.seed < 0:
             raise ValueError(f"seed = {self.seed} is not a whole number")
 
@@ -167,7 +170,12 @@ def sampled(blocks):
     source = np.zeros(6)
     source[5] = 1.0 / (tau * (1.0 - math.exp(-length / tau)))
     gamma_dac = (expm(block * length) @ source)[:5]
-    return phi, gamma_input, gamma_dac
+
+    # the share of a dump that reaches C1 after the next clock edge, with the same time
+    # constant from the start of that clock
+    source[5] = 1.0 / (tau * (1.0 - math.exp(-1.0 / tau)))
+    gamma_tail = (expm(block) @ source)[:5]
+    return phi, gamma_input, gamma_dac, gamma_tail
 
 
 def stream(blocks, row, term):
@@ -216,14 +224,16 @@ class Run(NamedTuple):
     states: np.ndarray
 
 
-def run(blocks, inputs, start=None, states=False):
+def run(blocks, inputs, start=None, states=False, pending=None):
     """Bitstreams (+1/-1) of one input record a row, one sample a clock in FS units.
 
     `blocks` is one Blocks for every row or one a row. `start` is the state (x1, e1, x2, e2, y)
     at the first clock edge, for every row or one a row. With `states`, the state at every
     clock edge before its decision is returned too, shaped (rows, clocks, 5); otherwise
     states is None. A one-dimensional input gives one-row results without the row axis.
-    The random terms of a row are drawn from its seed and its index in the run.
+    The random terms of a row are drawn from its seed and its index in the run. `pending` is the
+    signed charge of the dump before the start (the bit times its charge), whose tail is still to
+    arrive, for every row or one a row.
     """
     inputs = np.asarray(inputs, dtype=float)
     single = inputs.ndim == 1
@@ -247,6 +257,8 @@ def run(blocks, inputs, start=None, states=False):
     phi = np.array([cache[item][0] for item in by_row])
     gamma_input = np.array([cache[item][1] for item in by_row])
     gamma_dac = np.array([cache[item][2] for item in by_row])
+    gamma_tail = np.array([cache[item][3] for item in by_row])
+    tail = np.array([item.dac_tail for item in by_row])
     threshold = np.array([item.comp_offset_v / FULL_SCALE for item in by_row])
 
     # draw the per-clock random terms
@@ -266,6 +278,12 @@ def run(blocks, inputs, start=None, states=False):
     bits = np.empty((clocks, rows))
 
     transition = phi[0].T.copy()
+    previous = np.zeros(rows)
+    if pending is not None:
+        pending = np.asarray(pending, dtype=float)
+        if pending.shape not in ((), (rows,)) or not np.all(np.isfinite(pending)):
+            raise ValueError(f"pending dump of shape {pending.shape}: need one value or one a row")
+        previous[:] = pending
     for index in range(clocks):
         bit = np.where(state[:, Y] >= threshold, 1.0, -1.0)
         bits[index] = bit
@@ -275,7 +293,10 @@ def run(blocks, inputs, start=None, states=False):
             state = state @ transition
         else:
             state = np.einsum("rij,rj->ri", phi, state)
-        state += gamma_input * drive[index][:, None] + gamma_dac * (bit * charges[index])[:, None]
+        dump = bit * charges[index]
+        state += (gamma_input * drive[index][:, None] + gamma_dac * ((1.0 - tail) * dump)[:, None]
+                  + gamma_tail * (tail * previous)[:, None])
+        previous = dump
 
     bits = bits.T
     if states:
@@ -294,7 +315,7 @@ class DynamicRange(NamedTuple):
 
 
 def dynamic_range(blocks, osr, record=RECORD, phases=3, tones=TONES_IN_BAND,
-                  peak_levels=PEAK_LEVELS):
+                  peak_levels=PEAK_LEVELS, floor_levels=FLOOR_LEVELS):
     """Dynamic range from an amplitude sweep, the in-band noise averaged over phases and tones.
 
     Returns the DR, the level at peak SNDR, the level at 0 dB SNR (both dBFS) and the
@@ -303,10 +324,11 @@ def dynamic_range(blocks, osr, record=RECORD, phases=3, tones=TONES_IN_BAND,
     if not isinstance(blocks, Blocks):
         raise TypeError("dynamic_range takes one Blocks")
     peak_levels = np.asarray(peak_levels, dtype=float)
-    levels = np.concatenate([FLOOR_LEVELS, peak_levels])
+    floor_levels = np.asarray(floor_levels, dtype=float)
+    levels = np.concatenate([floor_levels, peak_levels])
     inputs, bins = sine_rows(osr, levels, record, phases, tones)
     bits = run(blocks, inputs).bits
     sndr, = averaged_sndr(bits, bins, levels, osr)
-    floor = FLOOR_LEVELS.size
-    dr, peak, zero = dynamic_range_from_sweep(FLOOR_LEVELS, sndr[:floor], peak_levels, sndr[floor:])
+    floor = floor_levels.size
+    dr, peak, zero = dynamic_range_from_sweep(floor_levels, sndr[:floor], peak_levels, sndr[floor:])
     return DynamicRange(dr, peak, zero, levels, sndr)

@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 import agree_bench as agree  # noqa: E402
 from blocks import FULL_SCALE, BlockError  # noqa: E402
+from sulcus_model.model import X1, Y, Blocks, run  # noqa: E402
 
 VDD = 1.2
 TCLK = 1 / 96e6
@@ -130,41 +132,158 @@ def test_sine_inputs_level_and_phase():
 
 
 CIRCUIT = np.sin(2 * math.pi * np.arange(64) / 16) + 0.3
+# four whole periods of the sine, so the mean square is 1/2 + 0.3^2
+CIRCUIT_RMS = math.sqrt(0.5 + 0.09)
+
+
+def test_rms_known_answer():
+    print("checking the RMS of a sine with an offset")
+    assert agree.rms(CIRCUIT) == pytest.approx(CIRCUIT_RMS, rel=1e-12)
+    assert agree.rms(-2 * CIRCUIT) == pytest.approx(2 * CIRCUIT_RMS, rel=1e-12)
+    assert agree.rms(list(CIRCUIT[:16])) == pytest.approx(CIRCUIT_RMS, rel=1e-12)
+    assert isinstance(agree.rms(CIRCUIT), float)
+
+
+BAD_RECORDS = {
+    "too short": CIRCUIT[:15],
+    "empty": np.array([]),
+    "NaN": np.r_[CIRCUIT[:-1], np.nan],
+    "infinity": np.r_[np.inf, CIRCUIT[1:]],
+    "text": ["0.1"] * 15 + ["x1"],
+    "None": None,
+    "two-dimensional record": CIRCUIT.reshape(2, 32),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_RECORDS))
+def test_rms_rejects(case):
+    print(f"checking that an x1 record with {case} fails")
+    with pytest.raises((BlockError, ValueError)):
+        agree.rms(BAD_RECORDS[case])
 
 
 @pytest.mark.parametrize("scale, expected", [(1.1, 10.0), (0.9, 10.0), (1.0, 0.0), (2.0, 100.0)])
 def test_rms_error_pct_scaled_copies(scale, expected):
     print(f"checking the error of a copy scaled by {scale}")
-    error, model, circuit = agree.rms_error_pct(scale * CIRCUIT, CIRCUIT)
-    rms = math.sqrt(float(np.mean(CIRCUIT**2)))
+    error = agree.rms_error_pct(agree.rms(scale * CIRCUIT), agree.rms(CIRCUIT))
     assert error == pytest.approx(expected, abs=1e-9)
-    assert model == pytest.approx(scale * rms, rel=1e-12)
-    assert circuit == pytest.approx(rms, rel=1e-12)
 
 
 def test_rms_error_pct_is_a_share_of_the_circuit():
-    print("checking that the error is read against the circuit, the second record")
-    error, model, circuit = agree.rms_error_pct(CIRCUIT, 1.1 * CIRCUIT)
-    assert error == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
-    assert model < circuit
+    print("checking that the error is read against the circuit, the second value")
+    assert agree.rms_error_pct(1.0, 1.1) == pytest.approx(100 * 0.1 / 1.1, rel=1e-12)
+    assert agree.rms_error_pct(1.1, 1.0) == pytest.approx(10.0, rel=1e-12)
+    assert agree.rms_error_pct(0.0, 0.25) == pytest.approx(100.0, rel=1e-12)
 
 
-BAD_RECORDS = {
-    "different lengths": (CIRCUIT[:-1], CIRCUIT),
-    "too short": (CIRCUIT[:15], CIRCUIT[:15]),
-    "NaN in the model": (np.r_[CIRCUIT[:-1], np.nan], CIRCUIT),
-    "infinity in the circuit": (CIRCUIT, np.r_[np.inf, CIRCUIT[1:]]),
-    "circuit at zero": (CIRCUIT, np.zeros(CIRCUIT.size)),
-    "two-dimensional record": (CIRCUIT.reshape(2, 32), CIRCUIT),
+BAD_VALUES = {
+    "NaN model": (math.nan, 0.3),
+    "infinite circuit": (0.3, math.inf),
+    "negative model": (-0.33, 0.3),
+    "circuit at zero": (0.3, 0.0),
+    "negative circuit": (0.3, -0.3),
+    "records for values": (1.1 * CIRCUIT, CIRCUIT),
+    "text": ("0.33", 0.3),
+    "None": (0.33, None),
 }
 
 
-@pytest.mark.parametrize("case", list(BAD_RECORDS))
+@pytest.mark.parametrize("case", list(BAD_VALUES))
 def test_rms_error_pct_rejects(case):
-    print(f"checking that x1 records with {case} fail")
-    model, circuit = BAD_RECORDS[case]
-    with pytest.raises((BlockError, ValueError)):
+    print(f"checking that RMS values with {case} fail")
+    model, circuit = BAD_VALUES[case]
+    with pytest.raises((BlockError, TypeError, ValueError)):
         agree.rms_error_pct(model, circuit)
+
+
+# ---- model RMS over seeds -------------------------------------------------------------------
+
+# near-ideal OTAs, the resonator and x2's summing weight off, so x1 alone sets each bit
+TINY = Blocks(fs_hz=96e6, k1=0.3, k2=0.45, kg=0.0, w1=1.0, w2=0.0, tau_s=0.1, dac_gain=1.0,
+              tau_d=0.1, pulse_start=0.5, ota1_gain=1e9, ota1_unity_hz=9.6e15, ota2_gain=1e9,
+              ota2_unity_hz=9.6e15, noise_white_v2hz=0.0, noise_corner_hz=0.0, comp_offset_v=0.0,
+              comp_delay_s=0.0, jitter_s=0.0, seed=1)
+NOISY = replace(TINY, kg=0.004, w1=0.46, w2=0.54, noise_white_v2hz=1e-12, jitter_s=2e-12)
+SINE = 0.5 * np.sin(2 * math.pi * 0.00966 * np.arange(256))
+
+
+def start_state(x1):
+    state = np.zeros(5)
+    state[X1] = state[Y] = x1
+    return state
+
+
+@pytest.mark.parametrize("x1, low", [(0.1, -0.2), (0.25, -0.05)])
+def test_model_rms_known_alternation(x1, low):
+    # Each dump moves x1 by k1 = 0.3 against the sign of x1, so from x1 the loop alternates
+    # between x1 and x1 - 0.3 at every edge.
+    print(f"checking the RMS of x1 alternating between {x1} and {low}")
+    mean, spread, bits = agree.model_rms(TINY, np.zeros(64), start_state(x1))
+    assert mean == pytest.approx(math.sqrt((x1**2 + low**2) / 2), rel=1e-6)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+    assert bits.shape == (agree.SEEDS, 64)
+    assert np.all(bits[:, 0::2] == 1.0) and np.all(bits[:, 1::2] == -1.0)
+
+
+def test_model_rms_mean_and_spread_of_seeds():
+    print("checking the mean and spread of x1's RMS over four noise seeds")
+    start = start_state(0.1)
+    rows = [replace(NOISY, seed=seed) for seed in range(1, 5)]
+    result = run(rows, np.tile(SINE, (4, 1)), start=start, states=True)
+    values = np.sqrt(np.mean(result.states[:, :, X1] ** 2, axis=1))
+    assert len(set(values)) == 4
+
+    mean, spread, bits = agree.model_rms(NOISY, SINE, start, seeds=4)
+    print(f"  RMS of each seed {np.round(values, 5)}, mean {mean:.5f}, spread {spread:.5f}")
+    assert mean == pytest.approx(float(np.mean(values)), rel=1e-12)
+    assert spread == pytest.approx(float(np.std(values)), rel=1e-9)
+    assert spread > 0
+    assert np.array_equal(bits, result.bits)
+
+
+def test_model_rms_one_seed_is_a_single_run():
+    print("checking that one seed gives the RMS of a single run with seed 1")
+    start = start_state(0.1)
+    single = run(replace(NOISY, seed=1), SINE, start=start, states=True)
+    mean, spread, bits = agree.model_rms(replace(NOISY, seed=5), SINE, start, seeds=1)
+    assert mean == pytest.approx(math.sqrt(float(np.mean(single.states[:, X1] ** 2))), rel=1e-12)
+    assert spread == 0.0
+    assert np.array_equal(bits[0], single.bits)
+
+
+def test_model_rms_scaled_circuit():
+    print("checking the model's RMS against a circuit record 1.1 times as large")
+    mean, _, _ = agree.model_rms(TINY, np.zeros(64), start_state(0.1))
+    circuit = agree.rms(1.1 * np.tile([0.1, -0.2], 32))
+    assert agree.rms_error_pct(1.1 * mean, mean) == pytest.approx(10.0, rel=1e-9)
+    assert agree.rms_error_pct(mean, circuit) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+
+
+def broken(values, index, value):
+    values = np.array(values, float)
+    values.flat[index] = value
+    return values
+
+
+BAD_MODEL_RUNS = {
+    "NaN in the input": lambda: (TINY, broken(SINE, 9, np.nan), start_state(0.1), 4),
+    "start of three states": lambda: (TINY, SINE, np.zeros(3), 4),
+    "NaN in the start": lambda: (TINY, SINE, broken(start_state(0.1), 2, np.nan), 4),
+    "record of 15 clocks": lambda: (TINY, SINE[:15], start_state(0.1), 4),
+    "no seeds": lambda: (TINY, SINE, start_state(0.1), 0),
+    "negative seeds": lambda: (TINY, SINE, start_state(0.1), -2),
+    "fractional seeds": lambda: (TINY, SINE, start_state(0.1), 2.5),
+    "two input records": lambda: (TINY, np.tile(SINE, (2, 1)), start_state(0.1), 4),
+    "figures for Blocks": lambda: ({"k1": 0.3}, SINE, start_state(0.1), 4),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_MODEL_RUNS))
+def test_model_rms_rejects(case):
+    print(f"checking that a model run with {case} fails")
+    blocks, inputs, start, seeds = BAD_MODEL_RUNS[case]()
+    with pytest.raises((BlockError, TypeError, ValueError)):
+        agree.model_rms(blocks, inputs, start, seeds=seeds)
 
 
 INT1_CELL = """.subckt sulcus_int1 vinp vinn ox1p ox1n x1p x1n vdd vss
@@ -215,3 +334,16 @@ def test_deck_text_without_input_resistor_fails(tmp_path, monkeypatch, line):
     monkeypatch.setattr(agree, "FIXTURE", fixture)
     with pytest.raises(BlockError):
         agreement_deck(tmp_path)
+
+
+def test_previous_bit_reads_the_bit_before_the_edge():
+    print("checking the bit registered before the first edge of the record")
+    tclk, vdd = 1e-8, 1.2
+    time = np.linspace(0, 5 * tclk, 501)
+    # bit 1 registered half a clock after the edge at 1 tclk, bit 0 after the edge at 2 tclk
+    dout = np.where((time > 1.5 * tclk) & (time < 2.5 * tclk), vdd, 0.0)
+    wave = {"time": time, "dout": dout}
+    assert agree.previous_bit(wave, 2 * tclk, tclk, vdd) == 1.0
+    assert agree.previous_bit(wave, 3 * tclk, tclk, vdd) == -1.0
+    with pytest.raises(KeyError):
+        agree.previous_bit({"time": time}, 2 * tclk, tclk, vdd)

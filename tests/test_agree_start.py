@@ -18,12 +18,13 @@ FIGURES = {
     "ota1_gain_db": 60.0, "ota1_unity_mhz": 197.349,
     "ota2_gain_db": 40.0, "ota2_unity_mhz": 112.132,
     "noise_nv": 23.0813, "noise_corner_khz": 11.6531,
-    "dac_gain": 0.94382, "tau_d_clocks": 0.0674018, "pulse_start_clocks": 0.568722,
+    "dac_gain": 0.94382, "dac_tail": 0.0413527, "tau_d_clocks": 0.0674018,
+    "pulse_start_clocks": 0.568722,
     "residue_pct": 0.107895, "comp_offset_mv": -0.00488281, "comp_delay_ns": 0.873644,
     "jitter_ps": 0.966934, "jitter_ck_ps": 0.914705, "jitter_ramp_ps": 0.313492,
 }
 
-REQUIRED = ["k1", "k2", "kg", "w1", "w2", "tau_s_clocks", "dac_gain", "tau_d_clocks",
+REQUIRED = ["k1", "k2", "kg", "w1", "w2", "tau_s_clocks", "dac_gain", "dac_tail", "tau_d_clocks",
             "pulse_start_clocks", "ota1_gain_db", "ota1_unity_mhz", "ota2_gain_db",
             "ota2_unity_mhz", "noise_nv", "noise_corner_khz", "comp_offset_mv", "comp_delay_ns",
             "jitter_ps"]
@@ -81,6 +82,7 @@ def test_blocks_from_figures_units():
     assert (model.w1, model.w2) == (0.462681, 0.537318)
     assert model.tau_s == 0.108603
     assert model.dac_gain == 0.94382
+    assert model.dac_tail == 0.0413527
     assert model.tau_d == 0.0674018
     assert model.pulse_start == 0.568722
     assert model.ota1_gain == pytest.approx(1000.0, rel=1e-12)
@@ -109,6 +111,7 @@ def test_blocks_from_log(tmp_path):
     assert model.k1 == pytest.approx(0.331, rel=1e-6)
     assert model.ota1_gain == pytest.approx(1000.0, rel=1e-6)
     assert model.noise_white_v2hz == pytest.approx(23.0813e-9 ** 2, rel=1e-6)
+    assert model.dac_tail == pytest.approx(0.0413527, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", REQUIRED)
@@ -127,3 +130,16 @@ def test_garbled_figure_fails(tmp_path, text):
                                                 if key != "k1"}, extra=[f"k1 = {text}"])
     with pytest.raises((SystemExit, ValueError)):
         agree_start.blocks_from_figures(agree_start.read_figures(path), FCLK)
+
+
+@pytest.mark.parametrize("tail", [-0.0216, 0.0])
+def test_blocks_from_figures_keeps_the_sign_of_the_tail(tail):
+    print(f"checking a printed dac_tail of {tail}")
+    assert agree_start.blocks_from_figures(dict(FIGURES, dac_tail=tail), FCLK).dac_tail == tail
+
+
+@pytest.mark.parametrize("tail", [0.5, -0.5, 1.2, float("nan")])
+def test_blocks_from_figures_rejects_a_tail_out_of_range(tail):
+    print(f"checking that a printed dac_tail of {tail} gives no Blocks")
+    with pytest.raises(ValueError, match="dac_tail"):
+        agree_start.blocks_from_figures(dict(FIGURES, dac_tail=tail), FCLK)

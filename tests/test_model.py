@@ -9,7 +9,7 @@ import pytest
 from design import coefficients
 from sulcus_model.loop import run_many
 from sulcus_model.model import (FULL_SCALE, X1, E1, X2, Y, Blocks, dump_charges, dynamic_range,
-                                run)
+                                input_noise, run, sampled)
 from sulcus_model.sndr import spectrum
 from sulcus_model.sweep import (FLOOR_LEVELS, PEAK_LEVELS, averaged_sndr,
                                 dynamic_range_from_sweep, sine_rows)
@@ -220,6 +220,108 @@ def test_jitter_adds_the_dump_slope_times_the_edge_noise(ideal):
     assert result.zero_db_dbfs == pytest.approx(expected, abs=0.5)
 
 
+# DAC tail
+
+def test_zero_tail_follows_the_loop_bit_for_bit(loop, ideal):
+    print("running a zero tail and a tail of 0.1 beside the ideal loop")
+    u = 0.6 * np.sin(2 * np.pi * np.arange(3000) / 173.0)
+    loop_bits, loop_states = loop.run(u)
+    bits, states = run(dataclasses.replace(ideal, dac_tail=0.0), u, states=True)
+    assert np.array_equal(bits, loop_bits)
+    assert np.allclose(states[:, [X1, X2, Y]], loop_states, atol=1e-6)
+    assert not np.array_equal(run(dataclasses.replace(ideal, dac_tail=0.1), u).bits, loop_bits)
+
+
+def test_zero_tail_is_the_untailed_update(ideal):
+    # Run the update without the tail term beside the model, with every error term on.
+    print("rebuilding a run of real blocks from the per-clock update without the tail")
+    blocks = dataclasses.replace(ideal, ota1_gain=800.0, ota1_unity_hz=200e6, ota2_gain=300.0,
+                                 ota2_unity_hz=110e6, dac_gain=0.94, tau_d=0.067, pulse_start=0.57,
+                                 noise_white_v2hz=4e-16, noise_corner_hz=2e4, comp_offset_v=1e-3,
+                                 comp_delay_s=0.9e-9, jitter_s=1e-12, seed=3)
+    clocks = 3000
+    u = 0.4 * np.sin(2 * np.pi * np.arange(clocks) / 211.0)
+    bits, states = run(blocks, u, states=True)
+
+    phi, gamma_input, gamma_dac, _ = sampled(blocks)
+    drive = u + input_noise(blocks, 0, clocks)
+    charges = dump_charges(blocks, 0, clocks)
+    threshold = blocks.comp_offset_v / FULL_SCALE
+    state = np.zeros(5)
+    for index in range(clocks):
+        bit = 1.0 if state[Y] >= threshold else -1.0
+        assert bits[index] == bit
+        assert np.allclose(states[index], state, rtol=1e-12, atol=1e-12)
+        state = phi @ state + gamma_input * drive[index] + gamma_dac * bit * charges[index]
+
+
+def test_tail_pulse_starts_at_the_edge(ideal):
+    # With ideal OTAs x2 gains k2 times the time integral of x1. For a unit dump that decays
+    # with tau over the last L of the clock, that integral is -k1 (L / (1 - exp(-L / tau)) - tau).
+    print("checking the tail's pulse against the dump's, tau_d of 0.2 clock")
+    blocks = dataclasses.replace(ideal, kg=0.0, tau_d=0.2, pulse_start=0.5)
+    _, _, gamma_dac, gamma_tail = sampled(blocks)
+    k1, k2, tau = blocks.k1, blocks.k2, blocks.tau_d
+
+    def x2_gain(length):
+        return -k1 * k2 * (length / (1 - math.exp(-length / tau)) - tau)
+
+    assert gamma_tail[X1] == pytest.approx(-k1, rel=1e-6)
+    assert gamma_dac[X1] == pytest.approx(-k1, rel=1e-6)
+    assert gamma_tail[X2] == pytest.approx(x2_gain(1.0), rel=1e-6)
+    assert gamma_dac[X2] == pytest.approx(x2_gain(0.5), rel=1e-6)
+
+
+def single_dump(blocks, clocks=6):
+    """States after one dump of unit charge, half the difference of runs that differ in the first bit.
+
+    With the resonator off x1 does not depend on y, so a start of y far above a threshold
+    of 250 FS takes the first bit alone to +1.
+    """
+    blocks = dataclasses.replace(blocks, kg=0.0, comp_offset_v=100.0)
+    start = np.zeros(5)
+    start[Y] = 1000.0
+    raised = run(blocks, np.zeros(clocks), start=start, states=True)
+    held = run(blocks, np.zeros(clocks), states=True)
+    assert list(raised.bits) == [1.0] + [-1.0] * (clocks - 1)
+    assert np.all(held.bits == -1.0)
+    return (raised.states - held.states) / 2
+
+
+@pytest.mark.parametrize("tail", [0.1, -0.1])
+def test_tail_of_a_single_dump_arrives_one_clock_later(ideal, tail):
+    print(f"stepping x1 by a single dump with a tail of {tail:+g}")
+    untailed = single_dump(ideal)
+    tailed = single_dump(dataclasses.replace(ideal, dac_tail=tail))
+    assert untailed[:, X1] == pytest.approx([0.0] + [-ideal.k1] * 5, rel=1e-6, abs=1e-9)
+
+    # (1 - tail) of the step at the next edge, the rest within the clock after it
+    x1, reference = tailed[:, X1], untailed[:, X1]
+    assert x1[0] == 0.0
+    assert x1[1] == pytest.approx((1 - tail) * reference[1], rel=1e-6)
+    assert x1[2] - x1[1] == pytest.approx(tail * reference[1], rel=1e-6)
+    assert x1[2:] == pytest.approx(reference[2:], rel=1e-6)
+
+    # the tail starts at the edge, so x2 integrates it over the whole clock
+    k1, k2, tau = ideal.k1, ideal.k2, ideal.tau_d
+    late = -k1 * k2 * (1 / (1 - math.exp(-1 / tau)) - tau)
+    assert tailed[1, X2] == pytest.approx((1 - tail) * untailed[1, X2], rel=1e-6)
+    assert tailed[2, X2] == pytest.approx((1 - tail) * untailed[2, X2] + tail * late, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.1, -0.1])
+def test_tail_leaves_the_mean_of_the_bits(ideal, level):
+    # The charge of a dump is the same with any tail, so only the resonator's share of the
+    # pattern moves the mean, by a few 1e-4 over this record.
+    print(f"mean of the bits at {level:+g} FS for tails of 0, +-0.1 and +-0.2")
+    tails = [0.0, 0.1, -0.1, 0.2, -0.2]
+    rows = [dataclasses.replace(ideal, dac_tail=tail) for tail in tails]
+    means = run(rows, np.full((len(tails), N), level)).bits.mean(axis=1)
+    print("  " + ", ".join(f"{tail:+.1f}: {mean:.5f}" for tail, mean in zip(tails, means)))
+    assert means[0] == pytest.approx(level, abs=1e-3)
+    assert means[1:] == pytest.approx(np.full(len(tails) - 1, means[0]), abs=1e-3)
+
+
 # running
 
 def test_start_state_continues_a_run(ideal):
@@ -230,6 +332,19 @@ def test_start_state_continues_a_run(ideal):
     assert np.array_equal(rest_bits, bits[256:])
     assert np.array_equal(rest_states, states[256:])
     assert np.any(np.abs(states[256]) > 0.1)
+
+
+def test_start_state_continues_a_run_with_a_tail(ideal):
+    # The start state at an edge must carry on a run whose last dump still has its tail to come.
+    print("restarting a run with a tail of 0.05 from its state at clock 256")
+    tailed = dataclasses.replace(ideal, dac_tail=0.05)
+    u = 0.5 * np.sin(2 * np.pi * np.arange(512) / 97.0)
+    bits, states = run(tailed, u, states=True)
+    pending = bits[255] * tailed.dump_charge
+    rest_bits, rest_states = run(tailed, u[256:], start=states[256], states=True, pending=pending)
+    assert rest_states[1, X1] == pytest.approx(states[257, X1], abs=1e-9)
+    assert np.allclose(rest_states[:8], states[256:264], rtol=0, atol=1e-9)
+    assert np.array_equal(rest_bits, bits[256:])
 
 
 def test_rows_of_different_blocks_match_single_runs(ideal):
@@ -259,13 +374,15 @@ def test_noise_is_seeded(ideal):
     {"dac_gain": 0.0}, {"pulse_start": 1.2}, {"pulse_start": -0.1}, {"tau_d": -0.1},
     {"noise_white_v2hz": -1e-15}, {"jitter_s": -1e-12}, {"comp_delay_s": 1.0 / 96e6},
     {"ota1_unity_hz": 0.0}, {"seed": 1.5}, {"w1": 0.0, "w2": 0.0},
+    {"dac_tail": 0.5}, {"dac_tail": -0.5}, {"dac_tail": float("nan")}, {"dac_tail": 0.7},
 ])
 def test_garbled_blocks_fail(ideal, change):
     with pytest.raises(ValueError):
         dataclasses.replace(ideal, **change)
 
 
-@pytest.mark.parametrize("change", [{"k2": "0.45"}, {"comp_offset_v": None}, {"seed": True}])
+@pytest.mark.parametrize("change", [{"k2": "0.45"}, {"comp_offset_v": None}, {"seed": True},
+                                    {"dac_tail": "0.05"}])
 def test_unparsed_blocks_fail(ideal, change):
     with pytest.raises(TypeError):
         dataclasses.replace(ideal, **change)

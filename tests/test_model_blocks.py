@@ -515,6 +515,10 @@ DAC_GAIN = 0.9
 DUMP = K1_RUN * DAC_GAIN
 DAC_CLOCKS = 7
 SETTLING_STEP = 0.6
+# share of each dump that reaches C1 after the next edge, over the first eighth of that clock
+TAIL = 0.04
+TAIL_START = 0.1e-9
+TAIL_LENGTH = TCLK / 8
 
 
 def pulses(time, rises, falls):
@@ -526,13 +530,15 @@ def pulses(time, rises, falls):
 
 
 def dac_wave(taus=(0.1, 0.1), dumps=None, crossed=None, vin=VIN, clocks=DAC_CLOCKS, flat=False,
-             skip=(), sample=5e-12):
+             skip=(), sample=5e-12, tail=TAIL):
     """Clock, phases, plates and x1 of a run of dumps under a steady input.
 
-    taus are in clocks per slice, dumps are the x1 steps of each phase 2 in units of the full
+    taus are in clocks per slice, dumps are the full x1 steps of each dump in units of the full
     scale, and crossed marks the dumps on p2c (every second one, from the second, by default).
-    x1 rises k1 vin / 0.4 a clock from tclock0, a straight dump lowers it and a crossed one
-    raises it. x1p falls as x1 rises.
+    tail is the share of each dump (one for all or one a dump) that arrives after the next ck
+    edge, starting 0.1 ns after it and done before the middle of phase 1; the rest arrives in
+    phase 2. x1 rises k1 vin / 0.4 a clock from tclock0, a straight dump lowers it and a crossed
+    one raises it. x1p falls as x1 rises.
     """
     time = np.arange(0, TCLOCK0 + (clocks + 1) * TCLK, sample)
     edges = TCLOCK0 + 50e-12 + np.arange(clocks) * TCLK
@@ -557,11 +563,14 @@ def dac_wave(taus=(0.1, 0.1), dumps=None, crossed=None, vin=VIN, clocks=DAC_CLOC
                 across[inside] = 0.8 * np.exp(-(np.minimum(time[inside], stop) - start) / (tau * TCLK))
         wave[f"a{index}"], wave[f"b{index}"] = 0.6 + across / 2, 0.6 - across / 2
 
-    # input ramp from the first clock, and each dump spread over its phase 2
+    # input ramp from the first clock, each dump spread over its phase 2 and its tail after the edge
     x1 = K1_RUN * vin / FULL_SCALE * np.clip((time - TCLOCK0) / TCLK, 0, None)
-    for start, stop, step, is_crossed in zip(p2_rise, p2_fall, dumps, crossed):
+    tails = np.broadcast_to(np.asarray(tail, float), (clocks,))
+    late = edges + TCLK + TAIL_START
+    for start, stop, step, is_crossed, share, after in zip(p2_rise, p2_fall, dumps, crossed, tails, late):
         sign = -1.0 if is_crossed else 1.0
-        x1 -= sign * step * np.clip((time - start) / (stop - start), 0, 1)
+        x1 -= sign * step * ((1 - share) * np.clip((time - start) / (stop - start), 0, 1)
+                             + share * np.clip((time - after) / TAIL_LENGTH, 0, 1))
     wave["x1p"], wave["x1n"] = 0.6 - FULL_SCALE * x1 / 2, 0.6 + FULL_SCALE * x1 / 2
     return wave
 
@@ -590,10 +599,11 @@ def test_dump_time_constant_flat_plate_fails():
 
 
 def test_dac_parameters_wide_known_answer():
-    print("checking k1, DAC gain, dump shape and phase-2 timing of the wide range")
+    print("checking k1, DAC gain, tail, dump shape and phase-2 timing of the wide range")
     found = blocks.dac_parameters(dac_wave(taus=(0.1, 0.5)), dac_params(wide=1), VDD)
     assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
+    assert found["dac_tail"] == pytest.approx(TAIL, abs=1e-6)
     assert found["tau_d"] == pytest.approx(0.1, rel=1e-3)
     assert found["pulse_start"] == pytest.approx(PULSE_START, rel=1e-4)
     assert found["phase2_clocks"] == pytest.approx(PHASE2, rel=1e-4)
@@ -607,14 +617,16 @@ def test_dac_parameters_narrow_averages_both_slices():
     assert found["residue"] == pytest.approx(math.exp(-PHASE2 / 0.10), rel=1e-2)
     assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
+    assert found["dac_tail"] == pytest.approx(TAIL, abs=1e-6)
 
 
 @pytest.mark.parametrize("vin", [0.02, 0.04, 0.08])
 def test_dac_parameters_input_leaves_the_dump_step(vin):
-    print(f"checking that an input of {vin * 1e3:.0f} mV gives the same k1 and DAC gain")
+    print(f"checking that an input of {vin * 1e3:.0f} mV gives the same k1, DAC gain and tail")
     found = blocks.dac_parameters(dac_wave(vin=vin), dac_params(vin=vin), VDD)
     assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
+    assert found["dac_tail"] == pytest.approx(TAIL, abs=1e-6)
 
 
 def test_dac_parameters_scales_by_the_printed_input():
@@ -622,6 +634,8 @@ def test_dac_parameters_scales_by_the_printed_input():
     found = blocks.dac_parameters(dac_wave(vin=VIN), dac_params(vin=VIN / 2), VDD)
     assert found["k1"] == pytest.approx(2 * K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(DAC_GAIN / 2, rel=1e-6)
+    # the tail is a share of the dump, so the input scale leaves it
+    assert found["dac_tail"] == pytest.approx(TAIL, abs=1e-6)
 
 
 @pytest.mark.parametrize("first", ["crossed", "straight"])
@@ -642,6 +656,29 @@ def test_dac_parameters_reads_measured_dumps_only(order):
     found = blocks.dac_parameters(dac_wave(dumps=dumps), dac_params(), VDD)
     assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(0.27 / K1_RUN, rel=1e-6)
+
+
+@pytest.mark.parametrize("first", ["crossed", "straight"])
+@pytest.mark.parametrize("tail", [0.05, -0.03, 0.0])
+def test_dac_parameters_tail_known_answer(tail, first):
+    print(f"checking a tail of {tail:+.2f} of each dump after the next edge, {first} dump first")
+    crossed = [(number % 2 == 1) == (first == "crossed") for number in range(DAC_CLOCKS)]
+    found = blocks.dac_parameters(dac_wave(crossed=crossed, tail=tail), dac_params(), VDD)
+    assert found["dac_tail"] == pytest.approx(tail, abs=1e-6)
+    assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
+    assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
+
+
+@pytest.mark.parametrize("first", ["crossed", "straight"])
+@pytest.mark.parametrize("straight, crossed", [(0.06, 0.02), (0.02, 0.06)])
+def test_dac_parameters_unequal_tails_average(straight, crossed, first):
+    print(f"checking tails of {straight} on p2s and {crossed} on p2c, {first} dump first")
+    on_p2c = [(number % 2 == 1) == (first == "crossed") for number in range(DAC_CLOCKS)]
+    tails = [crossed if is_crossed else straight for is_crossed in on_p2c]
+    found = blocks.dac_parameters(dac_wave(crossed=on_p2c, tail=tails), dac_params(), VDD)
+    assert found["dac_tail"] == pytest.approx((straight + crossed) / 2, abs=1e-6)
+    assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
+    assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
 
 
 def test_dac_parameters_disagreeing_steps_fail():
@@ -724,11 +761,12 @@ DAC_PARAM_LINES = ["vsupply 1.2", "wide 1", f"vin {VIN}", f"tclk {TCLK:.9e}", f"
 
 
 def test_dac_reads_its_files(tmp_path, monkeypatch):
-    print("checking k1 and DAC gain through the written wave and parameter files")
+    print("checking k1, DAC gain and tail through the written wave and parameter files")
     written_dac_run(tmp_path, monkeypatch, DAC_PARAM_LINES)
     found, wave = parameters.dac(tmp_path, tmp_path / "h", tmp_path / "n", "wide", VDD)
     assert found["k1"] == pytest.approx(K1_RUN, rel=1e-6)
     assert found["dac_gain"] == pytest.approx(DAC_GAIN, rel=1e-6)
+    assert found["dac_tail"] == pytest.approx(TAIL, abs=1e-5)
     assert found["pulse_start"] == pytest.approx(PULSE_START, rel=1e-4)
     assert "ck" in wave
 
@@ -905,25 +943,27 @@ def test_white_density_rejects(density, corner, low, high):
 
 # ---- per-corner assembly --------------------------------------------------------------------
 
-def test_corner_blocks_assembly(tmp_path, monkeypatch):
-    print("checking how the block figures of each range go into the model")
-    found = {
-        "wide": {"k1": 0.347, "k2": 0.447, "kg": 0.0043, "r1_ohm": 7.5e3, "c1_f": 4e-12,
-                 "ota1_gain": 2000.0, "ota1_unity_hz": 900e6, "ota2_gain": 1500.0,
-                 "ota2_unity_hz": 700e6, "noise_corner_hz": 30e3},
-        "narrow": {"k1": 0.350, "k2": 0.450, "kg": 0.0019, "r1_ohm": 7.4e3, "c1_f": 8e-12,
-                   "ota1_gain": 2100.0, "ota1_unity_hz": 800e6, "ota2_gain": 1600.0,
-                   "ota2_unity_hz": 600e6, "noise_corner_hz": 12e3},
-    }
-    density = {"wide": 8e-9, "narrow": 11e-9}
-    # the DAC run's k1 sits below the AC one, by a different share in each range
-    charge = {
-        "wide": {"k1": 0.331, "dac_gain": 0.94, "pulse_start": 0.57, "tau_d": 0.067,
-                 "residue": 0.001, "phase2_clocks": 0.46},
-        "narrow": {"k1": 0.322, "dac_gain": 0.97, "pulse_start": 0.53, "tau_d": 0.034,
-                   "residue": 0.0002, "phase2_clocks": 0.48},
-    }
-    jitters = {"wide": (2e-12, 0.4e-12, 1.96e-12), "narrow": (3e-12, 0.5e-12, 2.96e-12)}
+FOUND = {
+    "wide": {"k1": 0.347, "k2": 0.447, "kg": 0.0043, "r1_ohm": 7.5e3, "c1_f": 4e-12,
+             "ota1_gain": 2000.0, "ota1_unity_hz": 900e6, "ota2_gain": 1500.0,
+             "ota2_unity_hz": 700e6, "noise_corner_hz": 30e3},
+    "narrow": {"k1": 0.350, "k2": 0.450, "kg": 0.0019, "r1_ohm": 7.4e3, "c1_f": 8e-12,
+               "ota1_gain": 2100.0, "ota1_unity_hz": 800e6, "ota2_gain": 1600.0,
+               "ota2_unity_hz": 600e6, "noise_corner_hz": 12e3},
+}
+DENSITY = {"wide": 8e-9, "narrow": 11e-9}
+# the DAC run's k1 sits below the AC one, by a different share in each range
+CHARGE = {
+    "wide": {"k1": 0.331, "dac_gain": 0.94, "dac_tail": 0.052, "pulse_start": 0.57,
+             "tau_d": 0.067, "residue": 0.001, "phase2_clocks": 0.46},
+    "narrow": {"k1": 0.322, "dac_gain": 0.97, "dac_tail": -0.018, "pulse_start": 0.53,
+               "tau_d": 0.034, "residue": 0.0002, "phase2_clocks": 0.48},
+}
+JITTERS = {"wide": (2e-12, 0.4e-12, 1.96e-12), "narrow": (3e-12, 0.5e-12, 2.96e-12)}
+
+
+def patch_corner(tmp_path, monkeypatch, charge):
+    """Block runs replaced by fixed figures; returns the supply each DAC run was given."""
     dac_calls = {}
 
     def dac(folder, header, netlist, name, vdd):
@@ -938,11 +978,18 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
                         {"comp_offset_v": 2e-3, "comp_delay_s": 1.5e-9})
     monkeypatch.setattr(parameters, "clock_noise", lambda folder, header, netlist, vdd:
                         {"ck": 3e-4, "rd": 2.8e-4})
-    monkeypatch.setattr(parameters, "integrators", lambda folder, header, netlist, name: dict(found[name]))
+    monkeypatch.setattr(parameters, "integrators", lambda folder, header, netlist, name: dict(FOUND[name]))
     monkeypatch.setattr(parameters, "input_noise",
-                        lambda folder, header, netlist, name, kelvin: density[name])
+                        lambda folder, header, netlist, name, kelvin: DENSITY[name])
     monkeypatch.setattr(parameters, "dac", dac)
-    monkeypatch.setattr(parameters, "jitter", lambda noise, wave, vdd: jitters[wave])
+    monkeypatch.setattr(parameters, "jitter", lambda noise, wave, vdd: JITTERS[wave])
+    return dac_calls
+
+
+def test_corner_blocks_assembly(tmp_path, monkeypatch):
+    print("checking how the block figures of each range go into the model")
+    found, density, charge, jitters = FOUND, DENSITY, CHARGE, JITTERS
+    dac_calls = patch_corner(tmp_path, monkeypatch, CHARGE)
 
     result, figures = parameters.corner_blocks(report=lambda text: None)
     assert dac_calls == {"wide": 1.2, "narrow": 1.2}
@@ -956,6 +1003,7 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
         assert (model.w1, model.w2) == (0.46, 0.54)
         assert model.tau_s == pytest.approx(1.1e-9 * fclk, rel=1e-12)
         assert model.dac_gain == charge[name]["dac_gain"]
+        assert model.dac_tail == charge[name]["dac_tail"]
         assert model.tau_d == charge[name]["tau_d"]
         assert model.pulse_start == charge[name]["pulse_start"]
         assert model.ota1_gain == found[name]["ota1_gain"]
@@ -972,6 +1020,7 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
         assert table["k1_ac"] == found[name]["k1"]
         assert table["kg"] == pytest.approx(kg, rel=1e-12)
         assert table["dac_gain"] == charge[name]["dac_gain"]
+        assert table["dac_tail"] == charge[name]["dac_tail"]
         assert table["pulse_start_clocks"] == charge[name]["pulse_start"]
         assert table["tau_s_clocks"] == pytest.approx(1.1e-9 * fclk, rel=1e-12)
         assert table["r1_kohm"] == pytest.approx(found[name]["r1_ohm"] / 1e3, rel=1e-12)
@@ -984,3 +1033,20 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
         assert table["jitter_ck_ps"] == pytest.approx(jitters[name][1] * 1e12, rel=1e-12)
         assert table["jitter_ramp_ps"] == pytest.approx(jitters[name][2] * 1e12, rel=1e-12)
         assert table["comp_offset_mv"] == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("tail", [0.5, -0.5, math.nan])
+def test_corner_blocks_rejects_a_tail_out_of_range(tmp_path, monkeypatch, tail):
+    print(f"checking that a DAC run with a tail of {tail} gives no Blocks")
+    charge = dict(CHARGE, narrow=dict(CHARGE["narrow"], dac_tail=tail))
+    patch_corner(tmp_path, monkeypatch, charge)
+    with pytest.raises(ValueError, match="dac_tail"):
+        parameters.corner_blocks(report=lambda text: None)
+
+
+def test_corner_blocks_without_a_tail_fails(tmp_path, monkeypatch):
+    print("checking that a DAC run without its tail gives no Blocks")
+    charge = dict(CHARGE, wide=without(CHARGE["wide"], "dac_tail"))
+    patch_corner(tmp_path, monkeypatch, charge)
+    with pytest.raises(KeyError, match="dac_tail"):
+        parameters.corner_blocks(report=lambda text: None)

@@ -289,11 +289,14 @@ def read_wave(path):
 def dac_parameters(wave, params, vdd):
     """Integrator gain and DAC charge as the running loop sees them, dump shape and phase-2 start.
 
-    x1 is read at each rising edge of ck, where the comparator samples it. With a steady input u
-    and dumps of alternating sign s, each clock's step is k1 u - k1 g s, so the mean step gives k1
-    and the mean of s times the step gives k1 g. The AC gain of the integrator reads about 5 %
-    higher than these steps, because the DAC's switched plates load the virtual grounds only in
-    the transient. Times are in clocks from the edge of ck.
+    x1 is read in the middle of phase 1 on either side of each dump, when the dump and the switches
+    turning off have settled, and at the clock edges, where the comparator samples it. With a
+    steady input u and dumps of alternating sign s, each settled step is k1 u - k1 g s, so the mean
+    step gives k1 and the mean of s times the step gives k1 g. Part of each dump reaches C1 only
+    after the next edge (up to 6 % at the slow corners, of either sign), and the steps between
+    edges give that share, dac_tail. The AC gain of the integrator reads about 5 % higher than these steps,
+    because the DAC's switched plates load the virtual grounds only in the transient. Times are in
+    clocks from the edge of ck.
     """
     from comp_post import crossings
     from int1_dump_post import phases
@@ -311,7 +314,7 @@ def dac_parameters(wave, params, vdd):
     dumps = dumps[SETTLING_DUMPS:SETTLING_DUMPS + MEASURED_DUMPS]
     x1 = (wave["x1n"] - wave["x1p"]) / FULL_SCALE
 
-    steps, signs, starts, lengths, constants = [], [], [], [], []
+    steps, edge_steps, signs, starts, lengths, constants = [], [], [], [], [], []
     slices = [("a1", "b1")] + ([("a2", "b2")] if params["wide"] < 0.5 else [])
     for dump in dumps:
         before = edges[edges < dump["p2_rise"]]
@@ -321,7 +324,11 @@ def dac_parameters(wave, params, vdd):
         opened, closed = before[-1], after[0]
         if abs(closed - opened - tclk) > 0.05 * tclk:
             raise BlockError(f"clock edges {opened:.4g} and {closed:.4g} s are not one clock apart")
-        steps.append(float(np.interp(closed, time, x1) - np.interp(opened, time, x1)))
+        # settled steps from the middle of phase 1 to the next, and steps between clock edges
+        middle_before = (dump["p1_rise"] + dump["p1_fall"]) / 2
+        middle_after = middle_before + tclk
+        steps.append(float(np.interp(middle_after, time, x1) - np.interp(middle_before, time, x1)))
+        edge_steps.append(float(np.interp(closed, time, x1) - np.interp(opened, time, x1)))
         # a straight dump (p2s) lowers x1, a crossed one (p2c) raises it
         middle = (dump["p2_rise"] + dump["p2_fall"]) / 2
         signs.append(1.0 if np.interp(middle, time, wave["p2s"]) > vdd / 2 else -1.0)
@@ -340,10 +347,15 @@ def dac_parameters(wave, params, vdd):
     each = -signs * (steps - k1 * level)
     if each.min() < 0.7 * each.max():
         raise BlockError(f"dump steps of {each.min():.3g} to {each.max():.3g} FS disagree")
+    # Dumps alternate, so a step between edges holds this dump's share before the edge less the
+    # share of the last dump that came after it: the difference from the settled step is twice
+    # the share that comes after the edge.
+    edge_dump = -float(np.mean(signs * np.array(edge_steps)))
     length, tau = float(np.mean(lengths)), float(np.mean(constants))
     return {
         "k1": k1,
         "dac_gain": dump_step / k1,
+        "dac_tail": (dump_step - edge_dump) / (2 * dump_step),
         "pulse_start": float(np.mean(starts)),
         "tau_d": tau,
         "residue": math.exp(-length / tau),

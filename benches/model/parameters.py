@@ -180,7 +180,8 @@ def corner_blocks(ranges=("wide", "narrow"), report=print):
             noise_white_v2hz=blocks.white_density(band_density, corner, NOISE_LOW,
                                                   RANGES[name]["band"]),
             noise_corner_hz=corner, comp_offset_v=shared["comp_offset_v"],
-            comp_delay_s=shared["comp_delay_s"], jitter_s=rms, seed=SEED)
+            comp_delay_s=shared["comp_delay_s"], jitter_s=rms, seed=SEED,
+            dac_tail=charge["dac_tail"])
         figures[name] = {
             "k1": charge["k1"], "k1_ac": found["k1"], "k2": found["k2"], "kg": found["kg"] * scale,
             "w1": shared["w1"], "w2": shared["w2"], "tau_s_clocks": shared["tau_s_s"] * fclk,
@@ -190,7 +191,8 @@ def corner_blocks(ranges=("wide", "narrow"), report=print):
             "ota2_gain_db": 20 * math.log10(found["ota2_gain"]),
             "ota2_unity_mhz": 1e-6 * found["ota2_unity_hz"],
             "noise_nv": 1e9 * band_density, "noise_corner_khz": 1e-3 * corner,
-            "dac_gain": charge["dac_gain"], "tau_d_clocks": charge["tau_d"],
+            "dac_gain": charge["dac_gain"], "dac_tail": charge["dac_tail"],
+            "tau_d_clocks": charge["tau_d"],
             "pulse_start_clocks": charge["pulse_start"], "residue_pct": 100 * charge["residue"],
             "comp_offset_mv": 1e3 * shared["comp_offset_v"],
             "comp_delay_ns": 1e9 * shared["comp_delay_s"],

@@ -93,10 +93,12 @@ draws sulcus_int1, runs `signoff run` on `signoff/sulcus_int1.toml` and then on
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every circuit bench |
+| ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every circuit bench and the model's block simulations |
 | `signoff` | the project's sign-off: corners, rows, faults |
-| Python 3 with numpy, pytest, matplotlib, gdstk and klayout (`requirements.txt`, from PyPI) | coefficients, post scripts, tests, plots, the layout script |
+| Python 3 with numpy, scipy, pytest, matplotlib, gdstk, klayout and cocotb (`requirements.txt`, from PyPI) | coefficients, the model, post scripts, tests, plots, the layout script, the decimator's testbench |
 | KLayout's DRC deck, Magic and netgen of the kit, called by `signoff` | DRC, LVS and extraction of sulcus_int1 |
+| Icarus Verilog | the decimator's cocotb testbench and its reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the decimator's stock flow with sg13g2_stdcell |
 
 `signoff` is a tool the project needs and does not contain. It runs the benches at the locked corners
 and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
@@ -208,11 +210,18 @@ must fail LVS.
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV, kickback. The comparator is driven and loaded as in the modulator, with the clock generator cut down to its clock buffer and the loads on ck and q. |
 | mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample, held to 0.7 % FS: OTA1's offset from the first point, the charge of a dump (fitted as in the convert bench, with the input stepped to +0.25 and -0.25 FS), the asymmetry of the two states from their reference charges and the comparator threshold from 20 clocks of the whole modulator, R1 from an operating point, referred to the conversion error through the loop's DC relations against the design charge of the specified full scale |
 
+| model | `benches/model_bench.py`, `benches/model/` (decks `loop.sp`, `sum.sp`, `dac.sp`, `clock.sp`, with the noise and comp decks) | At each corner, block simulations through the corner's header and netlist, then the model's amplitude sweeps. From an AC sweep of both integrators with the summing network in place: k2, the resonator gain, and each OTA's DC gain and unity-gain frequency, driven in series with its own output. From the summing network with the comparator as its load: both weights and the pole. From a transient of the first integrator with the clock generator, a steady input of 0.1 FS and dumps of alternating sign, x1 read at each clock edge: k1, the charge of a dump over the design charge, the dump's time constant and the start of phase 2. The noise deck's band density with the flicker corner of the input-referred spectrum; the comparator deck's untrimmed offset and its decision time at 10 uV; the jitter of phase 2's start from `.noise` of ck at the buffer's switching point and of the phase ramp, each over its edge slope. It prints every parameter of both ranges, then dr_wide_db and dr_narrow_db: the level at peak SNDR minus the level at 0 dB SNR, from 2^14-clock records at four phases and two tones a level, -50 to +4 dBFS. |
+| agree | `benches/agree_bench.py`, `benches/model/agree.sp` with the modulator fixture | rms_err_pct: the whole modulator from its supply ramp, 32 settling clocks, then 256 clocks of a -6 dBFS sine at 0.00966 of the clock (the golden ratio over 64, so not commensurate with it); the model of the same corner (wide range) started from the circuit's state at the first clock edge with the same input; the RMS of x1 of the model against that of the circuit over the 256 clocks, in percent |
+| decimator | `benches/decimator_bench.py`, `benches/decimator/` | failures: the cocotb testbench in Icarus, bitstreams of the model at DC levels of -0.98 to +0.98 FS and at a sine, all ones and all zeros, each word against an unbounded-integer reference; unknown_outputs: output bits that are x or z after reset in an Icarus testbench |
+| flow | `benches/flow_bench.py`, `benches/decimator/config.mk` and its Tcl | period_ns, setup_slack_ns, hold_slack_ns (worst of the slow and fast Liberty corners with a 5 % derate) and route_violations of the stock OpenROAD flow on `rtl/sulcus_sinc3.sv` with sg13g2_stdcell |
 The measurement code of the post scripts has its own tests in `tests/`, and so has
 `scripts/solver_compare.py`, which compares convert runs of different solver settings on means
-corrected for the first integrator's state change. The planted circuit fault
-(`tests/faults/ota2_miller_crossed.patch`, Miller capacitors of OTA2 returned to the wrong output)
-must fail the row pm_ota2_dm.
+corrected for the first integrator's state change. Three faults are planted in `signoff/sulcus.toml`, each a patch applied to a copy:
+`tests/faults/ota2_miller_crossed.patch` (Miller capacitors of OTA2 returned to the wrong output)
+must fail pm_ota2_dm, `tests/faults/sum_cap_decimal.patch` (the summing capacitors ten times too
+large) must fail the model's dr_wide, and `tests/faults/sinc3_comb_delay_dropped.patch` (a comb of
+the decimator without its delay register) must fail dec_bench. The fourth, in the layout, belongs to
+`signoff/sulcus_int1.toml`.
 
 Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (DAC charge,
 residue and virtual-ground excursion at every corner in both ranges), `make ron` (switch

@@ -1,26 +1,25 @@
-# DAC charge that the model takes in the narrow range
+# DAC charge and the clock edge
 
 The model takes k1 and the DAC charge from one transient of the first integrator with the clock
-generator's phases: a steady input of 0.1 FS from the first clock and dumps of alternating sign,
-x1 read at each rising edge of ck. At tt_1p20V_27C this gave (model bench run by hand on the
-extracted first integrator):
+generator's phases: a steady input of 0.1 FS from the first clock and dumps of alternating sign.
+The first version read x1 in the middle of phase 1 against the AC sweep's k1 and gave 0.944 for
+the charge of a dump over the design charge at tt_1p20V_27C in the wide range, where the convert
+bench's typical error of 0.17 % FS asks for a ratio near 1. The second read x1 at each rising edge
+of ck, with k1 from the same steps, and gave 1.012 wide but 1.173 narrow, where the convert bench
+reads 0.75 % FS.
 
-| Range | k1 from the AC sweep | k1 from the steps | dump step over k1 |
-|---|---|---|---|
-| wide | 0.3462 | 0.3296 | 1.012 |
-| narrow | 0.3461 | 0.3168 | 1.173 |
+## Cause
 
-In the wide range this agrees with the loop: the convert bench's typical error of 0.17 % FS asks
-for a ratio near 1, and a fit of the whole circuit's x1 steps in an agreement run gave 1.019. The
-first version took the dump step mid-phase 1 against the AC k1 and read 0.944, because the
-integrator's step per unit of charge in the transient is about 5 % smaller than the AC sweep at
-a tenth of the clock says.
+The integrator's step per unit of charge in the transient is about 5 % smaller than the AC sweep
+at a tenth of the clock says, so k1 must come from the same transient as the charge. And part of
+each dump reaches C1 only after the next clock edge, of either sign: at the edge, x1 still holds
+the narrow bank's share of charge in flight through the range switch, or is still rising at the
+slow corners. Between edges, with alternating dumps, that share of the last dump subtracts from
+this one, so the edge steps overstated the narrow range's charge.
 
-## Open
+## Fix
 
-In the narrow range the ratio of 1.17 would make the averaged bitstream about 7 % FS short at
-0.5 FS, where the convert bench reads 0.75 % FS at typical. The cause was not found. The slices
-of the narrow DAC differ (8.53 and 8.92 um squares, 0.68 and 1.33 kOhm), but that accounts for a
-few percent at most. The dynamic range hardly depends on it: with the other typical parameters,
-ratios of 1.0, 1.1 and 1.2 give 72.5, 73.1 and 72.3 dB in the narrow range, within the half-dB
-grid of the sweep.
+The charge and k1 come from the settled steps (middle of phase 1 to the next), which give 0.990
+wide and 1.029 narrow at typical. The steps between edges give the share after the edge, which
+the model carries as its own term, dac_tail: -0.009 wide and -0.065 narrow at typical, and down to
+-0.20 narrow at ss_1p08V_85C (model bench runs by hand on the extracted first integrator).
