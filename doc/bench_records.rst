@@ -522,3 +522,41 @@ FS, so the row fails the changed circuit as the convert bench's 2.60 % FS says i
 sample's change at -0.5 and +0.5 FS is within 0.29 % FS of the convert bench's change (94 to 112 %
 of it). The spread follows the dump charge that the mismatch bench fits, which rose by 5.6 and 4.8
 % in the two samples against 5.0 % on the convert bench.
+
+Agreement against the model's starting state (``make agree-start``)
+-------------------------------------------------------------------
+
+The agreement bench starts the model from the circuit's state at the first clock edge of the sine
+record. ``scripts/agree_start.py`` reruns the model of one agreement run with that starting state
+moved by 1 mV of x1 or x2 either way, from the run's printed block parameters and its circuit
+waveform, and prints rms_err_pct for each. It was run on the agreement runs of the clean-clone run
+of commit 06ef5e8 (model against the extracted first integrator and the schematic of the rest):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - tt_1p20V_27C
+     - ss_1p08V_85C
+   * - as run
+     - 0.393 %
+     - 12.841 %
+   * - x1 +1 mV
+     - 0.609 %
+     - 12.475 %
+   * - x1 -1 mV
+     - 0.228 %
+     - 16.415 %
+   * - x2 +1 mV
+     - 1.224 %
+     - 13.204 %
+   * - x2 -1 mV
+     - 0.409 %
+     - 13.642 %
+   * - largest change
+     - 0.83 points
+     - 3.57 points
+
+At typical the check held: starting states 1 mV apart move the figure by less than 2 points. At
+ss_1p08V_85C it did not, and the figure there also misses its row (doc/failures/model_agree_slow_corners.md).
+The other two corners were not run.

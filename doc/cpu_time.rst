@@ -364,6 +364,69 @@ clock stopped the typical narrow run.
 The whole sign-off run
 ----------------------
 
+The ``.ci/run`` on a clean clone of commit 06ef5e8 with an empty HOME, the first with every part
+of the specification built (the model and its agreement run, the decimator with its bench and
+flow, four planted faults), took 25.3 minutes of wall time and 165.0 CPU minutes (163.1 user, 1.9
+system) on this 8-core machine, against 60 minutes and 200 CPU minutes. A 2-core machine would need
+about 83 minutes of wall time for it, inside the 120 minutes of a CI run. The run of commit 88aec59
+before it took 25.0 minutes and 167.5 CPU minutes. Each figure below is the time of one run from its
+first to its last file in that run, eight at a time on 8 cores, which bounds its CPU time from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert
+     - 4 corners x 2 ranges
+     - 11.7 to 14.6 min
+     - 104.4 min
+   * - agree (whole circuit for 289 clocks, wide-range block simulations, the model)
+     - 4 corners
+     - 5.5 to 6.0 min
+     - 22.8 min
+   * - model (block simulations in both ranges, two amplitude sweeps)
+     - 4 corners
+     - 82 to 103 s
+     - 6.2 min
+   * - mismatch
+     - 8 samples
+     - 34 to 52 s
+     - 5.6 min
+   * - flow (stock OpenROAD flow, two threads)
+     - 1
+     - 4.9 min
+     - 4.9 min
+   * - comp
+     - 30 samples
+     - 6 to 11 s
+     - 4.3 min
+   * - pm_ota1, pm_ota2, noise, power
+     - 8, 8, 4, 1
+     - 4 to 10 s, power 2.2 min
+     - 4.8 min
+   * - decimator (cocotb testbench and reset test in Icarus)
+     - 1
+     - 8 s
+     - 0.1 min
+   * - faults: OTA2 Miller capacitors (pm_ota2), summing capacitors (model), comb delay (decimator)
+     - 8, 4, 1
+     - 9 to 11 s, 79 to 86 s, 13 s
+     - 7.1 min
+   * - sulcus_int1: DRC, LVS, extraction, noise and its layout fault
+     - 1
+     - under 1 min
+     - about 1 min
+
+The plan's ceilings hold for the model (2.5 minutes a corner) and the decimator (2 minutes). The
+agreement runs take 5.5 to 6 minutes eight at a time, against 4.5 minutes alone; beside two or
+three other runs, three of them took 3.9 to 4.3 minutes (runs by hand of the bench before commit
+88aec59). The flow takes 4.9
+minutes, inside its 6. The convert runs took 11.7 to 14.6 minutes eight at a time, against the
+plan's 11 minutes alone (Fourth round).
+
 The ``.ci/run`` on a clean clone of commit bdc5130 with an empty HOME took 17.4 minutes of wall
 time and 120.5 CPU minutes (119.5 user, 1.0 system) on this 8-core machine, with nothing else
 running, against 60 minutes and 150 CPU minutes. It gave the same figures as the run below, except

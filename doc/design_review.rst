@@ -6,8 +6,8 @@ circuit was drawn, and the findings R1 to R10 were fixed in the plan. S1 and S2 
 reading of the plan. L1 to L12 came from the review of the first whole circuit, P1 to P4 from the
 review of the revised plan, D1, D2 and D5 from the extracted first integrator, D3, D4 and D6 from
 the work on the CPU time and the long transients, and X1 from the crossed corners. V1 to V15 came
-from the review of the drawn first integrator, and Q1 to Q6 from the review of the plan revised for
-it. Each row names the case that fails, how serious it is, the fix, and the test or run in this
+from the review of the drawn first integrator, Q1 to Q6 from the review of the plan revised for
+it, and M1 to M7 from the work on the model, the decimator and their benches. Each row names the case that fails, how serious it is, the fix, and the test or run in this
 repository that covers it. "Done" means the fix is in the circuit or bench and the named run has
 been made. "Open" means the fix is not made yet, and a row of the specification that it leaves
 unmet stays on the pending list (``signoff/pending``).
@@ -27,8 +27,10 @@ unmet stays on the pending list (``signoff/pending``).
      - serious
      - Dynamic range is peak-SNDR level minus 0 dB-SNR level. A resonator resistor per range puts the
        NTF zeros at f_B/sqrt(3), and k2 is centred (``design/coefficients.py``).
-     - ``tests/test_coefficients.py`` (plain loop peaks at 59 +/- 1.5 dB near -4 dBFS); the model rows
-       dr_wide and dr_narrow are open until the model is built.
+     - ``tests/test_coefficients.py`` (plain loop peaks at 59 +/- 1.5 dB near -4 dBFS); the model bench's
+       amplitude sweeps at every corner in both ranges, with block parameters of the extracted first
+       integrator: dr_wide 61.60 to 65.64 dB and dr_narrow 66.13 to 73.55 dB in the clean-clone run of commit 06ef5e8
+       (model). Done; the margin of dr_narrow at ss_1p08V_85C is M2.
    * - R2
      - A static ``.noise`` misses the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1.
      - serious
@@ -72,12 +74,16 @@ unmet stays on the pending list (``signoff/pending``).
      - The 13-bit signed decimator output wraps near full scale.
      - moderate
      - dout enters as 0 or 1 and the word is the sum minus 2048.
-     - Open: the decimator is not built yet.
+     - ``benches/decimator/test_sinc3.py`` in Icarus: model bitstreams at -0.98 to +0.98 FS, all ones and
+       all zeros, each word against an unbounded-integer reference; dec_bench 0 failures in the clean-clone run of commit 06ef5e8. Done.
    * - R9
      - Model agreement on a DC input compares two free-running limit cycles.
      - moderate
      - The agreement run uses a -6 dBFS sine not commensurate with the clock.
-     - Open: the model is not built yet.
+     - ``benches/agree_bench.py``; starting states 1 mV away move the figure by 0.83 points at
+       tt_1p20V_27C and 3.57 points at ss_1p08V_85C (``make agree-start`` on the clean-clone run of commit 06ef5e8,
+       ``doc/bench_records.rst``). Done at typical; at the hot slow corner the sine does not settle the
+       figure, and model_agree is pending (M1).
    * - R10
      - The CPU budget did not close.
      - moderate
@@ -281,3 +287,38 @@ unmet stays on the pending list (``signoff/pending``).
      - moderate
      - C_D from its own unit of about 170 fF.
      - Open: the redraw of sulcus_int1.
+   * - M1
+     - The model's RMS of x1 over the agreement run reads 12.84 % below the circuit's at ss_1p08V_85C, against 10 %.
+     - moderate
+     - Two attempts: the dump step between clock edges with one noise seed (worst 11.07 % at ss_1p08V_m20C, commit 88aec59), then the settled step with the share after the edge, the mean of 16 seeds and the last dump's tail carried into the start. The cause is not found (doc/failures/model_agree_slow_corners.md).
+     - Open, pending: model_agree, 0.39 to 4.64 % at the other corners in the clean-clone run of commit 06ef5e8.
+   * - M2
+     - dr_narrow at ss_1p08V_85C is 66.13 dB against 66. At that corner x1 at the sampling edge overshoots each dump's settled step by a fifth (dac_tail -0.20), which costs 4.8 dB in the model; dr_wide keeps 1.6 dB there.
+     - moderate
+     - The narrow bank and its range switch, and the dump path, settled before the edge.
+     - Open: the repair of OTA1 and the DAC. The model bench prints dac_tail at every corner in both ranges.
+   * - M3
+     - Read from the input, the ratio of OTA1's output to its virtual grounds gave a DC gain of -10.8, because x1 follows x2 through the summing network below the resonance.
+     - moderate
+     - Each OTA is driven in series with its own output for its gain and unity-gain frequency with the real load.
+     - ``benches/model/loop.sp``; doc/failures/model_ota_gain_in_place.md. Done.
+   * - M4
+     - The AC sweep's k1 is about 5 % above the integrator's step per unit charge in the transient, and part of each dump reaches C1 after the clock edge, so the model's DAC charge read 0.94 and 1.17 of the design charge at typical (wide, narrow).
+     - moderate
+     - k1 and the charge come from the settled steps of one transient with a steady input and alternating dumps, and the share after the edge is a term of the model (dac_tail).
+     - ``tests/test_model_blocks.py``, ``tests/test_model.py``; 0.990 and 1.029 at typical; doc/failures/model_dac_charge.md. Done.
+   * - M5
+     - The agreement bench fed its sine inverted, and the resonator gain was read between sweep points (2 % high at typical).
+     - moderate
+     - Sine sources in the right order; ratios at sweep points.
+     - ``tests/test_agree_bench.py`` (vinp rises with the sine), ``tests/test_model_blocks.py`` (kg on the bench's grid); doc/failures/agree_sine_sign.md, model_kg_interpolation.md. Done.
+   * - M6
+     - The dump deck's guess of the bit latch contradicted the SR latch, and its operating point fell back to the transient solution at ss_1p08V_m20C.
+     - moderate
+     - q guessed low with set low.
+     - ``make dump`` and the model bench at ss_1p08V_m20C; doc/failures/dump_bit_latch_guess.md. Done.
+   * - M7
+     - The model's sweep ended at the specified full scale, and a planted fault that overloads the loop early peaked below its first level; both stopped the bench without a figure.
+     - moderate
+     - Peak levels from -24 to +4 dBFS and floor levels from -60 to -30 dBFS; a peak at the edge of the sweep still fails the run.
+     - The fault sum_cap_decimal fails dr_wide with a figure at every corner (faults check of the clean-clone run of commit 06ef5e8); doc/failures/model_sweep_edge.md. Done.

@@ -29,50 +29,49 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit bdc5130 with an empty
-HOME. That run took 17.4 minutes on 8 cores and 120.5 CPU minutes (doc/cpu_time.rst), and gave
-every figure of the earlier clean-clone run of commit cf5b061 again, except the mismatch row, whose
-bench reads R1 from its transient since a second operating point fell back to the transient
-solution in two samples of that run. It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF OPEN for
-sulcus, with every failing row on the pending list and the planted faults of both configurations
-caught (the crossed Miller capacitors of OTA2 by pm_ota2_dm, the misplaced TopVia1 by LVS), and no
-bench noted the transient fallback. After it, commit d67dacd loaded ck and q in the comparator
-bench as the new clock generator does, which moved comp_offset from 6.9707 to 6.9713 mV. The
-clean-clone run of commit 4cdc8fd gave every figure again with that comp_offset, in 19.1 minutes
-and 139.0 CPU minutes. sulcus_int1 is drawn, and every bench that holds it simulates its
-extracted netlist with the fingers merged; the other blocks are schematics. No model figure exists
-yet.
+Every figure below comes from the `.ci/run` made on a clean clone of commit 06ef5e8 with an empty
+HOME, the first with every part of the specification built. It took 25.3 minutes on 8 cores and
+165.0 CPU minutes (doc/cpu_time.rst). It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF FAIL for
+sulcus, whose only failing row, model_agree, was put on the pending list after it; with that list
+the same tree ends SIGNOFF OPEN. The planted faults of both configurations were caught: the
+crossed Miller capacitors of OTA2 by pm_ota2_dm, the summing capacitors ten times too large by the
+model's dr_wide, a comb of the decimator without its delay by dec_bench, and the misplaced TopVia1
+by LVS. sulcus_int1 is drawn, and every bench that holds it simulates its extracted netlist with
+the fingers merged; the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives
+every row at every corner, the model's block parameters and the curves.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| convert_tt | at most 1.5 % FS | 0.17 % FS wide (-0.5011, -0.0011, +0.4983), 0.75 % FS narrow (-0.5010, -0.0042, +0.4925) | tt_1p20V_27C, narrow | extracted int1 | met |
-| convert_corners | at most 3 % FS | wide: 0.75 (ss_1p08V_85C), 1.10 (ss_1p08V_m20C), 0.85 (ff_1p32V_m20C) % FS; narrow: 1.86 (ss_1p08V_85C), 0.84 (ss_1p08V_m20C), 1.49 (ff_1p32V_m20C) % FS; tt as above | ss_1p08V_85C, narrow | extracted int1 | met |
-| pm_ota1_dm | at least 55 deg | 58.63 deg (58.63 to 77.18) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota1_cm | at least 55 deg | 55.75 deg (55.75 to 67.11) | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota2_dm | at least 55 deg | 64.59 deg (64.59 to 82.66) | ff_1p32V_m20C, narrow | schematic | met |
-| pm_ota2_cm | at least 55 deg | 60.45 deg (60.45 to 66.71) | ff_1p32V_m20C, wide | schematic | met |
-| noise (estimate) | at most 35 nV/rtHz | 26.64 nV/rtHz (20.2 to 26.64) | ss_1p08V_85C | extracted int1 | met |
+| convert_tt | at most 1.5 % FS | 0.17 % FS wide, 0.75 % FS narrow | tt_1p20V_27C, narrow | extracted int1 | met |
+| convert_corners | at most 3 % FS | 0.17 to 1.86 % FS | ss_1p08V_85C, narrow | extracted int1 | met |
+| pm_ota1_dm | at least 55 deg | 58.63 to 77.18 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_cm | at least 55 deg | 55.75 to 67.11 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota2_dm | at least 55 deg | 64.59 to 82.66 deg | ff_1p32V_m20C, narrow | schematic | met |
+| pm_ota2_cm | at least 55 deg | 60.45 to 66.71 deg | ff_1p32V_m20C, wide | schematic | met |
+| noise (estimate) | at most 35 nV/rtHz | 20.2 to 26.64 nV/rtHz | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
-| power_tt | at most 2.0 mW | 0.967 mW (32 clocks) | tt_1p20V_27C, wide | extracted int1 | met |
+| power_tt | at most 2.0 mW | 0.967 mW | tt_1p20V_27C, wide | extracted int1 | met |
+| dr_wide | at least 60 dB | 61.60 to 65.64 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow | at least 66 dB | 66.13 to 73.55 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow_stretch | at least 72 dB (stretch) | 66.13 to 73.55 dB | ss_1p08V_85C | model, extracted int1 | met at typical only |
+| model_agree | at most 10 % | 0.39 to 12.84 % | ss_1p08V_85C | model and extracted int1 | pending |
 | mismatch (project row) | at most 0.7 % FS each sample | 0.25 to 0.56 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
+| dec_bench, dec_reset | 0 failed tests, 0 unknown bits | 0, 0 | | RTL in Icarus | met |
+| dec_period, dec_setup, dec_hold, dec_route | 10.417 ns, slack at least 0, 0 markers | 10.417 ns, 4.906 ns, 0.156 ns, 0 | slow and fast Liberty with 5 % derate | routed sg13g2_stdcell | met |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
-| dr_wide, dr_narrow, model_agree | 60 dB, 66 dB, 10 % | model not built | | | pending |
-| decimator rows | | decimator not built | | | pending |
 
-The benches were repaired before this run, so these figures differ from earlier ones in what they
-measure. The phase-margin benches bias the OTAs through sulcus_bias, which costs OTA1 0.7 deg in its
-common-mode loop and 1.4 deg in its differential loop at ff_1p32V_m20C narrow. The convert bench holds the corners against the full
-scale that the charge of a dump and R1 set in the same run (doc/failures/convert_full_scale_reference.md).
-The noise bench now counts OTA1's extracted transistors in the DAC's noise gain. The mismatch row
-holds each sample's own terms to 0.7 % FS. OTA1's common-mode loop keeps 0.75 deg over the
-specification's 55 deg, and misses the 58 deg of the plan (doc/failures/pm_ota1_margin_sulcus_bias.md).
-Each noise figure is an estimate for a clocked circuit. OTA1 draws about 0.5 mW of the 0.97 mW.
+The model takes every parameter from block simulations at the same corner (benches/model_bench.py).
+dr_narrow keeps only 0.13 dB at ss_1p08V_85C, where the first integrator's output at the sampling
+edge overshoots each dump's settled step by a fifth, and model_agree misses there by 2.84 points
+with a cause not found (doc/design_review.rst, M1 and M2). OTA1's common-mode loop keeps 0.75 deg
+over the specification's 55 deg and misses the 58 deg of the plan. Each noise figure is an estimate
+for a clocked circuit.
 
 ![Averaged bitstream against the input at typical, both ranges (extracted first integrator, convert bench)](doc/convert_tt.png)
 
 `doc/convert_tt.png` was drawn by `scripts/plot_convert.py` from the two tt_1p20V_27C convert runs
-of the clean-clone run of commit cf5b061, whose convert figures the run of commit bdc5130 repeated.
+of the clean-clone run of commit cf5b061, whose convert figures every later run repeated.
 
 ## Quick start
 
@@ -129,7 +128,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
 | sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, NMOS input pair, class-A output |
 | sulcus_sum | `ip/sulcus_sum.spice` | Ra, Rb and C_s, the passive summing network |
-| sulcus_comp | `ip/sulcus_comp.spice` | StrongARM, NAND SR latch, falling-edge flip-flop |
+| sulcus_comp | `ip/sulcus_comp.spice` | StrongARM, NAND SR latch, bit latch open while the clock is low |
 | sulcus_clkgen | `ip/sulcus_clkgen.spice` | clock buffer, non-overlapping phases, DAC decode, dout driver |
 | sulcus_bias | `ip/sulcus_bias.spice` | cascode bias distribution from ibias, no self-biased loop |
 
@@ -227,12 +226,17 @@ Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (
 residue and virtual-ground excursion at every corner in both ranges), `make ron` (switch
 on-resistance at ss_1p08V_m20C), `make overload` and `make range-change`. `make crossed` runs each
 block's shortest bench at three crossed corners, recorded in `doc/crossed_corners.rst`.
-`doc/cpu_time.rst` gives the CPU time of each bench.
+`make model` and `make agree` run the model and the agreement bench by
+themselves, `make agree-start` reruns the model of a typical agreement run from starting states
+1 mV away (recorded in `doc/bench_records.rst`), and `make decimator` and `make flow` run the
+decimator's testbench and flow. `doc/cpu_time.rst` gives the CPU time of each bench.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.md` | the user guide: ports, modes, timing, results at every corner, the model's block parameters and the curves |
+| `rtl/sulcus_sinc3.md` | the decimator's ports, timing and reset |
 | `doc/design_review.rst` | the review table: each finding, its severity, the fix and the run that covers it |
 | `doc/failures/` | one short note for each design failure met, with its cause and fix |
 | `doc/bench_records.rst` | results of the make targets |
