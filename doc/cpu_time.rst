@@ -369,7 +369,10 @@ of the specification built (the model and its agreement run, the decimator with 
 flow, four planted faults), took 25.3 minutes of wall time and 165.0 CPU minutes (163.1 user, 1.9
 system) on this 8-core machine, against 60 minutes and 200 CPU minutes. A 2-core machine would need
 about 83 minutes of wall time for it, inside the 120 minutes of a CI run. The run of commit 88aec59
-before it took 25.0 minutes and 167.5 CPU minutes. Each figure below is the time of one run from its
+before it took 25.0 minutes and 167.5 CPU minutes. The run of commit 99448f9 after it, which put
+model_agree on the pending list and gave every figure again, took 29.6 minutes and 182.7 CPU
+minutes (180.6 user, 2.0 system) and ended SIGNOFF OPEN; two model runs and a test session of other
+work shared the machine with it, which is the likely cause of the 11 % more CPU time. Each figure below is the time of one run from its
 first to its last file in that run, eight at a time on 8 cores, which bounds its CPU time from above.
 
 .. list-table::

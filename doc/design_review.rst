@@ -290,7 +290,7 @@ unmet stays on the pending list (``signoff/pending``).
    * - M1
      - The model's RMS of x1 over the agreement run reads 12.84 % below the circuit's at ss_1p08V_85C, against 10 %.
      - moderate
-     - Two attempts: the dump step between clock edges with one noise seed (worst 11.07 % at ss_1p08V_m20C, commit 88aec59), then the settled step with the share after the edge, the mean of 16 seeds and the last dump's tail carried into the start. The cause is not found (doc/failures/model_agree_slow_corners.md).
+     - Three attempts: the dump step between clock edges with one noise seed (worst 11.07 % at ss_1p08V_m20C, commit 88aec59); the settled step with the share after the edge, the mean of 16 seeds and the last dump's tail carried into the start; and, computed by hand on the data of the second, the capacitance on each virtual ground (0.39 to 0.50 of C1), which gives 4.52 to 7.01 % at the four corners but whose fit fails in the narrow range, so it was not taken (doc/failures/model_agree_slow_corners.md).
      - Open, pending: model_agree, 0.39 to 4.64 % at the other corners in the clean-clone run of commit 06ef5e8.
    * - M2
      - dr_narrow at ss_1p08V_85C is 66.13 dB against 66. At that corner x1 at the sampling edge overshoots each dump's settled step by a fifth (dac_tail -0.20), which costs 4.8 dB in the model; dr_wide keeps 1.6 dB there.

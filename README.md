@@ -32,8 +32,9 @@ function" (ISSCC 2005).
 Every figure below comes from the `.ci/run` made on a clean clone of commit 06ef5e8 with an empty
 HOME, the first with every part of the specification built. It took 25.3 minutes on 8 cores and
 165.0 CPU minutes (doc/cpu_time.rst). It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF FAIL for
-sulcus, whose only failing row, model_agree, was put on the pending list after it; with that list
-the same tree ends SIGNOFF OPEN. The planted faults of both configurations were caught: the
+sulcus, whose only failing row, model_agree, was put on the pending list after it. The clean-clone
+run of commit 99448f9, with that list, gave every figure again and ended SIGNOFF PASS for
+sulcus_int1 and SIGNOFF OPEN for sulcus, in 29.6 minutes and 182.7 CPU minutes. The planted faults of both configurations were caught: the
 crossed Miller capacitors of OTA2 by pm_ota2_dm, the summing capacitors ten times too large by the
 model's dr_wide, a comb of the decimator without its delay by dec_bench, and the misplaced TopVia1
 by LVS. sulcus_int1 is drawn, and every bench that holds it simulates its extracted netlist with
@@ -63,8 +64,9 @@ every row at every corner, the model's block parameters and the curves.
 
 The model takes every parameter from block simulations at the same corner (benches/model_bench.py).
 dr_narrow keeps only 0.13 dB at ss_1p08V_85C, where the first integrator's output at the sampling
-edge overshoots each dump's settled step by a fifth, and model_agree misses there by 2.84 points
-with a cause not found (doc/design_review.rst, M1 and M2). OTA1's common-mode loop keeps 0.75 deg
+edge overshoots each dump's settled step by a fifth, and model_agree misses there by 2.84 points.
+The model has no capacitance on its virtual grounds yet, which accounts for most of that miss in a
+calculation by hand (doc/design_review.rst, M1 and M2). OTA1's common-mode loop keeps 0.75 deg
 over the specification's 55 deg and misses the 58 deg of the plan. Each noise figure is an estimate
 for a clocked circuit.
 

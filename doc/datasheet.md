@@ -314,7 +314,8 @@ The sign-off keeps a pending list of every row that is not met and every part th
 A run whose failing rows are all on that list ends SIGNOFF OPEN, and only SIGNOFF PASS is signed
 off. The list now holds two items. The model's agreement with the transistors (model_agree) is
 within 10 % at three corners and 12.84 % at ss_1p08V_85C, where the model's RMS of x1 reads below
-the circuit's for a reason not yet found. The stretch row of 72 dB dynamic range in the narrow band
+the circuit's. The model has no capacitance on its virtual grounds yet; computed by hand, that term
+brings every corner within 10 %, but its fit does not hold in the narrow range. The stretch row of 72 dB dynamic range in the narrow band
 is met at typical only. The results tables give both figures at every corner with the run that
 made them.
 

@@ -1,7 +1,8 @@
 # Agreement at the slow corners
 
 The row model_agree holds the RMS of x1 over a 256-clock run of a -6 dBFS sine, model against
-transistors, to 10 %. It is not met. Two attempts are recorded, both clean-clone sign-off runs.
+transistors, to 10 %. It is not met. Two attempts are recorded as clean-clone sign-off runs, and a third was computed by
+hand on the data of the second.
 
 | Attempt | Model | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m20C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
@@ -32,4 +33,26 @@ the bench.
   of the circuit's x1 steps weighs x2 by 0.18 a clock at ss_1p08V_85C against 0.014 at typical: no
   weight from 0 to 0.2 a clock brings that corner within 10 %.
 
-The cause is not found. The row stays on the pending list with its figures.
+## Third attempt: capacitance on the virtual grounds
+
+The model's integrators had no capacitance on their virtual grounds. In the AC sweep of both
+integrators in place, the input resistor's current splits between C1 and the virtual ground's own
+capacitance, and since the virtual ground lags x1 by about 90 degrees the two can be told apart by
+phase. Fitted at a twentieth, a tenth and a fifth of the clock, the first integrator's virtual
+ground holds 0.39 to 0.50 of C1 (about 1.7 pF a side, mostly OTA1's input pair) and the second's
+0.14 to 0.19 of C2, in the wide range at the four corners of the second run. With that term in
+the model (the virtual ground's equation divided by one plus the ratio), the figure on the data of
+the second run reads 4.74 % at tt_1p20V_27C, 7.01 % at ss_1p08V_85C, 4.52 % at ss_1p08V_m20C and
+5.08 % at ff_1p32V_m20C, every corner within 10 %.
+
+It was not taken into the benches. In the narrow range the fit does not hold: the ratio read from
+the same sweep moves from 0.06 to 0.26 at ss_1p08V_85C as the three points move down by an octave
+each, and the second integrator's comes out negative, because the range switches put a resistance
+in series with the second half of each capacitor bank, which the fit has no term for. The fit also
+books the resonator's current into the first virtual ground as capacitance, which a test of it on
+an ideal loop reads as 0.011 of C1 too much. With the wide-range ratios the model's dr_wide at
+ss_1p08V_85C falls from 61.60 to 60.45 dB, and with half of them in the narrow range dr_narrow
+rises from 66.1 to about 68 dB there.
+
+The next step is a fit that includes the series resistance of the switched capacitor banks and the
+resonator's current. Until then the row stays on the pending list with its figures.
