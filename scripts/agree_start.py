@@ -42,7 +42,8 @@ def blocks_from_figures(figures, fclk):
             noise_white_v2hz=(1e-9 * figures["noise_nv"]) ** 2,
             noise_corner_hz=1e3 * figures["noise_corner_khz"],
             comp_offset_v=1e-3 * figures["comp_offset_mv"], comp_delay_s=1e-9 * figures["comp_delay_ns"],
-            jitter_s=1e-12 * figures["jitter_ps"], seed=1, dac_tail=figures["dac_tail"])
+            jitter_s=1e-12 * figures["jitter_ps"], seed=1, dac_tail=figures["dac_tail"],
+            c_vg1=figures["c_vg1"], c_vg2=figures["c_vg2"])
     except KeyError as error:
         raise SystemExit(f"agree_start: the run printed no {error}")
 

@@ -70,7 +70,8 @@ def blocks_from_figures(figures, name):
             ota2_gain=10 ** (get("ota2_gain_db") / 20), ota2_unity_hz=1e6 * get("ota2_unity_mhz"),
             noise_white_v2hz=white, noise_corner_hz=corner,
             comp_offset_v=1e-3 * get("comp_offset_mv"), comp_delay_s=1e-9 * get("comp_delay_ns"),
-            jitter_s=1e-12 * get("jitter_ps"), seed=SEED, dac_tail=get("dac_tail"))
+            jitter_s=1e-12 * get("jitter_ps"), seed=SEED, dac_tail=get("dac_tail"),
+            c_vg1=get("c_vg1"), c_vg2=get("c_vg2"))
     except (ValueError, TypeError, block_sims.BlockError) as error:
         raise InputError(f"the {name} range figures do not make a model: {error}") from error
 

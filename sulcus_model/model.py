@@ -24,7 +24,7 @@ WHITE, FLICKER, JITTER_START, JITTER_END = range(4)
 
 POSITIVE = ("fs_hz", "k1", "k2", "tau_s", "dac_gain", "tau_d", "ota1_unity_hz", "ota2_unity_hz")
 NON_NEGATIVE = ("kg", "w1", "w2", "noise_white_v2hz", "noise_corner_hz", "comp_delay_s",
-                "jitter_s")
+                "jitter_s", "c_vg1", "c_vg2")
 
 
 @dataclass(frozen=True)
@@ -50,6 +50,8 @@ class Blocks:
     jitter_s: float
     seed: int
     dac_tail: float = 0.0
+    c_vg1: float = 0.0
+    c_vg2: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -140,6 +142,13 @@ def matrices(blocks):
     output[E2], output[X2] = unity2, -pole2
     a[X2] = output
     a[E2] = current - output
+
+    # capacitance on each virtual ground, over its integrating capacitor, slows the error:
+    # C (de/dt + dx/dt) + C_vg de/dt = i
+    a[E1] /= 1.0 + blocks.c_vg1
+    b_input[E1] /= 1.0 + blocks.c_vg1
+    b_dac[E1] /= 1.0 + blocks.c_vg1
+    a[E2] /= 1.0 + blocks.c_vg2
 
     # summing pole
     a[Y, X1] = blocks.w1 / blocks.tau_s

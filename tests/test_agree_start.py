@@ -17,7 +17,7 @@ FIGURES = {
     "r1_kohm": 7.50012, "c1_pf": 4.00394,
     "ota1_gain_db": 60.0, "ota1_unity_mhz": 197.349,
     "ota2_gain_db": 40.0, "ota2_unity_mhz": 112.132,
-    "noise_nv": 23.0813, "noise_corner_khz": 11.6531,
+    "noise_nv": 23.0813, "noise_corner_khz": 11.6531, "c_vg1": 0.318427, "c_vg2": 0.126503,
     "dac_gain": 0.94382, "dac_tail": 0.0413527, "tau_d_clocks": 0.0674018,
     "pulse_start_clocks": 0.568722,
     "residue_pct": 0.107895, "comp_offset_mv": -0.00488281, "comp_delay_ns": 0.873644,
@@ -27,7 +27,7 @@ FIGURES = {
 REQUIRED = ["k1", "k2", "kg", "w1", "w2", "tau_s_clocks", "dac_gain", "dac_tail", "tau_d_clocks",
             "pulse_start_clocks", "ota1_gain_db", "ota1_unity_mhz", "ota2_gain_db",
             "ota2_unity_mhz", "noise_nv", "noise_corner_khz", "comp_offset_mv", "comp_delay_ns",
-            "jitter_ps"]
+            "jitter_ps", "c_vg1", "c_vg2"]
 
 
 def write_log(path, figures, extra=()):
@@ -94,6 +94,7 @@ def test_blocks_from_figures_units():
     assert model.comp_offset_v == pytest.approx(-4.88281e-6, rel=1e-12)
     assert model.comp_delay_s == pytest.approx(0.873644e-9, rel=1e-12)
     assert model.jitter_s == pytest.approx(0.966934e-12, rel=1e-12)
+    assert (model.c_vg1, model.c_vg2) == (0.318427, 0.126503)
     assert model.seed == 1
 
 
@@ -112,6 +113,8 @@ def test_blocks_from_log(tmp_path):
     assert model.ota1_gain == pytest.approx(1000.0, rel=1e-6)
     assert model.noise_white_v2hz == pytest.approx(23.0813e-9 ** 2, rel=1e-6)
     assert model.dac_tail == pytest.approx(0.0413527, rel=1e-6)
+    assert model.c_vg1 == pytest.approx(0.318427, rel=1e-6)
+    assert model.c_vg2 == pytest.approx(0.126503, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", REQUIRED)
@@ -143,3 +146,28 @@ def test_blocks_from_figures_rejects_a_tail_out_of_range(tail):
     print(f"checking that a printed dac_tail of {tail} gives no Blocks")
     with pytest.raises(ValueError, match="dac_tail"):
         agree_start.blocks_from_figures(dict(FIGURES, dac_tail=tail), FCLK)
+
+
+@pytest.mark.parametrize("first, second", [(0.318427, 0.126503), (0.126503, 0.318427), (0.0, 0.0)])
+def test_blocks_from_figures_keeps_each_virtual_ground(first, second):
+    print(f"checking printed c_vg1 = {first} and c_vg2 = {second}")
+    model = agree_start.blocks_from_figures(dict(FIGURES, c_vg1=first, c_vg2=second), FCLK)
+    assert (model.c_vg1, model.c_vg2) == (first, second)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+@pytest.mark.parametrize("value", [-0.02, float("nan")])
+def test_blocks_from_figures_rejects_a_bad_virtual_ground(name, value):
+    print(f"checking that a printed {name} of {value} gives no Blocks")
+    with pytest.raises(ValueError, match=name):
+        agree_start.blocks_from_figures(dict(FIGURES, **{name: value}), FCLK)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+def test_log_without_a_virtual_ground_fails(tmp_path, name):
+    print(f"checking that a log printed before {name} existed gives no Blocks")
+    path = write_log(tmp_path / "command.log",
+                     {key: value for key, value in FIGURES.items() if key != name})
+    with pytest.raises(SystemExit) as failure:
+        agree_start.blocks_from_figures(agree_start.read_figures(path), FCLK)
+    assert name in str(failure.value.code)

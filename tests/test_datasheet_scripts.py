@@ -45,6 +45,23 @@ c_dac_ff = 312.6
 noise_gain = 1.5
 """
 
+# figures of the wide range as a model run prints them
+MODEL_FIGURES = {
+    "k1": 0.331, "k2": 0.449263, "kg": 0.00414683, "w1": 0.462681, "w2": 0.537318,
+    "tau_s_clocks": 0.108603, "dac_gain": 0.94382, "dac_tail": 0.0413527, "tau_d_clocks": 0.0674018,
+    "pulse_start_clocks": 0.568722, "ota1_gain_db": 60.0, "ota1_unity_mhz": 197.349,
+    "ota2_gain_db": 40.0, "ota2_unity_mhz": 112.132, "noise_nv": 23.0813, "noise_corner_khz": 11.6531,
+    "comp_offset_mv": -0.00488281, "comp_delay_ns": 0.873644, "jitter_ps": 0.966934,
+    "c_vg1": 0.318427, "c_vg2": 0.126503,
+}
+
+
+def model_log(figures, name="wide"):
+    lines = ["model: running sum in /tmp/x"]
+    lines += [f"{key}_{name} = {value:.6g}" for key, value in figures.items()]
+    lines += ["model: done in 9.6 s of this process's CPU"]
+    return "\n".join(lines) + "\n"
+
 
 def write(path, text):
     path.write_text(text)
@@ -181,3 +198,38 @@ def test_garbled_noise_budget_fails(tmp_path, text):
 def test_missing_noise_budget_fails(tmp_path):
     with pytest.raises(InputError):
         plots.read_noise_budget(tmp_path / "post.log")
+
+
+@pytest.mark.parametrize("first, second", [(0.318427, 0.126503), (0.126503, 0.318427)])
+def test_model_figures_carry_each_virtual_ground(tmp_path, first, second):
+    print(f"rebuilding the wide range with c_vg1 = {first} and c_vg2 = {second}")
+    log = write(tmp_path / "command.log", model_log(dict(MODEL_FIGURES, c_vg1=first, c_vg2=second)))
+    model = plots.blocks_from_figures(tables.read_figures(log), "wide")
+    assert model.c_vg1 == pytest.approx(first, rel=1e-6)
+    assert model.c_vg2 == pytest.approx(second, rel=1e-6)
+    assert model.k1 == pytest.approx(0.331, rel=1e-6)
+    assert model.dac_tail == pytest.approx(0.0413527, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+def test_model_log_without_a_virtual_ground_fails(tmp_path, name):
+    print(f"refusing a model log without {name}")
+    figures = {key: value for key, value in MODEL_FIGURES.items() if key != name}
+    log = write(tmp_path / "command.log", model_log(figures))
+    with pytest.raises(InputError, match=f"{name}_wide"):
+        plots.blocks_from_figures(tables.read_figures(log), "wide")
+
+
+def test_model_log_of_the_other_range_fails(tmp_path):
+    print("refusing narrow-range figures for the wide range")
+    log = write(tmp_path / "command.log", model_log(MODEL_FIGURES, "narrow"))
+    with pytest.raises(InputError):
+        plots.blocks_from_figures(tables.read_figures(log), "wide")
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+def test_model_log_with_a_negative_virtual_ground_fails(tmp_path, name):
+    print(f"refusing a model log with a negative {name}")
+    log = write(tmp_path / "command.log", model_log(dict(MODEL_FIGURES, **{name: -0.05})))
+    with pytest.raises(InputError, match=name):
+        plots.blocks_from_figures(tables.read_figures(log), "wide")

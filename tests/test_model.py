@@ -5,11 +5,12 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from design import coefficients
 from sulcus_model.loop import run_many
-from sulcus_model.model import (FULL_SCALE, X1, E1, X2, Y, Blocks, dump_charges, dynamic_range,
-                                input_noise, run, sampled)
+from sulcus_model.model import (FULL_SCALE, X1, E1, X2, E2, Y, Blocks, dump_charges,
+                                dynamic_range, input_noise, matrices, run, sampled)
 from sulcus_model.sndr import spectrum
 from sulcus_model.sweep import (FLOOR_LEVELS, PEAK_LEVELS, averaged_sndr,
                                 dynamic_range_from_sweep, sine_rows)
@@ -115,6 +116,132 @@ def test_finite_bandwidth_integrator_slows_by_unity_over_unity_plus_k1(ideal):
     states = open_loop(blocks, 200)
     slope = np.diff(states[100:, X1]).mean()
     assert slope == pytest.approx(0.5 * ideal.k1 * unity / (unity + ideal.k1), rel=0.01)
+
+
+# virtual-ground capacitance
+
+# OTA unity-gain frequencies well apart, so a c_vg on the wrong integrator shows
+UNITY1_HZ, UNITY2_HZ = 200e6, 120e6
+
+
+def held_response(blocks, times, level=0.0, start=None):
+    """States at each time of a continuous run with the input held at level, no dumps."""
+    a, b_input, _ = matrices(blocks)
+    block = np.zeros((6, 6))
+    block[:5, :5] = a
+    block[:5, 5] = b_input * level
+    initial = np.zeros(6)
+    initial[5] = 1.0
+    if start is not None:
+        initial[:5] = start
+    return np.array([(expm(block * time) @ initial)[:5] for time in times])
+
+
+def settling(output, times, slope):
+    """Lag behind the final ramp, and the time constant of the approach to it."""
+    # read the lag from the last point, where the approach has died away
+    lag = times[-1] - output[-1] / slope
+    residue = output - slope * (times - lag)
+
+    # fit the decay of the residue while it stands well above rounding
+    early = residue > 1e-4 * residue[0]
+    rate, _ = np.polyfit(times[early], np.log(residue[early]), 1)
+    return lag, -1.0 / rate
+
+
+def test_zero_virtual_ground_leaves_the_model_unchanged(loop, ideal):
+    print("running c_vg of 0 beside the ideal loop and beside the default Blocks")
+    zero = dataclasses.replace(ideal, c_vg1=0.0, c_vg2=0.0)
+    for built, default in zip(matrices(zero), matrices(ideal)):
+        assert np.array_equal(built, default)
+
+    u = 0.6 * np.sin(2 * np.pi * np.arange(3000) / 173.0)
+    loop_bits, loop_states = loop.run(u)
+    bits, states = run(zero, u, states=True)
+    assert np.array_equal(bits, loop_bits)
+    assert np.allclose(states[:, [X1, X2, Y]], loop_states, atol=1e-6)
+
+    real = dataclasses.replace(ideal, ota1_gain=800.0, ota1_unity_hz=UNITY1_HZ, ota2_gain=300.0,
+                               ota2_unity_hz=UNITY2_HZ, dac_tail=0.05)
+    assert np.array_equal(run(dataclasses.replace(real, c_vg1=0.0, c_vg2=0.0), u).bits,
+                          run(real, u).bits)
+
+
+def test_virtual_ground_of_ideal_otas_follows_the_loop(loop, ideal):
+    # An ideal OTA holds its virtual ground, so no charge is left on C_vg.
+    print("running c_vg1 = 1.5 and c_vg2 = 0.7 with ideal OTAs beside the ideal loop")
+    loaded = dataclasses.replace(ideal, c_vg1=1.5, c_vg2=0.7)
+    u = 0.6 * np.sin(2 * np.pi * np.arange(3000) / 173.0)
+    loop_bits, loop_states = loop.run(u)
+    bits, states = run(loaded, u, states=True)
+    assert np.array_equal(bits, loop_bits)
+    assert np.allclose(states[:, [X1, X2, Y]], loop_states, atol=1e-6)
+
+
+@pytest.mark.parametrize("c_vg1, c_vg2", [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (1.0, 3.0)])
+def test_virtual_ground_slows_the_first_integrator(ideal, c_vg1, c_vg2):
+    # (1 + c_vg1) de1/dt + dx1/dt = k1 (u - e1) with dx1/dt = wu e1 gives a ramp of slope
+    # k1 wu / (wu + k1) u, reached with the time constant (1 + c_vg1) / (wu + k1)
+    print(f"stepping the open first integrator with c_vg1 = {c_vg1:g}, c_vg2 = {c_vg2:g}")
+    blocks = dataclasses.replace(ideal, kg=0.0, ota1_unity_hz=UNITY1_HZ, ota2_unity_hz=UNITY2_HZ,
+                                 c_vg1=c_vg1, c_vg2=c_vg2)
+    unity, _ = blocks.ota(1)
+    k1, level = blocks.k1, 0.5
+    times = np.linspace(0.0, 12 * (1 + c_vg1) / unity, 400)
+    x1 = held_response(blocks, times, level)[:, X1]
+
+    slope = k1 * unity / (unity + k1) * level
+    lag, constant = settling(x1, times, slope)
+    print(f"  time constant {constant:.4f} clock, (1 + c_vg1) / wu = {(1 + c_vg1) / unity:.4f}")
+    assert np.diff(x1[-20:]).mean() / np.diff(times[-20:]).mean() == pytest.approx(slope, rel=1e-4)
+    assert lag == pytest.approx((1 + c_vg1) / (unity + k1), rel=1e-3)
+    assert constant == pytest.approx((1 + c_vg1) / (unity + k1), rel=0.01)
+    assert constant == pytest.approx((1 + c_vg1) / unity, rel=0.1)
+
+    # the run holds the input over a clock through the same equations
+    _, gamma_input, _, _ = sampled(blocks)
+    assert gamma_input == pytest.approx(held_response(blocks, [1.0], 1.0)[0], rel=1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("c_vg1, c_vg2", [(0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (3.0, 1.0)])
+def test_virtual_ground_slows_the_second_integrator(ideal, c_vg1, c_vg2):
+    # x1 held at its start by an ideal first OTA, so the second integrator sees a step
+    print(f"stepping the second integrator from x1 = 0.5 with c_vg1 = {c_vg1:g}, c_vg2 = {c_vg2:g}")
+    blocks = dataclasses.replace(ideal, kg=0.0, ota1_unity_hz=UNITY1_HZ, ota2_unity_hz=UNITY2_HZ,
+                                 c_vg1=c_vg1, c_vg2=c_vg2)
+    unity, _ = blocks.ota(2)
+    k2, level = blocks.k2, 0.5
+    start = np.zeros(5)
+    start[X1], start[E1] = level, level / blocks.ota1_gain
+    times = np.linspace(0.0, 12 * (1 + c_vg2) / unity, 400)
+    states = held_response(blocks, times, start=start)
+    assert states[:, X1] == pytest.approx(np.full(times.size, level), rel=1e-6)
+
+    slope = k2 * unity / (unity + k2) * level
+    lag, constant = settling(states[:, X2], times, slope)
+    print(f"  time constant {constant:.4f} clock, (1 + c_vg2) / wu = {(1 + c_vg2) / unity:.4f}")
+    assert lag == pytest.approx((1 + c_vg2) / (unity + k2), rel=1e-3)
+    assert constant == pytest.approx((1 + c_vg2) / (unity + k2), rel=0.01)
+    assert constant == pytest.approx((1 + c_vg2) / unity, rel=0.1)
+    assert np.max(np.abs(states[:, E2])) < level
+
+
+@pytest.mark.parametrize("c_vg1", [1.0, 3.0])
+def test_dump_charge_settles_on_c1(ideal, c_vg1):
+    # Once e1 has settled back to zero, C_vg holds no charge, so the dump's whole charge sits
+    # on C1. The part k1 / wu of it that e1 takes from R1 does not depend on C_vg.
+    print(f"stepping x1 by a single dump with c_vg1 = {c_vg1:g} and a 200 MHz OTA")
+    bare = dataclasses.replace(ideal, ota1_unity_hz=UNITY1_HZ, ota2_unity_hz=UNITY2_HZ)
+    unity, _ = bare.ota(1)
+    reference = single_dump(bare, clocks=12)
+    loaded = single_dump(dataclasses.replace(bare, c_vg1=c_vg1), clocks=12)
+    step = -ideal.k1 * unity / (unity + ideal.k1)
+    assert reference[2:, X1] == pytest.approx(np.full(10, step), rel=1e-6)
+
+    # (1 + c_vg1) / wu is 0.3 clock at c_vg1 = 3, so clock 8 is well settled
+    assert loaded[8:, X1] == pytest.approx(reference[8:, X1], rel=1e-6)
+    assert np.max(np.abs(loaded[8:, E1])) < 1e-6
+    assert abs(loaded[1, X1] - step) > abs(reference[1, X1] - step)
 
 
 # noise
@@ -375,6 +502,8 @@ def test_noise_is_seeded(ideal):
     {"noise_white_v2hz": -1e-15}, {"jitter_s": -1e-12}, {"comp_delay_s": 1.0 / 96e6},
     {"ota1_unity_hz": 0.0}, {"seed": 1.5}, {"w1": 0.0, "w2": 0.0},
     {"dac_tail": 0.5}, {"dac_tail": -0.5}, {"dac_tail": float("nan")}, {"dac_tail": 0.7},
+    {"c_vg1": -0.1}, {"c_vg2": -1e-3}, {"c_vg1": float("nan")}, {"c_vg2": float("nan")},
+    {"c_vg1": float("inf")}, {"c_vg2": float("-inf")},
 ])
 def test_garbled_blocks_fail(ideal, change):
     with pytest.raises(ValueError):
@@ -382,7 +511,7 @@ def test_garbled_blocks_fail(ideal, change):
 
 
 @pytest.mark.parametrize("change", [{"k2": "0.45"}, {"comp_offset_v": None}, {"seed": True},
-                                    {"dac_tail": "0.05"}])
+                                    {"dac_tail": "0.05"}, {"c_vg1": "0.4"}, {"c_vg2": None}])
 def test_unparsed_blocks_fail(ideal, change):
     with pytest.raises(TypeError):
         dataclasses.replace(ideal, **change)

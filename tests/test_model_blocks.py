@@ -362,11 +362,13 @@ def test_integrator_gain_rejects(across_capacitor):
         blocks.integrator_gain(FCLK / 10, 0.3 + 0.1j, across_capacitor, FCLK)
 
 
-def loop_sweep(frequency, r1=R1, c1=C1, r2=R2, c2=C2, rg=RG, gain=OTA_GAIN, source=0.5):
+def loop_sweep(frequency, r1=R1, c1=C1, r2=R2, c2=C2, rg=RG, gain=OTA_GAIN, source=0.5,
+               cg1=0.0, cg2=0.0):
     """p-side node voltages of both integrators and the resonator, driven differentially.
 
     C1 runs from vg1p to x1p, R2 from x1p to vg2p, C2 from vg2p to x2p and R_g from x2n to
-    vg1p, as in the cells. Each OTA gives x = -gain vg on its own side.
+    vg1p, as in the cells. Each OTA gives x = -gain vg on its own side, where gain may be one
+    value a frequency. C_g1 and C_g2 run from each virtual ground to ground.
     """
     frequency = np.asarray(frequency, float)
     s = 2j * math.pi * frequency
@@ -378,13 +380,13 @@ def loop_sweep(frequency, r1=R1, c1=C1, r2=R2, c2=C2, rg=RG, gain=OTA_GAIN, sour
     matrix[:, 0, 1] = -1 / r1
     drive[:, 0] = source / 25
     matrix[:, 1, 0] = 1 / r1
-    matrix[:, 1, 1] = -1 / r1 - 1 / rg - s * c1
+    matrix[:, 1, 1] = -1 / r1 - 1 / rg - s * c1 - s * cg1
     matrix[:, 1, 2] = s * c1
     matrix[:, 1, 4] = -1 / rg
     matrix[:, 2, 2] = 1
     matrix[:, 2, 1] = gain
     matrix[:, 3, 2] = 1 / r2
-    matrix[:, 3, 3] = -1 / r2 - s * c2
+    matrix[:, 3, 3] = -1 / r2 - s * c2 - s * cg2
     matrix[:, 3, 4] = s * c2
     matrix[:, 4, 4] = 1
     matrix[:, 4, 3] = gain
@@ -941,15 +943,140 @@ def test_white_density_rejects(density, corner, low, high):
         blocks.white_density(density, corner, low, high)
 
 
+# ---- virtual-ground capacitance -------------------------------------------------------------
+
+# single-pole OTA of DC gain 1e4 and unity gain near 2 fclk
+GROUND_GAIN = 1e4
+GROUND_POLE_HZ = 2 * FCLK / GROUND_GAIN
+
+
+def single_pole(frequency, gain=GROUND_GAIN, pole_hz=GROUND_POLE_HZ):
+    return gain / (1 + 1j * np.asarray(frequency) / pole_hz)
+
+
+def integrator_nodes(frequency, ratio, resistor=R1, capacitor=C1, source=0.5):
+    """Source, virtual-ground and output voltages of an active-RC integrator.
+
+    (v_s - v_g) / R = s C (v_g - v_out) + s C_g v_g with v_out = -A(s) v_g, solved for v_g.
+    """
+    frequency = np.asarray(frequency, float)
+    s = 2j * math.pi * frequency
+    gain = single_pole(frequency)
+    ground = (source / resistor) / (1 / resistor + s * capacitor * (1 + gain) + s * ratio * capacitor)
+    return {"frequency": frequency, "vs": np.full(frequency.size, source + 0j), "vg": ground,
+            "vout": -gain * ground}
+
+
+def ground_grid(fclk=FCLK):
+    return np.sort(np.r_[BENCH_GRID, [fclk * fraction for fraction in blocks.GROUND_FRACTIONS]])
+
+
+@pytest.mark.parametrize("grid", ["read points", "bench grid"])
+@pytest.mark.parametrize("ratio", [0.4, 0.0, 1.7])
+def test_virtual_ground_ratio_known_answer(ratio, grid):
+    print(f"checking C_g / C = {ratio} of a single-pole integrator on the {grid}")
+    frequency = ground_grid() if grid == "read points" else BENCH_GRID
+    ac = integrator_nodes(frequency, ratio)
+    found = blocks.virtual_ground_ratio(ac, FCLK, "vs", "vg", "vout")
+    assert found == pytest.approx(ratio, rel=0.02, abs=0.02 * 0.4)
+
+
+@pytest.mark.parametrize("ratio", [0.4, 0.1])
+def test_virtual_ground_ratio_does_not_scale_with_r_or_c(ratio):
+    print(f"checking C_g / C = {ratio} with the narrow range's 2 C1 and another R1")
+    frequency = ground_grid(48e6)
+    for resistor, capacitor in ((R1, 2 * C1), (2.3 * R1, C1), (R1 / 3, C1 / 2)):
+        ac = integrator_nodes(frequency, ratio, resistor=resistor, capacitor=capacitor)
+        assert blocks.virtual_ground_ratio(ac, 48e6, "vs", "vg", "vout") == pytest.approx(
+            ratio, rel=0.02)
+
+
+def test_virtual_ground_ratio_reads_the_named_nodes():
+    # Two integrators in one table with different ratios, so the wrong nodes give the wrong one
+    print("checking that each integrator is read from its own nodes")
+    frequency = ground_grid()
+    first, second = integrator_nodes(frequency, 0.4), integrator_nodes(frequency, 0.15, source=0.2)
+    ac = {"frequency": frequency, "s1": first["vs"], "g1": first["vg"], "o1": first["vout"],
+          "s2": second["vs"], "g2": second["vg"], "o2": second["vout"]}
+    assert blocks.virtual_ground_ratio(ac, FCLK, "s1", "g1", "o1") == pytest.approx(0.4, rel=0.02)
+    assert blocks.virtual_ground_ratio(ac, FCLK, "s2", "g2", "o2") == pytest.approx(0.15, rel=0.02)
+
+
+def garbled_ground(case):
+    frequency = ground_grid()
+    if case == "negative C":
+        ac = integrator_nodes(frequency, 0.4)
+        ac["vout"] = 2 * ac["vg"] - ac["vout"]
+        return ac
+    if case == "ratio above 5":
+        return integrator_nodes(frequency, 6.0)
+    if case == "negative ratio":
+        return integrator_nodes(frequency, -0.3)
+    if case == "sweep ending below fclk/5":
+        return integrator_nodes(BENCH_GRID[BENCH_GRID < 15e6], 0.4)
+    ac = integrator_nodes(frequency, 0.4)
+    read = blocks.nearest_point(frequency, FCLK / 10)
+    if case == "NaN at a read point":
+        ac["vg"][read] = complex("nan")
+    elif case == "infinite output":
+        ac["vout"][read] = complex("inf")
+    elif case == "NaN frequency":
+        ac["frequency"] = frequency.copy()
+        ac["frequency"][3] = np.nan
+    return ac
+
+
+@pytest.mark.parametrize("case", ["negative C", "ratio above 5", "negative ratio",
+                                  "sweep ending below fclk/5", "NaN at a read point",
+                                  "infinite output", "NaN frequency"])
+def test_virtual_ground_ratio_rejects(case):
+    print(f"checking that a sweep with {case} fails")
+    with pytest.raises(BlockError):
+        blocks.virtual_ground_ratio(garbled_ground(case), FCLK, "vs", "vg", "vout")
+
+
+def patch_integrators(monkeypatch, sweep):
+    """Loop, OTA and noise runs replaced by synthetic tables, read by file name."""
+    tables = {"loop_ac.txt": sweep,
+              "ota1_ac.txt": {"frequency": BENCH_GRID, "gain": single_pole(BENCH_GRID, 2000.0)},
+              "ota2_ac.txt": {"frequency": BENCH_GRID, "gain": single_pole(BENCH_GRID, 1500.0)},
+              "loop_noise.txt": {"frequency": BENCH_GRID, "inoise_spectrum": np.ones(BENCH_GRID.size)}}
+    monkeypatch.setattr(parameters, "deck", lambda name: "")
+    monkeypatch.setattr(blocks, "compose", lambda *arguments, **options: "")
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: None)
+    monkeypatch.setattr(blocks, "read_table", lambda path, complex_values=False: tables[Path(path).name])
+    monkeypatch.setattr(blocks, "flicker_corner", lambda *arguments: 30e3)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+@pytest.mark.parametrize("cg1, cg2", [(0.4, 0.15), (0.15, 0.4)])
+def test_integrators_measure_each_virtual_ground(tmp_path, monkeypatch, cg1, cg2, name):
+    # The resonator's current also enters vg1p, and must not be read as C_g1.
+    print(f"checking {name} of a loop of single-pole OTAs with C_g1 = {cg1} C1, C_g2 = {cg2} C2")
+    grid = ground_grid()
+    sweep = loop_sweep(grid, gain=single_pole(grid), cg1=cg1 * C1, cg2=cg2 * C2)
+    patch_integrators(monkeypatch, sweep)
+    found = parameters.integrators(tmp_path, tmp_path / "h", tmp_path / "n", "wide")
+    assert found[name] == pytest.approx({"c_vg1": cg1, "c_vg2": cg2}[name], rel=0.02)
+
+
+def test_virtual_ground_ratio_missing_node_fails():
+    print("checking that a table without the virtual-ground node fails")
+    ac = integrator_nodes(ground_grid(), 0.4)
+    del ac["vg"]
+    with pytest.raises((KeyError, BlockError)):
+        blocks.virtual_ground_ratio(ac, FCLK, "vs", "vg", "vout")
+
+
 # ---- per-corner assembly --------------------------------------------------------------------
 
 FOUND = {
     "wide": {"k1": 0.347, "k2": 0.447, "kg": 0.0043, "r1_ohm": 7.5e3, "c1_f": 4e-12,
              "ota1_gain": 2000.0, "ota1_unity_hz": 900e6, "ota2_gain": 1500.0,
-             "ota2_unity_hz": 700e6, "noise_corner_hz": 30e3},
+             "ota2_unity_hz": 700e6, "noise_corner_hz": 30e3, "c_vg1": 0.312, "c_vg2": 0.127},
     "narrow": {"k1": 0.350, "k2": 0.450, "kg": 0.0019, "r1_ohm": 7.4e3, "c1_f": 8e-12,
                "ota1_gain": 2100.0, "ota1_unity_hz": 800e6, "ota2_gain": 1600.0,
-               "ota2_unity_hz": 600e6, "noise_corner_hz": 12e3},
+               "ota2_unity_hz": 600e6, "noise_corner_hz": 12e3, "c_vg1": 0.084, "c_vg2": 0.263},
 }
 DENSITY = {"wide": 8e-9, "narrow": 11e-9}
 # the DAC run's k1 sits below the AC one, by a different share in each range
@@ -1014,6 +1141,7 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
         assert model.noise_corner_hz == corner
         assert (model.comp_offset_v, model.comp_delay_s) == (2e-3, 1.5e-9)
         assert model.jitter_s == jitters[name][0]
+        assert (model.c_vg1, model.c_vg2) == (found[name]["c_vg1"], found[name]["c_vg2"])
 
         table = figures[name]
         assert table["k1"] == charge[name]["k1"]
@@ -1033,6 +1161,7 @@ def test_corner_blocks_assembly(tmp_path, monkeypatch):
         assert table["jitter_ck_ps"] == pytest.approx(jitters[name][1] * 1e12, rel=1e-12)
         assert table["jitter_ramp_ps"] == pytest.approx(jitters[name][2] * 1e12, rel=1e-12)
         assert table["comp_offset_mv"] == pytest.approx(2.0, rel=1e-12)
+        assert (table["c_vg1"], table["c_vg2"]) == (found[name]["c_vg1"], found[name]["c_vg2"])
 
 
 @pytest.mark.parametrize("tail", [0.5, -0.5, math.nan])
@@ -1049,4 +1178,25 @@ def test_corner_blocks_without_a_tail_fails(tmp_path, monkeypatch):
     charge = dict(CHARGE, wide=without(CHARGE["wide"], "dac_tail"))
     patch_corner(tmp_path, monkeypatch, charge)
     with pytest.raises(KeyError, match="dac_tail"):
+        parameters.corner_blocks(report=lambda text: None)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+def test_corner_blocks_without_a_virtual_ground_fails(tmp_path, monkeypatch, name):
+    print(f"checking that an AC run without {name} gives no Blocks")
+    patch_corner(tmp_path, monkeypatch, CHARGE)
+    monkeypatch.setattr(parameters, "integrators", lambda folder, header, netlist, wave:
+                        without(FOUND[wave], name))
+    with pytest.raises(KeyError, match=name):
+        parameters.corner_blocks(report=lambda text: None)
+
+
+@pytest.mark.parametrize("name", ["c_vg1", "c_vg2"])
+@pytest.mark.parametrize("value", [-0.05, math.nan])
+def test_corner_blocks_rejects_a_bad_virtual_ground(tmp_path, monkeypatch, name, value):
+    print(f"checking that {name} = {value} gives no Blocks")
+    patch_corner(tmp_path, monkeypatch, CHARGE)
+    monkeypatch.setattr(parameters, "integrators", lambda folder, header, netlist, wave:
+                        dict(FOUND[wave], **{name: value}))
+    with pytest.raises(ValueError, match=name):
         parameters.corner_blocks(report=lambda text: None)

@@ -441,3 +441,57 @@ def white_density(band_density, corner, low, high):
     if not band_density > 0 or not corner >= 0 or not math.isfinite(corner) or not high > low > 0:
         raise BlockError("band density, corner or band is not valid")
     return band_density**2 / (1 + corner * math.log(high / low) / (high - low))
+
+
+# ---- virtual-ground capacitance -----------------------------------------------------------
+
+GROUND_FRACTIONS = (1 / 40, 1 / 20, 1 / 10, 1 / 5, 1 / 2.5)
+# time constants of a range switch in series with the second half of a capacitor bank, seconds
+SWITCH_TIME_CONSTANTS = np.concatenate([[0.0], np.logspace(-12, -8, 161)])
+
+
+def virtual_ground_ratio(ac, fclk, source, ground, output, feedback=None):
+    """Capacitance on an integrator's virtual ground over its integrating capacitor.
+
+    The resistor's current v_R G splits between the capacitor bank and the virtual ground's own
+    capacitance, j w C_g v_g. Since v_g lags the output by about 90 degrees, the two are told apart
+    by phase. In the narrow range half of each bank sits behind its range switch, so the bank is
+    taken as two equal halves, one through a series time constant that is searched on a grid (zero
+    in the wide range, where the second half is idle). `feedback` names the far end of a resistor
+    that also feeds the virtual ground (the resonator), whose current is fitted as well. G is
+    fixed at 1 and the rest fitted by least squares at five points of the sweep.
+    """
+    frequency = ac["frequency"]
+    finite(*ac.values())
+    points = []
+    for fraction in GROUND_FRACTIONS:
+        index = nearest_point(frequency, fclk * fraction)
+        points.append((2 * math.pi * frequency[index], {name: values[index] for name, values in ac.items()}))
+
+    best = None
+    for switch in SWITCH_TIME_CONSTANTS:
+        rows, right = [], []
+        for omega, at in points:
+            bank = 0.5j * omega + 0.5j * omega / (1 + 1j * omega * switch)
+            columns = [bank * (at[ground] - at[output]), 1j * omega * at[ground]]
+            if feedback is not None:
+                columns.append(-(at[feedback] - at[ground]))
+            for part in (np.real, np.imag):
+                rows.append([part(column) for column in columns])
+                right.append(part(at[source] - at[ground]))
+        rows, right = np.array(rows), np.array(right)
+        solution = np.linalg.lstsq(rows, right, rcond=None)[0]
+        residual = float(np.sum((rows @ solution - right) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, solution)
+
+    capacitor, ground_capacitor = best[1][:2]
+    if not capacitor > 0:
+        raise BlockError(f"integrating capacitance of {capacitor:.3g} (per unit conductance) is not positive")
+    ratio = float(ground_capacitor / capacitor)
+    # a ratio a hair below zero is rounding on a virtual ground without capacitance
+    if -0.01 < ratio < 0:
+        ratio = 0.0
+    if not 0 <= ratio < 5:
+        raise BlockError(f"virtual-ground capacitance of {ratio:.3g} times the integrating one")
+    return ratio

@@ -106,8 +106,11 @@ def integrators(folder, header, netlist, name):
                           includes=["ip/sulcus_int2.spice"])
     blocks.run_deck(where, "loop", text,
                     ["loop_ac.txt", "ota1_ac.txt", "ota2_ac.txt", "loop_noise.txt"])
-    found = blocks.loop_coefficients(blocks.read_table(where / "loop_ac.txt", True),
-                                     setting["fclk"], setting["band"])
+    ac = blocks.read_table(where / "loop_ac.txt", True)
+    found = blocks.loop_coefficients(ac, setting["fclk"], setting["band"])
+    found["c_vg1"] = blocks.virtual_ground_ratio(ac, setting["fclk"], "vinp", "vg1p", "x1p",
+                                                 feedback="x2n")
+    found["c_vg2"] = blocks.virtual_ground_ratio(ac, setting["fclk"], "x1p", "vg2p", "x2p")
     for ota in ("ota1", "ota2"):
         table = blocks.read_table(where / f"{ota}_ac.txt", True)
         found[f"{ota}_gain"], found[f"{ota}_unity_hz"] = blocks.gain_and_unity(
@@ -181,7 +184,7 @@ def corner_blocks(ranges=("wide", "narrow"), report=print):
                                                   RANGES[name]["band"]),
             noise_corner_hz=corner, comp_offset_v=shared["comp_offset_v"],
             comp_delay_s=shared["comp_delay_s"], jitter_s=rms, seed=SEED,
-            dac_tail=charge["dac_tail"])
+            dac_tail=charge["dac_tail"], c_vg1=found["c_vg1"], c_vg2=found["c_vg2"])
         figures[name] = {
             "k1": charge["k1"], "k1_ac": found["k1"], "k2": found["k2"], "kg": found["kg"] * scale,
             "w1": shared["w1"], "w2": shared["w2"], "tau_s_clocks": shared["tau_s_s"] * fclk,
@@ -191,6 +194,7 @@ def corner_blocks(ranges=("wide", "narrow"), report=print):
             "ota2_gain_db": 20 * math.log10(found["ota2_gain"]),
             "ota2_unity_mhz": 1e-6 * found["ota2_unity_hz"],
             "noise_nv": 1e9 * band_density, "noise_corner_khz": 1e-3 * corner,
+            "c_vg1": found["c_vg1"], "c_vg2": found["c_vg2"],
             "dac_gain": charge["dac_gain"], "dac_tail": charge["dac_tail"],
             "tau_d_clocks": charge["tau_d"],
             "pulse_start_clocks": charge["pulse_start"], "residue_pct": 100 * charge["residue"],
