@@ -530,7 +530,7 @@ The agreement bench starts the model from the circuit's state at the first clock
 record. ``scripts/agree_start.py`` reruns the model of one agreement run with that starting state
 moved by 1 mV of x1 or x2 either way, from the run's printed block parameters and its circuit
 waveform, and prints rms_err_pct for each. It was run on the agreement runs of the clean-clone run
-of commit 06ef5e8 (model against the extracted first integrator and the schematic of the rest):
+of commit b85d60d (model against the extracted first integrator and the schematic of the rest):
 
 .. list-table::
    :header-rows: 1
@@ -539,24 +539,25 @@ of commit 06ef5e8 (model against the extracted first integrator and the schemati
      - tt_1p20V_27C
      - ss_1p08V_85C
    * - as run
-     - 0.393 %
-     - 12.841 %
+     - 5.670 %
+     - 7.741 %
    * - x1 +1 mV
-     - 0.609 %
-     - 12.475 %
+     - 2.125 %
+     - 9.439 %
    * - x1 -1 mV
-     - 0.228 %
-     - 16.415 %
+     - 4.275 %
+     - 8.579 %
    * - x2 +1 mV
-     - 1.224 %
-     - 13.204 %
+     - 4.235 %
+     - 7.511 %
    * - x2 -1 mV
-     - 0.409 %
-     - 13.642 %
+     - 5.714 %
+     - 7.635 %
    * - largest change
-     - 0.83 points
-     - 3.57 points
+     - 3.55 points
+     - 1.70 points
 
-At typical the check held: starting states 1 mV apart move the figure by less than 2 points. At
-ss_1p08V_85C it did not, and the figure there also misses its row (doc/failures/model_agree_slow_corners.md).
-The other two corners were not run.
+The check of 2 points held at ss_1p08V_85C and not at typical, where a start 1 mV away in x1 moves
+the figure from 5.67 to 2.13 %. Every start stays under the row's 10 % at both corners. On the
+model of commit 06ef5e8, without the capacitance on the virtual grounds, the same check gave 0.83
+points at typical and 3.57 at ss_1p08V_85C. The other two corners were not run.

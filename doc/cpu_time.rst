@@ -364,6 +364,58 @@ clock stopped the typical narrow run.
 The whole sign-off run
 ----------------------
 
+The ``.ci/run`` on a clean clone of commit b85d60d with an empty HOME, with every part built and
+every row met, took 22.8 minutes of wall time and 147.2 CPU minutes (145.5 user, 1.7 system) on
+this 8-core machine, alone on it, against 60 minutes and 200 CPU minutes; a 2-core machine would
+need about 74 minutes. Each figure is the time of one run from its first to its last file, eight at
+a time on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert
+     - 4 corners x 2 ranges
+     - 10.4 to 13.1 min
+     - 95.4 min
+   * - agree
+     - 4 corners
+     - 4.4 to 4.9 min
+     - 18.4 min
+   * - mismatch
+     - 8 samples
+     - 37 to 52 s
+     - 5.7 min
+   * - model
+     - 4 corners
+     - 65 to 79 s
+     - 4.8 min
+   * - flow
+     - 1
+     - 4.2 min
+     - 4.2 min
+   * - comp
+     - 30 samples
+     - 6 to 11 s
+     - 4.0 min
+   * - pm_ota1, pm_ota2, noise, power
+     - 8, 8, 4, 1
+     - 3 to 8 s, power 1.5 min
+     - 3.7 min
+   * - decimator
+     - 1
+     - 12 s
+     - 0.2 min
+   * - faults: OTA2 Miller capacitors (pm_ota2), summing capacitors (model), comb delay (decimator)
+     - 8, 4, 1
+     - 6 to 9 s, 77 to 83 s, 7 s
+     - 6.6 min
+
+The earlier runs of this round follow.
+
 The ``.ci/run`` on a clean clone of commit 06ef5e8 with an empty HOME, the first with every part
 of the specification built (the model and its agreement run, the decimator with its bench and
 flow, four planted faults), took 25.3 minutes of wall time and 165.0 CPU minutes (163.1 user, 1.9

@@ -29,8 +29,8 @@ unmet stays on the pending list (``signoff/pending``).
        NTF zeros at f_B/sqrt(3), and k2 is centred (``design/coefficients.py``).
      - ``tests/test_coefficients.py`` (plain loop peaks at 59 +/- 1.5 dB near -4 dBFS); the model bench's
        amplitude sweeps at every corner in both ranges, with block parameters of the extracted first
-       integrator: dr_wide 61.60 to 65.64 dB and dr_narrow 66.13 to 73.55 dB in the clean-clone run of commit 06ef5e8
-       (model). Done; the margin of dr_narrow at ss_1p08V_85C is M2.
+       integrator: dr_wide 60.36 to 64.88 dB and dr_narrow 68.11 to 73.50 dB in the clean-clone run of commit b85d60d
+       (model). Done; the margin of dr_wide at ss_1p08V_85C is M2.
    * - R2
      - A static ``.noise`` misses the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1.
      - serious
@@ -75,15 +75,15 @@ unmet stays on the pending list (``signoff/pending``).
      - moderate
      - dout enters as 0 or 1 and the word is the sum minus 2048.
      - ``benches/decimator/test_sinc3.py`` in Icarus: model bitstreams at -0.98 to +0.98 FS, all ones and
-       all zeros, each word against an unbounded-integer reference; dec_bench 0 failures in the clean-clone run of commit 06ef5e8. Done.
+       all zeros, each word against an unbounded-integer reference; dec_bench 0 failures in the clean-clone run of commit b85d60d. Done.
    * - R9
      - Model agreement on a DC input compares two free-running limit cycles.
      - moderate
      - The agreement run uses a -6 dBFS sine not commensurate with the clock.
-     - ``benches/agree_bench.py``; starting states 1 mV away move the figure by 0.83 points at
-       tt_1p20V_27C and 3.57 points at ss_1p08V_85C (``make agree-start`` on the clean-clone run of commit 06ef5e8,
-       ``doc/bench_records.rst``). Done at typical; at the hot slow corner the sine does not settle the
-       figure, and model_agree is pending (M1).
+     - ``benches/agree_bench.py``; model_agree 4.52 to 7.74 % in the clean-clone run of commit b85d60d. Starting states 1 mV
+       away move the figure by 3.55 points at tt_1p20V_27C and 1.70 points at ss_1p08V_85C (``make
+       agree-start`` on that run, ``doc/bench_records.rst``), so the test of 2 % is met at the slow corner
+       and missed at typical, where every start still reads under 10 %. Open in part.
    * - R10
      - The CPU budget did not close.
      - moderate
@@ -288,15 +288,15 @@ unmet stays on the pending list (``signoff/pending``).
      - C_D from its own unit of about 170 fF.
      - Open: the redraw of sulcus_int1.
    * - M1
-     - The model's RMS of x1 over the agreement run reads 12.84 % below the circuit's at ss_1p08V_85C, against 10 %.
+     - The model's RMS of x1 over the agreement run read 12.84 % below the circuit's at ss_1p08V_85C, against 10 %, because the model's integrators had no capacitance on their virtual grounds (about 1.7 pF a side on the first, 0.39 to 0.50 of C1).
      - moderate
-     - Three attempts: the dump step between clock edges with one noise seed (worst 11.07 % at ss_1p08V_m20C, commit 88aec59); the settled step with the share after the edge, the mean of 16 seeds and the last dump's tail carried into the start; and, computed by hand on the data of the second, the capacitance on each virtual ground (0.39 to 0.50 of C1), which gives 4.52 to 7.01 % at the four corners but whose fit fails in the narrow range, so it was not taken (doc/failures/model_agree_slow_corners.md).
-     - Open, pending: model_agree, 0.39 to 4.64 % at the other corners in the clean-clone run of commit 06ef5e8.
+     - Three attempts: the dump step between clock edges with one noise seed (worst 11.07 %, commit 88aec59); the settled step with the share after the edge, the mean of 16 seeds and the last dump's tail carried into the start (worst 12.84 %, commit 06ef5e8); and the capacitance on each virtual ground, fitted with the range switches' series time constant and the resonator's current (doc/failures/model_agree_slow_corners.md).
+     - model_agree 4.52 to 7.74 % at the four corners in the clean-clone run of commit b85d60d; ``tests/test_model_blocks.py`` (the ratio on an ideal integrator with and without a switch). Done.
    * - M2
-     - dr_narrow at ss_1p08V_85C is 66.13 dB against 66. At that corner x1 at the sampling edge overshoots each dump's settled step by a fifth (dac_tail -0.20), which costs 4.8 dB in the model; dr_wide keeps 1.6 dB there.
+     - The dynamic range at ss_1p08V_85C keeps little margin: dr_wide 60.36 dB, 4.4 dB below the ideal loop at that RC corner (64.8 dB; by hand on the parameters of commit 06ef5e8, ideal OTAs or an ideal dump each gave back about 3 dB), and dr_narrow 68.11 dB, where x1 at the sampling edge overshoots each dump's settled step by a fifth (dac_tail -0.20).
      - moderate
-     - The narrow bank and its range switch, and the dump path, settled before the edge.
-     - Open: the repair of OTA1 and the DAC. The model bench prints dac_tail at every corner in both ranges.
+     - OTA1's bandwidth, the dump timing, and the narrow bank and its range switch settled before the edge.
+     - Open: the repair of OTA1 and the DAC. The model bench prints every block parameter at every corner in both ranges (clean-clone run of commit b85d60d).
    * - M3
      - Read from the input, the ratio of OTA1's output to its virtual grounds gave a DC gain of -10.8, because x1 follows x2 through the summing network below the resonance.
      - moderate

@@ -29,17 +29,16 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit 06ef5e8 with an empty
-HOME, the first with every part of the specification built. It took 25.3 minutes on 8 cores and
-165.0 CPU minutes (doc/cpu_time.rst). It ended SIGNOFF PASS for sulcus_int1 and SIGNOFF FAIL for
-sulcus, whose only failing row, model_agree, was put on the pending list after it. The clean-clone
-run of commit 99448f9, with that list, gave every figure again and ended SIGNOFF PASS for
-sulcus_int1 and SIGNOFF OPEN for sulcus, in 29.6 minutes and 182.7 CPU minutes. The planted faults of both configurations were caught: the
-crossed Miller capacitors of OTA2 by pm_ota2_dm, the summing capacitors ten times too large by the
-model's dr_wide, a comb of the decimator without its delay by dec_bench, and the misplaced TopVia1
-by LVS. sulcus_int1 is drawn, and every bench that holds it simulates its extracted netlist with
-the fingers merged; the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives
-every row at every corner, the model's block parameters and the curves.
+Every figure below comes from the `.ci/run` made on a clean clone of commit b85d60d with an empty
+HOME, the first with every part of the specification built and every row met. It took 22.8 minutes
+on 8 cores and 147.2 CPU minutes (doc/cpu_time.rst), and ended SIGNOFF PASS for sulcus_int1 and
+SIGNOFF PASS for sulcus, with the stretch row dr_narrow_stretch printed and on the pending list.
+The planted faults of both configurations were caught: the crossed Miller capacitors of OTA2 by
+pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
+decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. sulcus_int1 is drawn,
+and every bench that holds it simulates its extracted netlist with the fingers merged; the other
+blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row at every corner, the
+model's block parameters and the curves.
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
@@ -52,10 +51,10 @@ every row at every corner, the model's block parameters and the curves.
 | noise (estimate) | at most 35 nV/rtHz | 20.2 to 26.64 nV/rtHz | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
 | power_tt | at most 2.0 mW | 0.967 mW | tt_1p20V_27C, wide | extracted int1 | met |
-| dr_wide | at least 60 dB | 61.60 to 65.64 dB | ss_1p08V_85C | model, extracted int1 | met |
-| dr_narrow | at least 66 dB | 66.13 to 73.55 dB | ss_1p08V_85C | model, extracted int1 | met |
-| dr_narrow_stretch | at least 72 dB (stretch) | 66.13 to 73.55 dB | ss_1p08V_85C | model, extracted int1 | met at typical only |
-| model_agree | at most 10 % | 0.39 to 12.84 % | ss_1p08V_85C | model and extracted int1 | pending |
+| dr_wide | at least 60 dB | 60.36 to 64.88 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow | at least 66 dB | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow_stretch | at least 72 dB (stretch) | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met at tt_1p20V_27C and ss_1p08V_m20C |
+| model_agree | at most 10 % | 4.52 to 7.74 % | ss_1p08V_85C | model and extracted int1 | met |
 | mismatch (project row) | at most 0.7 % FS each sample | 0.25 to 0.56 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
 | dec_bench, dec_reset | 0 failed tests, 0 unknown bits | 0, 0 | | RTL in Icarus | met |
@@ -63,12 +62,10 @@ every row at every corner, the model's block parameters and the curves.
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 
 The model takes every parameter from block simulations at the same corner (benches/model_bench.py).
-dr_narrow keeps only 0.13 dB at ss_1p08V_85C, where the first integrator's output at the sampling
-edge overshoots each dump's settled step by a fifth, and model_agree misses there by 2.84 points.
-The model has no capacitance on its virtual grounds yet, which accounts for most of that miss in a
-calculation by hand (doc/design_review.rst, M1 and M2). OTA1's common-mode loop keeps 0.75 deg
-over the specification's 55 deg and misses the 58 deg of the plan. Each noise figure is an estimate
-for a clocked circuit.
+dr_wide keeps only 0.36 dB at ss_1p08V_85C (doc/design_review.rst, M2), and the agreement figure
+moves by up to 3.55 points when the model starts 1 mV away from the circuit's state (R9). OTA1's
+common-mode loop keeps 0.75 deg over the specification's 55 deg and misses the 58 deg of the plan.
+Each noise figure is an estimate for a clocked circuit.
 
 ![Averaged bitstream against the input at typical, both ranges (extracted first integrator, convert bench)](doc/convert_tt.png)
 
@@ -211,7 +208,7 @@ must fail LVS.
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV, kickback. The comparator is driven and loaded as in the modulator, with the clock generator cut down to its clock buffer and the loads on ck and q. |
 | mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample, held to 0.7 % FS: OTA1's offset from the first point, the charge of a dump (fitted as in the convert bench, with the input stepped to +0.25 and -0.25 FS), the asymmetry of the two states from their reference charges and the comparator threshold from 20 clocks of the whole modulator, R1 from an operating point, referred to the conversion error through the loop's DC relations against the design charge of the specified full scale |
 
-| model | `benches/model_bench.py`, `benches/model/` (decks `loop.sp`, `sum.sp`, `dac.sp`, `clock.sp`, with the noise and comp decks) | At each corner, block simulations through the corner's header and netlist, then the model's amplitude sweeps. From an AC sweep of both integrators with the summing network in place: k2, the resonator gain, and each OTA's DC gain and unity-gain frequency, driven in series with its own output. From the summing network with the comparator as its load: both weights and the pole. From a transient of the first integrator with the clock generator, a steady input of 0.1 FS and dumps of alternating sign, x1 read at each clock edge: k1, the charge of a dump over the design charge, the dump's time constant and the start of phase 2. The noise deck's band density with the flicker corner of the input-referred spectrum; the comparator deck's untrimmed offset and its decision time at 10 uV; the jitter of phase 2's start from `.noise` of ck at the buffer's switching point and of the phase ramp, each over its edge slope. It prints every parameter of both ranges, then dr_wide_db and dr_narrow_db: the level at peak SNDR minus the level at 0 dB SNR, from 2^14-clock records at four phases and two tones a level, -50 to +4 dBFS. |
+| model | `benches/model_bench.py`, `benches/model/` (decks `loop.sp`, `sum.sp`, `dac.sp`, `clock.sp`, with the noise and comp decks) | At each corner, block simulations through the corner's header and netlist, then the model's amplitude sweeps. From an AC sweep of both integrators with the summing network in place: k2, the resonator gain, the capacitance on each virtual ground over its integrating capacitor (fitted by phase, with the range switches' series time constant and the resonator's current), and each OTA's DC gain and unity-gain frequency, driven in series with its own output. From the summing network with the comparator as its load: both weights and the pole. From a transient of the first integrator with the clock generator, a steady input of 0.1 FS and dumps of alternating sign, x1 read at each clock edge: k1, the charge of a dump over the design charge, the dump's time constant and the start of phase 2. The noise deck's band density with the flicker corner of the input-referred spectrum; the comparator deck's untrimmed offset and its decision time at 10 uV; the jitter of phase 2's start from `.noise` of ck at the buffer's switching point and of the phase ramp, each over its edge slope. It prints every parameter of both ranges, then dr_wide_db and dr_narrow_db: the level at peak SNDR minus the level at 0 dB SNR, from 2^14-clock records at four phases and two tones a level, -50 to +4 dBFS. |
 | agree | `benches/agree_bench.py`, `benches/model/agree.sp` with the modulator fixture | rms_err_pct: the whole modulator from its supply ramp, 32 settling clocks, then 256 clocks of a -6 dBFS sine at 0.00966 of the clock (the golden ratio over 64, so not commensurate with it); the model of the same corner (wide range) started from the circuit's state at the first clock edge with the same input; the RMS of x1 of the model against that of the circuit over the 256 clocks, in percent |
 | decimator | `benches/decimator_bench.py`, `benches/decimator/` | failures: the cocotb testbench in Icarus, bitstreams of the model at DC levels of -0.98 to +0.98 FS and at a sine, all ones and all zeros, each word against an unbounded-integer reference; unknown_outputs: output bits that are x or z after reset in an Icarus testbench |
 | flow | `benches/flow_bench.py`, `benches/decimator/config.mk` and its Tcl | period_ns, setup_slack_ns, hold_slack_ns (worst of the slow and fast Liberty corners with a 5 % derate) and route_violations of the stock OpenROAD flow on `rtl/sulcus_sinc3.sv` with sg13g2_stdcell |

@@ -1,8 +1,8 @@
 # Agreement at the slow corners
 
 The row model_agree holds the RMS of x1 over a 256-clock run of a -6 dBFS sine, model against
-transistors, to 10 %. It is not met. Two attempts are recorded as clean-clone sign-off runs, and a third was computed by
-hand on the data of the second.
+transistors, to 10 %. Two attempts missed it in clean-clone sign-off runs. A third, computed by hand on the data of the
+second and then built into the bench, meets it.
 
 | Attempt | Model | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m20C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ the model (the virtual ground's equation divided by one plus the ratio), the fig
 the second run reads 4.74 % at tt_1p20V_27C, 7.01 % at ss_1p08V_85C, 4.52 % at ss_1p08V_m20C and
 5.08 % at ff_1p32V_m20C, every corner within 10 %.
 
-It was not taken into the benches. In the narrow range the fit does not hold: the ratio read from
+At first it was not taken into the benches, because in the narrow range the fit did not hold: the ratio read from
 the same sweep moves from 0.06 to 0.26 at ss_1p08V_85C as the three points move down by an octave
 each, and the second integrator's comes out negative, because the range switches put a resistance
 in series with the second half of each capacitor bank, which the fit has no term for. The fit also
@@ -54,5 +54,13 @@ an ideal loop reads as 0.011 of C1 too much. With the wide-range ratios the mode
 ss_1p08V_85C falls from 61.60 to 60.45 dB, and with half of them in the narrow range dr_narrow
 rises from 66.1 to about 68 dB there.
 
-The next step is a fit that includes the series resistance of the switched capacitor banks and the
-resonator's current. Until then the row stays on the pending list with its figures.
+## Fix
+
+The fit now takes each capacitor bank as two equal halves, one behind a series time constant
+searched on a grid (zero in the wide range, where the second half is idle), with five points from a
+fortieth of the clock to 0.4 of it, and fits the resonator's current into the first virtual ground
+as a third term (`virtual_ground_ratio` in `benches/model/blocks.py`). The model takes both ratios
+(c_vg1 and c_vg2). In the clean-clone run of commit b85d60d they read 0.39 to 0.50 (first) and 0.14 to 0.18 (second) in the
+wide range, and 0.20 to 0.37 and 0.06 to 0.08 in the narrow range, and model_agree read 4.52 to
+7.74 %, the worst at ss_1p08V_85C. The term costs the wide range's dynamic range at
+ss_1p08V_85C, now 60.36 dB, and raises the narrow range's there to 68.11 dB.
