@@ -367,8 +367,10 @@ The whole sign-off run
 The ``.ci/run`` on a clean clone of commit b85d60d with an empty HOME, with every part built and
 every row met, took 22.8 minutes of wall time and 147.2 CPU minutes (145.5 user, 1.7 system) on
 this 8-core machine, alone on it, against 60 minutes and 200 CPU minutes; a 2-core machine would
-need about 74 minutes. Each figure is the time of one run from its first to its last file, eight at
-a time on 8 cores:
+need about 74 minutes. The run of commit ea76943 after it (documents only) gave every figure again
+and both verdicts SIGNOFF PASS in 19.8 minutes and 128.8 CPU minutes (127.4 user, 1.4 system), so
+the CPU figure of one tree varied by about 13 % between these two runs. Each figure below is the
+time of one run of commit b85d60d from its first to its last file, eight at a time on 8 cores:
 
 .. list-table::
    :header-rows: 1

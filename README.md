@@ -33,6 +33,8 @@ Every figure below comes from the `.ci/run` made on a clean clone of commit b85d
 HOME, the first with every part of the specification built and every row met. It took 22.8 minutes
 on 8 cores and 147.2 CPU minutes (doc/cpu_time.rst), and ended SIGNOFF PASS for sulcus_int1 and
 SIGNOFF PASS for sulcus, with the stretch row dr_narrow_stretch printed and on the pending list.
+The clean-clone run of commit ea76943, which changed only documents, gave every figure and both
+verdicts again in 19.8 minutes and 128.8 CPU minutes.
 The planted faults of both configurations were caught: the crossed Miller capacitors of OTA2 by
 pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
 decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. sulcus_int1 is drawn,

@@ -8,8 +8,9 @@ second and then built into the bench, meets it.
 |---|---|---|---|---|---|
 | commit 88aec59 | dump step between clock edges, one noise seed | 3.03 % | 1.67 % | 11.07 % | 6.65 % |
 | commit 06ef5e8 | settled dump step with the share after the edge (dac_tail), mean of 16 noise seeds, the last dump's tail carried into the start | 0.39 % | 12.84 % | 4.64 % | 3.35 % |
+| commit b85d60d | as above, with the capacitance on each virtual ground | 5.67 % | 7.74 % | 4.52 % | 5.09 % |
 
-In both, the model's RMS of x1 is below the circuit's. In the second, at ss_1p08V_85C the
+In the first two, the model's RMS of x1 is below the circuit's. In the second, at ss_1p08V_85C the
 circuit reads 0.263 and the model 0.230, with a spread of 0.006 over the seeds, so the gap is no
 draw of the pattern. x2 shows it more: 0.145 against 0.111 there, and 10 to 13 % low at the other
 corners.
