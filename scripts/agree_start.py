@@ -4,17 +4,17 @@
 import argparse
 import re
 import sys
-from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "model")]
 import blocks  # noqa: E402
 from agree_bench import (clock_samples, model_rms, previous_bit, rms, rms_error_pct,  # noqa: E402
                          sine_inputs)
-from sulcus_model.model import X1, X2, Blocks, run  # noqa: E402
+from blocks import RANGES  # noqa: E402
+from parameters import blocks_from_figures as rebuild_blocks  # noqa: E402
+from sulcus_model.model import X1, X2  # noqa: E402
 
 SHIFT_V = 1e-3
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
@@ -31,19 +31,10 @@ def read_figures(path):
 
 def blocks_from_figures(figures, fclk):
     """The wide-range Blocks that the agreement run printed, at its printed precision."""
+    if abs(fclk - RANGES["wide"]["fclk"]) > 1e-3 * fclk:
+        raise SystemExit(f"agree_start: a clock of {fclk:.4g} Hz is not the wide range's")
     try:
-        return Blocks(
-            fs_hz=fclk, k1=figures["k1"], k2=figures["k2"], kg=figures["kg"],
-            w1=figures["w1"], w2=figures["w2"], tau_s=figures["tau_s_clocks"],
-            dac_gain=figures["dac_gain"], tau_d=figures["tau_d_clocks"],
-            pulse_start=figures["pulse_start_clocks"],
-            ota1_gain=10 ** (figures["ota1_gain_db"] / 20), ota1_unity_hz=1e6 * figures["ota1_unity_mhz"],
-            ota2_gain=10 ** (figures["ota2_gain_db"] / 20), ota2_unity_hz=1e6 * figures["ota2_unity_mhz"],
-            noise_white_v2hz=(1e-9 * figures["noise_nv"]) ** 2,
-            noise_corner_hz=1e3 * figures["noise_corner_khz"],
-            comp_offset_v=1e-3 * figures["comp_offset_mv"], comp_delay_s=1e-9 * figures["comp_delay_ns"],
-            jitter_s=1e-12 * figures["jitter_ps"], seed=1, dac_tail=figures["dac_tail"],
-            c_vg1=figures["c_vg1"], c_vg2=figures["c_vg2"])
+        return rebuild_blocks(lambda key: figures[key], "wide")
     except KeyError as error:
         raise SystemExit(f"agree_start: the run printed no {error}")
 
@@ -62,11 +53,6 @@ def main():
     model_blocks = blocks_from_figures(figures, 1 / params["tclk"])
     inputs = sine_inputs(edges, params)
     circuit = rms(states[:-1, X1])
-
-    # the run prints the band-average density, so the white part is derived as the bench derives it
-    corner = model_blocks.noise_corner_hz
-    white = blocks.white_density(np.sqrt(model_blocks.noise_white_v2hz), corner, 10e3, 1296e3)
-    model_blocks = replace(model_blocks, noise_white_v2hz=white)
 
     print(f"agree_start: {args.run}")
     results = {}

@@ -20,8 +20,8 @@ import blocks as block_sims  # noqa: E402
 from datasheet_tables import (InputError, load_config, load_runs, merged_models, say,  # noqa: E402
                               typical_corner)
 from model_bench import FLOOR_LEVELS, PEAK_LEVELS, PHASES  # noqa: E402
-from parameters import NOISE_LOW, SEED  # noqa: E402
-from sulcus_model.model import Blocks, dynamic_range, run  # noqa: E402
+from parameters import blocks_from_figures as rebuild_blocks  # noqa: E402
+from sulcus_model.model import dynamic_range, run  # noqa: E402
 from sulcus_model.sndr import coherent_bin, spectrum  # noqa: E402
 from sulcus_model.sweep import TONES_IN_BAND  # noqa: E402
 
@@ -51,27 +51,14 @@ NOISE_TOTAL = "vn_nv"
 
 def blocks_from_figures(figures, name):
     """Blocks of one range from the figures a model run printed, as the bench builds them."""
-    setting = block_sims.RANGES[name]
 
     def get(key):
         if f"{key}_{name}" not in figures:
             raise InputError(f"the model run printed no {key}_{name}")
         return figures[f"{key}_{name}"]
 
-    corner = 1e3 * get("noise_corner_khz")
     try:
-        # the run prints the band-average density, so the white part is derived again
-        white = block_sims.white_density(1e-9 * get("noise_nv"), corner, NOISE_LOW, setting["band"])
-        return Blocks(
-            fs_hz=setting["fclk"], k1=get("k1"), k2=get("k2"), kg=get("kg"), w1=get("w1"),
-            w2=get("w2"), tau_s=get("tau_s_clocks"), dac_gain=get("dac_gain"),
-            tau_d=get("tau_d_clocks"), pulse_start=get("pulse_start_clocks"),
-            ota1_gain=10 ** (get("ota1_gain_db") / 20), ota1_unity_hz=1e6 * get("ota1_unity_mhz"),
-            ota2_gain=10 ** (get("ota2_gain_db") / 20), ota2_unity_hz=1e6 * get("ota2_unity_mhz"),
-            noise_white_v2hz=white, noise_corner_hz=corner,
-            comp_offset_v=1e-3 * get("comp_offset_mv"), comp_delay_s=1e-9 * get("comp_delay_ns"),
-            jitter_s=1e-12 * get("jitter_ps"), seed=SEED, dac_tail=get("dac_tail"),
-            c_vg1=get("c_vg1"), c_vg2=get("c_vg2"))
+        return rebuild_blocks(get, name)
     except (ValueError, TypeError, block_sims.BlockError) as error:
         raise InputError(f"the {name} range figures do not make a model: {error}") from error
 

@@ -1,5 +1,6 @@
 """Model blocks rebuilt from an agreement run's log"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import agree_start  # noqa: E402
 
 FCLK = 96e6
+
+# band-average density of 23.0813 nV/rtHz with an 11.6531 kHz flicker corner over 10 kHz to 1296 kHz
+WHITE = 23.0813e-9 ** 2 / (1 + 11653.1 * math.log(1296e3 / 10e3) / (1296e3 - 10e3))
 
 # figures as the agreement run prints them, with round gains so dB slips show
 FIGURES = {
@@ -89,7 +93,7 @@ def test_blocks_from_figures_units():
     assert model.ota2_gain == pytest.approx(100.0, rel=1e-12)
     assert model.ota1_unity_hz == pytest.approx(197.349e6, rel=1e-12)
     assert model.ota2_unity_hz == pytest.approx(112.132e6, rel=1e-12)
-    assert model.noise_white_v2hz == pytest.approx(23.0813e-9 ** 2, rel=1e-12)
+    assert model.noise_white_v2hz == pytest.approx(WHITE, rel=1e-9)
     assert model.noise_corner_hz == pytest.approx(11653.1, rel=1e-12)
     assert model.comp_offset_v == pytest.approx(-4.88281e-6, rel=1e-12)
     assert model.comp_delay_s == pytest.approx(0.873644e-9, rel=1e-12)
@@ -111,7 +115,7 @@ def test_blocks_from_log(tmp_path):
     model = agree_start.blocks_from_figures(figures, FCLK)
     assert model.k1 == pytest.approx(0.331, rel=1e-6)
     assert model.ota1_gain == pytest.approx(1000.0, rel=1e-6)
-    assert model.noise_white_v2hz == pytest.approx(23.0813e-9 ** 2, rel=1e-6)
+    assert model.noise_white_v2hz == pytest.approx(WHITE, rel=1e-6)
     assert model.dac_tail == pytest.approx(0.0413527, rel=1e-6)
     assert model.c_vg1 == pytest.approx(0.318427, rel=1e-6)
     assert model.c_vg2 == pytest.approx(0.126503, rel=1e-6)
@@ -171,3 +175,9 @@ def test_log_without_a_virtual_ground_fails(tmp_path, name):
     with pytest.raises(SystemExit) as failure:
         agree_start.blocks_from_figures(agree_start.read_figures(path), FCLK)
     assert name in str(failure.value.code)
+
+
+def test_blocks_from_figures_refuses_another_clock():
+    print("checking that a run at the narrow range's clock is refused")
+    with pytest.raises(SystemExit):
+        agree_start.blocks_from_figures(FIGURES, 48e6)

@@ -205,3 +205,24 @@ def corner_blocks(ranges=("wide", "narrow"), report=print):
         }
         report(f"model: {name} range parameters done")
     return result, figures
+
+
+def blocks_from_figures(value, name):
+    """Blocks of one range rebuilt from the figures that the model bench prints for it.
+
+    `value(key)` returns the printed figure `key` of that range. The bench prints the band-average
+    noise density, so the white part is derived from it again as corner_blocks derives it.
+    """
+    setting = RANGES[name]
+    corner = 1e3 * value("noise_corner_khz")
+    white = blocks.white_density(1e-9 * value("noise_nv"), corner, NOISE_LOW, setting["band"])
+    return Blocks(
+        fs_hz=setting["fclk"], k1=value("k1"), k2=value("k2"), kg=value("kg"), w1=value("w1"),
+        w2=value("w2"), tau_s=value("tau_s_clocks"), dac_gain=value("dac_gain"),
+        tau_d=value("tau_d_clocks"), pulse_start=value("pulse_start_clocks"),
+        ota1_gain=10 ** (value("ota1_gain_db") / 20), ota1_unity_hz=1e6 * value("ota1_unity_mhz"),
+        ota2_gain=10 ** (value("ota2_gain_db") / 20), ota2_unity_hz=1e6 * value("ota2_unity_mhz"),
+        noise_white_v2hz=white, noise_corner_hz=corner,
+        comp_offset_v=1e-3 * value("comp_offset_mv"), comp_delay_s=1e-9 * value("comp_delay_ns"),
+        jitter_s=1e-12 * value("jitter_ps"), seed=SEED, dac_tail=value("dac_tail"),
+        c_vg1=value("c_vg1"), c_vg2=value("c_vg2"))

@@ -12,3 +12,18 @@ SNDR still rose at the last level.
 
 The model bench sweeps the peak levels from -12 to +4 dBFS in 0.5 dB steps. The rule that a peak
 at the edge of the sweep fails the run stays, because a peak there is undecided.
+
+## The planted fault without a figure
+
+The planted fault of the summing capacitors (`tests/faults/sum_cap_decimal.patch`) made the loop
+overload early, and at ff_1p32V_m20C its SNDR peaked at the low edge of the sweep (-11 dBFS). The
+model bench stopped without a figure there, and the faults check counts a row that gives no value as
+not failed, so it reported the fault as not caught (clean-clone run of commit 88aec59). The peak
+levels now start at -24 dBFS and the floor levels run from -60 to -30 dBFS; the faulty loop reads
+41 to 47 dB at the four corners.
+
+## The summing network's weight at the fault
+
+With the same fault the summing network's pole fell to about 2 MHz, and its sweep, which started
+at 100 kHz, saw a phase of 3 degrees at its first point, so the weight was refused as not real. The
+sweep now starts at 1 kHz (`benches/model/sum.sp`).
