@@ -2,10 +2,11 @@
 
 CONFIG := signoff/sulcus.toml
 CONFIG_INT1 := signoff/sulcus_int1.toml
+CONFIG_SCHEMATIC := signoff/sulcus_schematic.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all setup convert test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean decimator flow model agree agree-start
+.PHONY: all setup convert convert-schematic test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean decimator flow model agree agree-start
 
 all: convert
 
@@ -29,10 +30,12 @@ layout: setup
 	$(PYTHON) layout/int1.py
 	signoff extract layout/extract.toml sulcus_int1 --to build/extracted
 	$(PYTHON) scripts/merge_fingers.py build/extracted/sulcus_int1.spice build/extracted/sulcus_int1_merged.spice
+	$(PYTHON) scripts/wire_loads.py build/extracted/sulcus_int1_merged.spice --check
 
 signoff: layout
 	signoff run $(CONFIG_INT1)
 	signoff run $(CONFIG)
+	signoff run $(CONFIG_SCHEMATIC)
 
 pending:
 	@echo "Pending items (signoff/pending):"
@@ -45,6 +48,8 @@ power:
 	signoff sim $(CONFIG) power --corner $(TYPICAL)
 
 CORNERS := tt_1p20V_27C ss_1p08V_85C ss_1p08V_m20C ff_1p32V_m20C
+comma := ,
+space := $(subst ,, )
 
 # DAC charge and virtual-ground excursion of one dump, every corner, both ranges
 dump:
@@ -52,6 +57,12 @@ dump:
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) dump --corner $$corner --at wide=0,1 -j 2 || exit 1; \
 	done | tee build/dump.log
+
+# whole modulator with the schematic first integrator, every corner, both ranges
+convert-schematic:
+	mkdir -p build
+	signoff sim $(CONFIG_SCHEMATIC) convert --corner $(subst $(space),$(comma),$(CORNERS)) --at wide=0,1 \
+		--out build/sim_convert_schematic | tee build/convert_schematic.log
 
 # on-resistance of the vcm switches at the slow cold corner
 ron:

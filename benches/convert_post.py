@@ -19,10 +19,11 @@ STEP_PHASE = 0.3
 SETTLE_CM = 0.05
 SETTLE_DIFFERENTIAL = 0.5
 VCM = 0.6
+LOOSE_PROBE = 1e-3
 # bias lines and OTA1's class-AB gates, read at the first record against the end of the run
 SETTLE_PROBES = {
     "bias": ("v(xdut.ib1)", "v(xdut.ib2)"),
-    "classab": ("v(xdut.xint1.xota_gnp)", "v(xdut.xint1.xota_gnn)"),
+    "classab": ("v(int1_gnp)", "v(int1_gnn)"),
 }
 
 
@@ -78,7 +79,7 @@ def plate_swing(wave, params, vdd):
     In the narrow range both slices dump, and their swings are averaged.
     """
     slices = ("1",) if params["wide"] else ("1", "2")
-    probes = ["v(xdut.p1)"] + [f"v(xdut.xint1.xdac_{plate}{name})" for name in slices for plate in "ab"]
+    probes = ["v(xdut.p1)"] + [f"v(int1_{plate}{name})" for name in slices for plate in "ab"]
     missing = [probe for probe in probes if probe not in wave]
     if missing:
         raise ValueError(f"the wave lacks {', '.join(missing)}")
@@ -94,7 +95,7 @@ def plate_swing(wave, params, vdd):
         raise ValueError(f"p1 switched {charged.size} and {dumped.size} times in {clocks} clocks")
     swings = []
     for name in slices:
-        across = wave[f"v(xdut.xint1.xdac_a{name})"] - wave[f"v(xdut.xint1.xdac_b{name})"]
+        across = wave[f"v(int1_a{name})"] - wave[f"v(int1_b{name})"]
         swings.append(np.mean(sample(time, across, charged)) - np.mean(sample(time, across, dumped)))
     return float(np.mean(swings))
 
@@ -192,6 +193,9 @@ def settle_offsets(wave, tclk, tstart):
         for probe in probes:
             if probe not in wave:
                 raise ValueError(f"the wave lacks {probe}")
+            # a probe named for the other view of the first integrator reads a loose node at 0 V
+            if np.max(np.abs(wave[probe])) < LOOSE_PROBE:
+                raise ValueError(f"{probe} stays at 0 V, so it reads no net of the circuit")
             early = clock_mean(time, wave[probe], tstart, tclk)
             late = clock_mean(time, wave[probe], end, tclk, clocks=8)
             offsets.append(abs(early - late))

@@ -58,13 +58,13 @@ Bgate_an gate_an 0 V=v(xint1.xota.an)
 Bgate_gnp gate_gnp 0 V=v(xint1.xota.gnp)
 Bgate_gnn gate_gnn 0 V=v(xint1.xota.gnn)
 Vmop out_p mop_d 0
-XREPLICA_MOP mop_d gate_ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u
+XREPLICA_MOP mop_d gate_ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u
 Vmon out_p mon_d 0
-XREPLICA_MON mon_d gate_gnp 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u
+XREPLICA_MON mon_d gate_gnp 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 Vmopn out_n mopn_d 0
-XREPLICA_MOPN mopn_d gate_an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u
+XREPLICA_MOPN mopn_d gate_an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u
 Vmonn out_n monn_d 0
-XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u
+XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 
 * operating point at the resting state of OTA1 and OTA2
 * The integrators start from their own DC state with the class-AB gates at nab, so the first

@@ -81,9 +81,9 @@ Ereplica_bias replica_bias 0 xint1.xota.nb 0 1
 Ereplica_cmi replica_cmi 0 cmi1 0 1
 Ereplica_tail replica_tail 0 xint1.xota.tail 0 1
 Ereplica_etail replica_etail 0 xint1.xota.etail 0 1
-XREPLICA_TAIL replica_tail replica_bias 0 0 sg13_lv_nmos w=66u l=1u ng=11 as=12.2p ad=12.2p ps=76.1u pd=76.1u
-XREPLICA_TAILC replica_tail replica_cmi 0 0 sg13_lv_nmos w=11.2u l=0.5u ng=7 as=2.18p ad=2.18p ps=15.5u pd=15.5u
-XREPLICA_ETAIL replica_etail replica_bias 0 0 sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u
+XREPLICA_TAIL replica_tail replica_bias 0 0 sg13_lv_nmos w=66u l=1u ng=11 pre_layout=0 as=13.44p ad=13.44p ps=76.48u pd=76.48u
+XREPLICA_TAILC replica_tail replica_cmi 0 0 sg13_lv_nmos w=11.2u l=0.5u ng=7 pre_layout=0 as=2.368p ad=2.368p ps=15.76u pd=15.76u
+XREPLICA_ETAIL replica_etail replica_bias 0 0 sg13_lv_nmos w=12u l=1u ng=2 pre_layout=0 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 .control
 save all

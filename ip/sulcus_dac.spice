@@ -1,4 +1,7 @@
 * switched-capacitor feedback DAC
+* Every transistor takes the kit's post-layout setting (pre_layout=0) and the junctions of its
+* drawn device, and the wire loads at the end come from the block's extraction, so this schematic
+* simulates as the drawn block does (scripts/wire_loads.py).
 * The charge switches, the NMOS twins and the C1 range switches take as few fingers as the
 * layout allows: each drawn finger is a device of its own in the extracted netlist, and the
 * whole-modulator transients cost in proportion to the device count (doc/cpu_time.rst). The PMOS
@@ -11,8 +14,8 @@ XC1A a1 b1 cap_cmim w=8.53u l=8.53u $ trimmed on the converting loop with the ex
 XC1B b1 a1 cap_cmim w=8.53u l=8.53u
 
 * slice 1 charge switches
-XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=5.68u ps=5.68u $ 7 tau of phi1 at ss cold
-XMN1 b1 p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=3.68u ps=3.68u $ as XMP1, strong at 0.2 V
+XMP1 a1 p1b vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 pre_layout=0 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 7 tau of phi1 at ss cold
+XMN1 b1 p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 pre_layout=0 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as XMP1, strong at 0.2 V
 
 * slice 1 dump resistors, on the plate side
 * The resistors sit between each plate and its switches, so no IR drop ever lowers a switch's
@@ -25,14 +28,14 @@ XRB1 b1 b1s vss rppd w=2u l=5u b=0 $ as XRA1
 * Each PMOS well sits on its own higher terminal (a1s on the a side, the virtual ground on the
 * b side), so no junction is forward-biased in either phase and the PMOS has no body effect.
 * The NMOS lifts b1s early in phi2, and its twin on the a side balances the charge injection.
-XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
-XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ injection twin of XMNS1B
-XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ pulls b1s up from 0.2 V
-XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
+XMS1A vgp p2sb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ 0.29 kohm at 0.6 V at ss cold, 28% of the path
+XMNS1A a1s p2s vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ injection twin of XMNS1B
+XMC1A vgn p2cb a1s a1s sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNC1A a1s p2c vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1A
+XMS1B b1s p2sb vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNS1B b1s p2s vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ pulls b1s up from 0.2 V
+XMC1B b1s p2cb vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNC1B b1s p2c vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1B
 
 * slice 2 capacitor, narrow range only
 XC2A a2 b2 cap_cmim w=8.92u l=8.92u $ trimmed as XC1A, on the narrow range
@@ -50,8 +53,8 @@ X6 g2s2n p2s wideb vdd vss sg13g2_and2_1
 X7 g2c2n p2c wideb vdd vss sg13g2_and2_1
 
 * slice 2 charge switches
-XMP2 a2 g1p2 vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=5.68u ps=5.68u $ as XMP1
-XMN2 b2 g1n2 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=3.68u ps=3.68u $ as XMN1
+XMP2 a2 g1p2 vrefp vdd sg13_lv_pmos w=5u l=0.13u ng=1 pre_layout=0 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ as XMP1
+XMN2 b2 g1n2 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 pre_layout=0 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as XMN1
 
 * slice 2 dump resistors
 * Twice the slice 1 value, so the narrow range draws 1.5 times the wide peak current and not twice.
@@ -59,13 +62,50 @@ XRA2 a2 a2s vss rppd w=2u l=10u b=0 $ 1.33 kohm, 6 tau of the narrow phi2 at ss 
 XRB2 b2 b2s vss rppd w=2u l=10u b=0 $ as XRA2
 
 * slice 2 dump switches
-XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1A
-XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
-XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 ad=11.9p as=17.85p pd=1.36u ps=37.04u $ as XMS1A
-XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=4.68u ps=4.68u $ as XMNS1B
+XMS2A vgp g2s2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNS2A a2s g2s2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1A
+XMC2A vgn g2c2 a2s a2s sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNC2A a2s g2c2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1A
+XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1B
+XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
+XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1B
+
+* wire loads of the drawn block
+* Written by scripts/wire_loads.py from the block's extraction, and compared with it by
+* make layout. Couplings under 5 fF are taken to ground.
+XCW_a1 a1 vss cparasitic c=27.1f
+XCW_a1s a1s vss cparasitic c=54.8f
+XCW_a2 a2 vss cparasitic c=54.3f
+XCW_a2s a2s vss cparasitic c=39.7f
+XCW_b1 b1 vss cparasitic c=32.3f
+XCW_b1s b1s vss cparasitic c=50.0f
+XCW_b2 b2 vss cparasitic c=42.3f
+XCW_b2s b2s vss cparasitic c=34.5f
+XCW_g1n2 g1n2 vss cparasitic c=21.0f
+XCW_g1p2 g1p2 vss cparasitic c=15.3f
+XCW_g2c2 g2c2 vss cparasitic c=31.0f
+XCW_g2c2n g2c2n vss cparasitic c=27.2f
+XCW_g2s2 g2s2 vss cparasitic c=25.8f
+XCW_g2s2n g2s2n vss cparasitic c=25.4f
+XCW_wideb wideb vss cparasitic c=36.3f
+XCW_a1_a2s a1 a2s cparasitic c=10.3f
+XCW_a1_b2 a1 b2 cparasitic c=11.1f
+XCW_a1_p1b a1 p1b cparasitic c=5.3f
+XCW_a1_vrefp a1 vrefp cparasitic c=7.4f
+XCW_a1s_p2s a1s p2s cparasitic c=5.8f
+XCW_a1s_vgn a1s vgn cparasitic c=15.3f
+XCW_a1s_vgp a1s vgp cparasitic c=13.7f
+XCW_a2s_vgn a2s vgn cparasitic c=16.1f
+XCW_a2s_vgp a2s vgp cparasitic c=13.6f
+XCW_b1_b2s b1 b2s cparasitic c=9.3f
+XCW_b1_p1 b1 p1 cparasitic c=5.8f
+XCW_b1_vrefn b1 vrefn cparasitic c=7.7f
+XCW_b1s_p2c b1s p2c cparasitic c=6.4f
+XCW_b1s_vgn b1s vgn cparasitic c=14.7f
+XCW_b1s_vgp b1s vgp cparasitic c=13.9f
+XCW_b2s_vgn b2s vgn cparasitic c=15.2f
+XCW_b2s_vgp b2s vgp cparasitic c=13.5f
+XCW_p2s_wideb p2s wideb cparasitic c=6.0f
 
 .ends

@@ -1,15 +1,18 @@
 * OTA1 class-AB two-stage
+* Every transistor takes the kit's post-layout setting (pre_layout=0) and the junctions of its
+* drawn device, and the wire loads at the end come from the block's extraction, so this schematic
+* simulates as the drawn block does (scripts/wire_loads.py).
 .subckt sulcus_ota1 inp inn outp outn vcm ib cmo cmi wide vdd vss
 
 * bias references from the ib sink
-XMB ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.06p ps=37.4u pd=18.7u $ ib diode at gm/ID 8, keeps ib near 0.45 V at ss_1p08V_m20C for the sink's cascode
-XMBN nb ib vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u $ ib/2 into the NMOS unit
-XMBA nab ib vdd vdd sg13_lv_pmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ ib/4 into the class-AB reference
-XMNB nb nb vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ NMOS unit at gm/ID 15, so every tail keeps a low VDSAT
-XMNL pl nb vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half unit into the load reference
-XMPL pl pl spl vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/20 of XM3 with its degeneration
+XMB ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=2 pre_layout=0 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ ib diode at gm/ID 8, keeps ib near 0.45 V at ss_1p08V_m20C for the sink's cascode
+XMBN nb ib vdd vdd sg13_lv_pmos w=9u l=2u ng=1 pre_layout=0 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ ib/2 into the NMOS unit
+XMBA nab ib vdd vdd sg13_lv_pmos w=4.5u l=2u ng=1 pre_layout=0 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ ib/4 into the class-AB reference
+XMNB nb nb vss vss sg13_lv_nmos w=6u l=1u ng=1 pre_layout=0 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ NMOS unit at gm/ID 15, so every tail keeps a low VDSAT
+XMNL pl nb vss vss sg13_lv_nmos w=3u l=1u ng=1 pre_layout=0 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half unit into the load reference
+XMPL pl pl spl vdd sg13_lv_pmos w=4u l=1u ng=1 pre_layout=0 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/20 of XM3 with its degeneration
 XRPL vdd spl vdd rppd w=0.5u l=77u b=0 $ 40 kohm, 20 x XRS3
-XMNA nab nab vss vss sg13_lv_nmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1/12 of XMON by width, 1/17 in current because of its narrow channel
+XMNA nab nab vss vss sg13_lv_nmos w=0.9u l=0.5u ng=1 pre_layout=0 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 1/12 of XMON by width, 1/17 in current because of its narrow channel
 
 * input pair and its tail
 * The pm_ota1 testbench holds replicas of XMT, XMTC and XME0 for their headroom, so change them
@@ -18,24 +21,24 @@ XMNA nab nab vss vss sg13_lv_nmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48
 * per root gate area than its PMOS (design/flicker.py: about 550 against 900 nV um/rtHz at
 * 1 kHz, ss_1p08V_85C). At 168 um2 a device the pair's flicker stays below its thermal noise
 * averaged over the band.
-XMT tail nb vss vss sg13_lv_nmos w=66u l=1u ng=11 as=12.2p ad=12.2p ps=76.1u pd=76.1u $ 11 units, about 125 uA of the 200 uA tail
-XMTC tail cmi vss vss sg13_lv_nmos w=11.2u l=0.5u ng=7 as=2.18p ad=2.18p ps=15.5u pd=15.5u $ common-mode share, 7 x XMG; tail noise is common mode only
-XM1 ap inp tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ gm/ID 17 at 100 uA, 168 um2 for flicker, L for first-stage gain
-XM2 an inn tail vss sg13_lv_nmos w=112u l=1.5u ng=4 as=28.56p ad=19.04p ps=170u pd=113.4u $ matched to XM1
+XMT tail nb vss vss sg13_lv_nmos w=66u l=1u ng=11 pre_layout=0 as=13.44p ad=13.44p ps=76.48u pd=76.48u $ 11 units, about 125 uA of the 200 uA tail
+XMTC tail cmi vss vss sg13_lv_nmos w=11.2u l=0.5u ng=7 pre_layout=0 as=2.368p ad=2.368p ps=15.76u pd=15.76u $ common-mode share, 7 x XMG; tail noise is common mode only
+XM1 ap inp tail vss sg13_lv_nmos w=112u l=1.5u ng=4 pre_layout=0 as=38.08p ad=21.28p ps=226.7u pd=113.5u $ gm/ID 17 at 100 uA, 168 um2 for flicker, L for first-stage gain
+XM2 an inn tail vss sg13_lv_nmos w=112u l=1.5u ng=4 pre_layout=0 as=38.08p ad=21.28p ps=226.7u pd=113.5u $ matched to XM1
 
 * degenerated loads
 * About 0.2 V across each source resistor cuts the load's thermal and flicker noise current by
 * about three, because the kit's PMOS shows a channel noise factor near 1.5 at gm/ID 6.
-XM3 ap pl s3 vdd sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103u pd=82.7u $ 100 uA at gm/ID 10
-XM4 an pl s4 vdd sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103u pd=82.7u $ matched to XM3
+XM3 ap pl s3 vdd sg13_lv_pmos w=80u l=1u ng=8 pre_layout=0 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ 100 uA at gm/ID 10
+XM4 an pl s4 vdd sg13_lv_pmos w=80u l=1u ng=8 pre_layout=0 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ matched to XM3
 XRS3 vdd s3 vdd rppd w=2u l=15.4u b=0 $ 2 kohm, gm3 R about 2
 XRS4 vdd s4 vdd rppd w=2u l=15.4u b=0 $ matched to XRS3
 
 * class-AB outputs
-XMOP outp ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u $ 90 uA at gm/ID 18 carries the in-band gain; its low VSG raises ap, which lifts the pair's gm/gds
-XMON outp gnp vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u $ 90 uA quiescent; the dump drives its gate through XCBP
-XMOPN outn an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 as=24.48p ad=16.32p ps=146u pd=97.36u $ as XMOP
-XMONN outn gnn vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 as=3.67p ad=1.84p ps=23u pd=11.5u $ as XMON
+XMOP outp ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u $ 90 uA at gm/ID 18 carries the in-band gain; its low VSG raises ap, which lifts the pair's gm/gds
+XMON outp gnp vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u $ 90 uA quiescent; the dump drives its gate through XCBP
+XMOPN outn an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u $ as XMOP
+XMONN outn gnn vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u $ as XMON
 
 * class-AB gate coupling
 * R times C is 100 ns, 125 ns with both 10% high at the ss corners, so the gates settle to 1%
@@ -58,12 +61,46 @@ XCSP outp cms cap_cmim w=14.2u l=14.2u $ 300 fF bypass, large beside the sense n
 XCSN outn cms cap_cmim w=14.2u l=14.2u $ as XCSP
 
 * common-mode error amplifier into the tail
-XME0 etail nb vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u $ two units, 20 uA
-XME1 ec cms etail vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ gm/ID 18, low VGS keeps XME0 out of triode
-XME2 ed vcm etail vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ matched to XME1
-XMD1 ec ec vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balances XMD2
-XMD2 ed ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so its pole sits near 1 GHz
-XMF cmo ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 copy of XMD2
-XMG cmo cmo vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ drives XMTC, pole near 400 MHz
+XME0 etail nb vss vss sg13_lv_nmos w=12u l=1u ng=2 pre_layout=0 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ two units, 20 uA
+XME1 ec cms etail vss sg13_lv_nmos w=5u l=0.5u ng=1 pre_layout=0 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ gm/ID 18, low VGS keeps XME0 out of triode
+XME2 ed vcm etail vss sg13_lv_nmos w=5u l=0.5u ng=1 pre_layout=0 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matched to XME1
+XMD1 ec ec vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ balances XMD2
+XMD2 ed ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so its pole sits near 1 GHz
+XMF cmo ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 copy of XMD2
+XMG cmo cmo vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1 pre_layout=0 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ drives XMTC, pole near 400 MHz
+
+* wire loads of the drawn block
+* Written by scripts/wire_loads.py from the block's extraction, and compared with it by
+* make layout. Couplings under 5 fF are taken to ground.
+XCW_an an vss cparasitic c=36.4f
+XCW_ap ap vss cparasitic c=30.1f
+XCW_ccn ccn vss cparasitic c=24.6f
+XCW_ccp ccp vss cparasitic c=21.2f
+XCW_cms cms vss cparasitic c=28.8f
+XCW_ec ec vss cparasitic c=12.9f
+XCW_ed ed vss cparasitic c=18.6f
+XCW_etail etail vss cparasitic c=15.7f
+XCW_gnn gnn vss cparasitic c=32.7f
+XCW_gnp gnp vss cparasitic c=31.5f
+XCW_nab nab vss cparasitic c=46.0f
+XCW_nb nb vss cparasitic c=55.5f
+XCW_pl pl vss cparasitic c=49.6f
+XCW_s3 s3 vss cparasitic c=28.2f
+XCW_s4 s4 vss cparasitic c=27.5f
+XCW_spl spl vss cparasitic c=22.4f
+XCW_tail tail vss cparasitic c=46.6f
+XCW_an_inn an inn cparasitic c=12.7f
+XCW_an_pl an pl cparasitic c=5.8f
+XCW_an_s4 an s4 cparasitic c=5.3f
+XCW_an_tail an tail cparasitic c=6.2f
+XCW_ap_inp ap inp cparasitic c=11.4f
+XCW_ap_pl ap pl cparasitic c=5.2f
+XCW_ap_s3 ap s3 cparasitic c=5.1f
+XCW_ap_tail ap tail cparasitic c=9.9f
+XCW_cms_outp cms outp cparasitic c=9.0f
+XCW_gnn_inn gnn inn cparasitic c=5.4f
+XCW_gnp_nab gnp nab cparasitic c=7.7f
+XCW_nb_pl nb pl cparasitic c=7.0f
+XCW_nb_tail nb tail cparasitic c=5.1f
 
 .ends

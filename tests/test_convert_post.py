@@ -70,8 +70,8 @@ def synthetic(stream, flip_phase_at=None, dump_scale=1.0):
         "v(vdd)": np.full(time.size, 1.2),
         "v(xdut.ib1)": np.full(time.size, 0.7),
         "v(xdut.ib2)": np.full(time.size, 0.7),
-        "v(xdut.xint1.xota_gnp)": np.full(time.size, 0.4),
-        "v(xdut.xint1.xota_gnn)": np.full(time.size, 0.4),
+        "v(int1_gnp)": np.full(time.size, 0.4),
+        "v(int1_gnn)": np.full(time.size, 0.4),
     }
     wave.update(dac_waves(time, R1_DESIGN))
     start = TCLOCK0 + first * TCLK
@@ -88,8 +88,8 @@ def dac_waves(time, r1, residue=0.0):
     swing = np.where(charged, 0.8, 0.8 * residue)
     return {
         "v(xdut.p1)": np.where(phase < 0.5, 1.2, 0.0),
-        "v(xdut.xint1.xdac_a1)": 0.6 + swing / 2, "v(xdut.xint1.xdac_b1)": 0.6 - swing / 2,
-        "v(xdut.xint1.xdac_a2)": 0.6 + swing / 2, "v(xdut.xint1.xdac_b2)": 0.6 - swing / 2,
+        "v(int1_a1)": 0.6 + swing / 2, "v(int1_b1)": 0.6 - swing / 2,
+        "v(int1_a2)": 0.6 + swing / 2, "v(int1_b2)": 0.6 - swing / 2,
     }
 
 
@@ -250,10 +250,17 @@ def test_settle_reads_a_late_gate():
     time = wave["time"]
     # gate 20 mV low at the first record, decaying with 100 ns
     late = 0.4 - 0.02 * np.exp(-(time - params["tstart"]) / 100e-9)
-    wave["v(xdut.xint1.xota_gnn)"] = late
+    wave["v(int1_gnn)"] = late
     figures = post.analyse(wave, params, "tt_1p20V_27C")
     assert figures["classab_settle_mv"] == pytest.approx(20 * 100e-9 / TCLK * (1 - np.exp(-TCLK / 100e-9)), rel=0.05)
     assert figures["bias_settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settle_probe_on_a_loose_node_fails():
+    wave, params = synthetic(bitstream(post.INPUTS))
+    wave["v(int1_gnp)"] = np.zeros(wave["time"].size)
+    with pytest.raises(ValueError, match="reads no net"):
+        post.analyse(wave, params, "tt_1p20V_27C")
 
 
 def test_missing_settle_probe_fails():

@@ -123,23 +123,59 @@ def test_missing_values_csv_fails(tmp_path):
 
 
 def test_source_column():
-    print("model, schematic or extracted from each row's text")
-    assert tables.source_of({"name": "dr", "bench": "model",
+    print("model or not from each row's text, and the first integrator's view of its run")
+    assert tables.source_of({"name": "dr", "bench": "model", "view": "extracted",
                              "about": "sweep (model, extracted first integrator)"}) == \
         "model, extracted first integrator"
-    assert tables.source_of({"name": "noise", "bench": "noise",
-                             "about": "estimate (extracted first integrator)"}) == "extracted first integrator"
+    assert tables.source_of({"name": "agree", "bench": "agree", "view": "extracted",
+                             "about": "RMS (model and schematic)"}) == "model and extracted first integrator"
+    assert tables.source_of({"name": "convert", "bench": "convert", "view": "extracted",
+                             "about": "largest error (schematic, whole circuit)"}) == "extracted first integrator"
+    assert tables.source_of({"name": "convert", "bench": "convert", "view": "schematic",
+                             "about": "largest error (schematic first integrator, whole circuit)"}) == \
+        "schematic first integrator"
+    assert tables.source_of({"name": "offset", "bench": "comp", "view": None,
+                             "about": "offset (schematic)"}) == "schematic"
     assert tables.source_of({"name": "dec", "bench": "decimator", "about": "failed tests"}) == "RTL, Icarus"
     with pytest.raises(InputError):
-        tables.source_of({"name": "power", "bench": "power", "about": "average power (96 MHz)"})
+        tables.source_of({"name": "power", "bench": "power", "view": "schematic", "about": "average power (96 MHz)"})
     with pytest.raises(InputError):
-        tables.source_of({"name": "power", "bench": "power"})
+        tables.source_of({"name": "power", "bench": "power", "view": "schematic"})
+
+
+def test_status_drops_the_view():
+    assert tables.status_of("met on the schematic") == "met"
+    assert tables.status_of("missed on the schematic (stretch)") == "missed (stretch)"
+    assert tables.status_of("met") == "met"
+
+
+def test_bench_holds_the_first_integrator(tmp_path, monkeypatch):
+    print("finding the first integrator in a deck and its includes")
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    write(tmp_path / "fixture.spice", "XDUT a b sulcus_mod\n")
+    write(tmp_path / "whole.sp", "* whole\n.include fixture.spice\n")
+    write(tmp_path / "alone.sp", "* comparator\nXcomp a b sulcus_comp\n")
+    assert tables.holds_first_integrator({"name": "whole", "deck": "whole.sp"})
+    assert not tables.holds_first_integrator({"name": "alone", "deck": "alone.sp"})
+    assert tables.holds_first_integrator({"name": "model", "command": "x", "cell": ["sulcus_int1", "sulcus_comp"]})
+    assert not tables.holds_first_integrator({"name": "logic", "command": "x", "cell": "sulcus_comp"})
+    with pytest.raises(InputError):
+        tables.holds_first_integrator({"name": "lost", "deck": "missing.sp"})
+
+
+def test_first_integrator_view_of_a_configuration():
+    assert tables.first_integrator_view({"cell": [{"name": "sulcus_int1", "extracted": "x.spice"}]}) == "extracted"
+    assert tables.first_integrator_view({"cell": [{"name": "sulcus_int1", "schematic": ["x.spice"]}]}) == "schematic"
+    assert tables.first_integrator_view({}) == "schematic"
 
 
 def test_every_configured_row_has_a_source():
-    print("every row of the sign-off configuration says where its figure comes from")
+    print("every row of the sign-off configurations says where its figure comes from")
     specs, corners = tables.load_config()
-    assert all(tables.source_of(spec) for spec in specs.values())
+    sources = {name: tables.source_of(spec) for name, spec in specs.items()}
+    assert sources["convert_tt"] == "extracted first integrator"
+    assert sources["convert_tt_schematic"] == "schematic first integrator"
+    assert sources["comp_offset"] == "schematic"
     assert tables.typical_corner(corners) == "tt_1p20V_27C"
 
 

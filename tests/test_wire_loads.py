@@ -1,0 +1,116 @@
+"""Tests of the wire loads and junctions taken from the extraction"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from scripts import wire_loads
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = [CASES / "wire_loads_schematic.spice"]
+EXTRACTED = CASES / "wire_loads_extracted.spice"
+
+
+def femto(found):
+    return {key: round(value * 1e15, 3) for key, value in found.items()}
+
+
+def test_loads_of_the_case():
+    print("reading the case extraction", flush=True)
+    found = femto(wire_loads.loads(EXTRACTED, SCHEMATIC))
+    assert found == {
+        ("sulcus_int1", "vgp", "vss"): 12.7,
+        ("sulcus_int1", "out", "vgp"): 6.0,
+        ("sulcus_int1", "mid", "vss"): 1.5,
+        ("sulcus_int1", "out", "vss"): 4.0,
+        ("amp", "bias", "vss"): 2.0,
+        ("amp", "bias", "outp"): 5.5,
+    }
+
+
+def test_schematic_of_the_case_agrees():
+    found = wire_loads.loads(EXTRACTED, SCHEMATIC)
+    assert wire_loads.compare(found, wire_loads.written(SCHEMATIC)) == []
+    assert wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, SCHEMATIC)) == []
+
+
+def test_a_load_twice_the_extraction_is_reported(tmp_path):
+    text = SCHEMATIC[0].read_text().replace("c=12.7f", "c=25.4f")
+    path = tmp_path / "doubled.spice"
+    path.write_text(text)
+    problems = wire_loads.compare(wire_loads.loads(EXTRACTED, [path]), wire_loads.written([path]))
+    assert len(problems) == 1 and "XCW_vgp" in problems[0]
+
+
+def test_a_load_half_the_extraction_is_reported(tmp_path):
+    text = SCHEMATIC[0].read_text().replace("c=6.0f", "c=3.0f")
+    path = tmp_path / "halved.spice"
+    path.write_text(text)
+    problems = wire_loads.compare(wire_loads.loads(EXTRACTED, [path]), wire_loads.written([path]))
+    assert len(problems) == 1 and "XCW_out_vgp" in problems[0]
+
+
+def test_missing_and_extra_loads_are_reported():
+    expected = {("sulcus_int1", "vgp", "vss"): 10e-15}
+    actual = {("sulcus_int1", "out", "vss"): 10e-15}
+    assert len(wire_loads.compare(expected, actual)) == 2
+
+
+def test_small_differences_pass():
+    expected = {("sulcus_int1", "vgp", "vss"): 100e-15, ("sulcus_int1", "out", "vss"): 1.0e-15}
+    actual = {("sulcus_int1", "vgp", "vss"): 104e-15, ("sulcus_int1", "out", "vss"): 1.4e-15}
+    assert wire_loads.compare(expected, actual) == []
+
+
+def test_halved_perimeter_is_reported(tmp_path):
+    text = SCHEMATIC[0].read_text().replace("pd=4.76u ps=9.36u", "pd=4.76u ps=4.68u")
+    path = tmp_path / "perimeter.spice"
+    path.write_text(text)
+    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    assert len(problems) == 1 and "perimeter on vdd" in problems[0]
+
+
+def test_swapped_drain_and_source_areas_are_reported(tmp_path):
+    text = SCHEMATIC[0].read_text().replace("ad=0.76p as=1.36p", "ad=1.36p as=0.76p")
+    path = tmp_path / "swapped.spice"
+    path.write_text(text)
+    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    assert len(problems) == 2
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(EXTRACTED.read_text().replace("C0 vgp vss 10f", "C0 vgp vss ten"))
+    with pytest.raises(wire_loads.LoadError):
+        wire_loads.loads(path, SCHEMATIC)
+
+
+def test_extraction_without_capacitance_fails(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines() if not line.startswith("C")))
+    with pytest.raises(wire_loads.LoadError, match="no wiring"):
+        wire_loads.loads(path, SCHEMATIC)
+
+
+def test_unmatched_transistor_fails(tmp_path):
+    path = tmp_path / "unmatched.spice"
+    path.write_text(EXTRACTED.read_text().replace("X2 out vgp vss vss", "X2 out in vss vss"))
+    with pytest.raises(wire_loads.LoadError, match="matches 0"):
+        wire_loads.junctions(path, SCHEMATIC)
+
+
+def test_check_of_a_missing_extraction_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "wire_loads.py"), str(tmp_path / "none.spice"),
+                             "--check"], capture_output=True, text=True)
+    assert result.returncode == 1 and "missing" in result.stderr
+
+
+def test_pre_layout_setting_unlike_the_extraction_is_reported(tmp_path):
+    text = SCHEMATIC[0].read_text().replace("ng=1 pre_layout=0 ad=0.68p", "ng=1 ad=0.68p")
+    path = tmp_path / "pre_layout.spice"
+    path.write_text(text)
+    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    assert len(problems) == 1 and "xamp_xm1: pre_layout=1" in problems[0]
