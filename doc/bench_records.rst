@@ -211,6 +211,44 @@ reaches 1.3 times the peak dump current at any corner. These stay open
 Earlier records of this bench started OTA1 from an ``.ic`` on x1, which left its class-AB gates
 unsettled, and are not repeated here.
 
+Conversion on the schematic first integrator (``make convert-schematic``)
+---------------------------------------------------------------------------
+
+``make convert-schematic`` runs the convert bench (``benches/convert_schematic.sp``) in
+``signoff/sulcus_schematic.toml``, where sulcus_int1 is its schematic with the wire loads,
+junctions and pre_layout setting of its extraction, at the four locked corners in both ranges.
+Its sign-off run holds only the typical corner (convert_tt_schematic). The figures below were
+read on the circuit of commit 8079969. The limit of convert_corners is 3 % FS and that of
+convert_tt 1.5 % FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - err_pct, wide
+     - err_pct, narrow
+     - DAC charge fitted on x1, wide / narrow
+   * - tt_1p20V_27C
+     - 0.96 % FS
+     - 0.53 % FS
+     - 277.9 / 553.9 fC
+   * - ss_1p08V_85C
+     - 1.19 % FS
+     - 2.27 % FS
+     - 303.9 / 596.6 fC
+   * - ss_1p08V_m20C
+     - 2.23 % FS
+     - 0.83 % FS
+     - 291.1 / 611.6 fC
+   * - ff_1p32V_m20C
+     - 1.27 % FS
+     - 1.37 % FS
+     - 249.1 / 500.2 fC
+
+Every run ran through, with no clock where the phase 2 switches disagreed with dout. The
+extracted block gave 0.17 to 1.86 % FS at the same corners in the clean-clone run of commit
+b85d60d. The eight runs took about 10 minutes together on 8 cores.
+
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------
 

@@ -7,7 +7,7 @@ reading of the plan. L1 to L12 came from the review of the first whole circuit, 
 review of the revised plan, D1, D2 and D5 from the extracted first integrator, D3, D4 and D6 from
 the work on the CPU time and the long transients, and X1 from the crossed corners. V1 to V15 came
 from the review of the drawn first integrator, Q1 to Q6 from the review of the plan revised for
-it, and M1 to M8 from the work on the model, the decimator and their benches. Each row names the case that fails, how serious it is, the fix, and the test or run in this
+it, M1 to M8 from the work on the model, the decimator and their benches, and W1 from the schematic runs of the first integrator. Each row names the case that fails, how serious it is, the fix, and the test or run in this
 repository that covers it. "Done" means the fix is in the circuit or bench and the named run has
 been made. "Open" means the fix is not made yet, and a row of the specification that it leaves
 unmet stays on the pending list (``signoff/pending``).
@@ -327,3 +327,8 @@ unmet stays on the pending list (``signoff/pending``).
      - moderate
      - Bare figure names, the period in ``set clk_period``, a report hook for each corner's slack checked against the flow's own worst, CORE_UTILIZATION 20.
      - ``tests/test_decimator_bench.py``, ``tests/test_flow_bench.py``; dec rows in the clean-clone run of commit b85d60d; doc/failures/decimator_flow.md. Done.
+   * - W1
+     - The schematic first integrator read a loop gain of 1.24 to 1.28, lacking wire loads and junction perimeters.
+     - serious
+     - Wire loads, junctions and pre_layout taken from the extraction, compared by ``make layout``.
+     - convert_tt_schematic; doc/failures/schematic_first_integrator.md. Done.

@@ -389,7 +389,7 @@ def parameter_tables(models):
                     raise InputError(f"the model run at {corner} printed no {key}_{name}")
                 cells.append(figure(figures[f"{key}_{name}"]))
             rows.append([label, unit] + cells)
-        lines += [f"#### Block parameters, {name} range (schematic and extracted, block simulations)", ""]
+        lines += [f"#### Block parameters, {name} range (extracted first integrator, block simulations)", ""]
         lines += markdown_table(["Parameter", "Unit"] + corners, rows) + [""]
 
     rows = []

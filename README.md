@@ -86,8 +86,8 @@ bash .ci/run     # installs the Python packages, then runs the tests (make test)
 `make convert` installs the Python packages, draws sulcus_int1, simulates the transistor-level
 modulator with the extracted first integrator at tt_1p20V_27C in both ranges, and writes
 `doc/convert_tt.png`, the averaged bitstream against the input. `make test` runs the pytest tests,
-draws sulcus_int1, runs `signoff run` on `signoff/sulcus_int1.toml` and then on
-`signoff/sulcus.toml`, and prints the pending list.
+draws sulcus_int1, runs `signoff run` on `signoff/sulcus_int1.toml`, `signoff/sulcus.toml` and
+`signoff/sulcus_schematic.toml`, and prints the pending list.
 
 ## Tools
 
@@ -123,7 +123,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | Cell | File | Contents |
 |---|---|---|
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
-| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py` |
+| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py`, with the wire loads of its extraction in the three schematics |
 | sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
 | sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.53 um halves in slice 1 and 2 x 8.92 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
@@ -195,6 +195,14 @@ against the schematic. The other blocks
 are schematics, simulated with junction areas and `cparasitic` wire loads. Every bench feeds its
 signals through a source impedance with real edges and loads each block with its next stage.
 
+`signoff/sulcus_schematic.toml` (kind models, the same corners) simulates sulcus_int1 as its
+schematic, in the rows convert_tt_schematic and power_tt_schematic at typical. The schematics of
+sulcus_int1, sulcus_ota1 and sulcus_dac carry the wire loads of the drawn block, its transistors'
+junction areas and perimeters, and the kit's post-layout device setting (pre_layout=0), all taken
+from its extraction by `scripts/wire_loads.py`. `make layout` runs that script with `--check`,
+which fails when the schematics and the extraction differ by more than 5 %, so the two views
+stay in step after a change to either.
+
 `signoff/sulcus_int1.toml` (kind analog) includes the locked `signoff/sulcus_int1.limits.toml` and
 holds the drawn first integrator to the kit's KLayout DRC, an LVS match (Magic and netgen),
 capacitance extraction and the noise row on the extracted block. Its planted fault
@@ -203,7 +211,7 @@ must fail LVS.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| convert | `benches/convert.sp`, `benches/modulator_fixture.spice`, `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, twice the charge of a dump times R1 over the clock period, both read in the same run: R1 on a replica of one side as drawn, and the charge from a fit of each clock's step of x1 to the input charge through R1, x2 and the bit, so that C1 drops out. The charge taken from the references (held_charge_fc) is printed beside it. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 and trtol 5.5 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst, doc/failures/convert_timestep.md); the decimator's flip-flop on dout is its D pin capacitance. |
+| convert | `benches/convert.sp` (extracted first integrator) or `benches/convert_schematic.sp` (its schematic), with `benches/convert_run.spice`, `benches/modulator_fixture.spice` and `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, twice the charge of a dump times R1 over the clock period, both read in the same run: R1 on a replica of one side as drawn, and the charge from a fit of each clock's step of x1 to the input charge through R1, x2 and the bit, so that C1 drops out. The charge taken from the references (held_charge_fc) is printed beside it. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 and trtol 5.5 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst, doc/failures/convert_timestep.md); the decimator's flip-flop on dout is its D pin capacitance. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 32 clocks in the wide range, after 64 settling clocks |
 | pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. The OTAs are biased through sulcus_bias fed by 10 uA. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Every falling unity crossing is judged and the worst is reported, except inside a band around the resonator's own crossing, the intended noise-transfer resonance (670 kHz wide, 223 kHz narrow), widened by the RC corners and printed with the figures. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. C_D follows the specified full scale and the R1 of the run. The devices of the extracted block are grouped by their whole instance names and the nets they touch, and a transistor outside every group fails the run. |
@@ -225,7 +233,8 @@ the decimator without its delay register) must fail dec_bench. The fourth, in th
 
 Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (DAC charge,
 residue and virtual-ground excursion at every corner in both ranges), `make ron` (switch
-on-resistance at ss_1p08V_m20C), `make overload` and `make range-change`. `make crossed` runs each
+on-resistance at ss_1p08V_m20C), `make overload`, `make range-change` and `make convert-schematic`
+(the convert bench on the schematic first integrator at every locked corner). `make crossed` runs each
 block's shortest bench at three crossed corners, recorded in `doc/crossed_corners.rst`.
 `make model` and `make agree` run the model and the agreement bench by
 themselves, `make agree-start` reruns the model of a typical agreement run from starting states
