@@ -30,7 +30,7 @@ layout: setup
 	$(PYTHON) layout/int1.py
 	signoff extract layout/extract.toml sulcus_int1 --to build/extracted
 	$(PYTHON) scripts/merge_fingers.py build/extracted/sulcus_int1.spice build/extracted/sulcus_int1_merged.spice
-	$(PYTHON) scripts/wire_loads.py build/extracted/sulcus_int1_merged.spice --check
+	$(PYTHON) scripts/wire_loads.py build/extracted/sulcus_int1_merged.spice --check --write build/schematic
 
 signoff: layout
 	signoff run $(CONFIG_INT1)
@@ -59,7 +59,7 @@ dump:
 	done | tee build/dump.log
 
 # whole modulator with the schematic first integrator, every corner, both ranges
-convert-schematic:
+convert-schematic: layout
 	mkdir -p build
 	signoff sim $(CONFIG_SCHEMATIC) convert --corner $(subst $(space),$(comma),$(CORNERS)) --at wide=0,1 \
 		--out build/sim_convert_schematic | tee build/convert_schematic.log

@@ -330,5 +330,5 @@ unmet stays on the pending list (``signoff/pending``).
    * - W1
      - The schematic first integrator read a loop gain of 1.24 to 1.28, lacking wire loads and junction perimeters.
      - serious
-     - Wire loads, junctions and pre_layout taken from the extraction, compared by ``make layout``.
+     - Junctions and pre_layout as extracted, checked by ``make layout``, which adds the extraction's wire loads to the simulated schematic.
      - convert_tt_schematic; doc/failures/schematic_first_integrator.md. Done.

@@ -1,7 +1,7 @@
 * switched-capacitor feedback DAC
 * Every transistor takes the kit's post-layout setting (pre_layout=0) and the junctions of its
-* drawn device, and the wire loads at the end come from the block's extraction, so this schematic
-* simulates as the drawn block does (scripts/wire_loads.py).
+* drawn device. LVS takes this file as it is, and scripts/wire_loads.py adds the wire loads of the
+* drawn block's extraction to the copy that signoff/sulcus_schematic.toml simulates.
 * The charge switches, the NMOS twins and the C1 range switches take as few fingers as the
 * layout allows: each drawn finger is a device of its own in the extracted netlist, and the
 * whole-modulator transients cost in proportion to the device count (doc/cpu_time.rst). The PMOS
@@ -70,42 +70,5 @@ XMS2B b2s g2s2 vgn vgn sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=
 XMNS2B b2s g2s2n vgn vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1B
 XMC2B b2s g2c2 vgp vgp sg13_lv_pmos w=70u l=0.13u ng=4 pre_layout=0 ad=13.3p as=18.55p pd=71.52u ps=107.1u $ as XMS1A
 XMNC2B b2s g2c2n vgp vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMNS1B
-
-* wire loads of the drawn block
-* Written by scripts/wire_loads.py from the block's extraction, and compared with it by
-* make layout. Couplings under 5 fF are taken to ground.
-XCW_a1 a1 vss cparasitic c=27.1f
-XCW_a1s a1s vss cparasitic c=54.8f
-XCW_a2 a2 vss cparasitic c=54.3f
-XCW_a2s a2s vss cparasitic c=39.7f
-XCW_b1 b1 vss cparasitic c=32.3f
-XCW_b1s b1s vss cparasitic c=50.0f
-XCW_b2 b2 vss cparasitic c=42.3f
-XCW_b2s b2s vss cparasitic c=34.5f
-XCW_g1n2 g1n2 vss cparasitic c=21.0f
-XCW_g1p2 g1p2 vss cparasitic c=15.3f
-XCW_g2c2 g2c2 vss cparasitic c=31.0f
-XCW_g2c2n g2c2n vss cparasitic c=27.2f
-XCW_g2s2 g2s2 vss cparasitic c=25.8f
-XCW_g2s2n g2s2n vss cparasitic c=25.4f
-XCW_wideb wideb vss cparasitic c=36.3f
-XCW_a1_a2s a1 a2s cparasitic c=10.3f
-XCW_a1_b2 a1 b2 cparasitic c=11.1f
-XCW_a1_p1b a1 p1b cparasitic c=5.3f
-XCW_a1_vrefp a1 vrefp cparasitic c=7.4f
-XCW_a1s_p2s a1s p2s cparasitic c=5.8f
-XCW_a1s_vgn a1s vgn cparasitic c=15.3f
-XCW_a1s_vgp a1s vgp cparasitic c=13.7f
-XCW_a2s_vgn a2s vgn cparasitic c=16.1f
-XCW_a2s_vgp a2s vgp cparasitic c=13.6f
-XCW_b1_b2s b1 b2s cparasitic c=9.3f
-XCW_b1_p1 b1 p1 cparasitic c=5.8f
-XCW_b1_vrefn b1 vrefn cparasitic c=7.7f
-XCW_b1s_p2c b1s p2c cparasitic c=6.4f
-XCW_b1s_vgn b1s vgn cparasitic c=14.7f
-XCW_b1s_vgp b1s vgp cparasitic c=13.9f
-XCW_b2s_vgn b2s vgn cparasitic c=15.2f
-XCW_b2s_vgp b2s vgp cparasitic c=13.5f
-XCW_p2s_wideb p2s wideb cparasitic c=6.0f
 
 .ends

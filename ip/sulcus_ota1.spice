@@ -1,7 +1,7 @@
 * OTA1 class-AB two-stage
 * Every transistor takes the kit's post-layout setting (pre_layout=0) and the junctions of its
-* drawn device, and the wire loads at the end come from the block's extraction, so this schematic
-* simulates as the drawn block does (scripts/wire_loads.py).
+* drawn device. LVS takes this file as it is, and scripts/wire_loads.py adds the wire loads of the
+* drawn block's extraction to the copy that signoff/sulcus_schematic.toml simulates.
 .subckt sulcus_ota1 inp inn outp outn vcm ib cmo cmi wide vdd vss
 
 * bias references from the ib sink
@@ -68,39 +68,5 @@ XMD1 ec ec vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p
 XMD2 ed ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so its pole sits near 1 GHz
 XMF cmo ed vdd vdd sg13_lv_pmos w=2u l=0.35u ng=1 pre_layout=0 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 copy of XMD2
 XMG cmo cmo vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1 pre_layout=0 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ drives XMTC, pole near 400 MHz
-
-* wire loads of the drawn block
-* Written by scripts/wire_loads.py from the block's extraction, and compared with it by
-* make layout. Couplings under 5 fF are taken to ground.
-XCW_an an vss cparasitic c=36.4f
-XCW_ap ap vss cparasitic c=30.1f
-XCW_ccn ccn vss cparasitic c=24.6f
-XCW_ccp ccp vss cparasitic c=21.2f
-XCW_cms cms vss cparasitic c=28.8f
-XCW_ec ec vss cparasitic c=12.9f
-XCW_ed ed vss cparasitic c=18.6f
-XCW_etail etail vss cparasitic c=15.7f
-XCW_gnn gnn vss cparasitic c=32.7f
-XCW_gnp gnp vss cparasitic c=31.5f
-XCW_nab nab vss cparasitic c=46.0f
-XCW_nb nb vss cparasitic c=55.5f
-XCW_pl pl vss cparasitic c=49.6f
-XCW_s3 s3 vss cparasitic c=28.2f
-XCW_s4 s4 vss cparasitic c=27.5f
-XCW_spl spl vss cparasitic c=22.4f
-XCW_tail tail vss cparasitic c=46.6f
-XCW_an_inn an inn cparasitic c=12.7f
-XCW_an_pl an pl cparasitic c=5.8f
-XCW_an_s4 an s4 cparasitic c=5.3f
-XCW_an_tail an tail cparasitic c=6.2f
-XCW_ap_inp ap inp cparasitic c=11.4f
-XCW_ap_pl ap pl cparasitic c=5.2f
-XCW_ap_s3 ap s3 cparasitic c=5.1f
-XCW_ap_tail ap tail cparasitic c=9.9f
-XCW_cms_outp cms outp cparasitic c=9.0f
-XCW_gnn_inn gnn inn cparasitic c=5.4f
-XCW_gnp_nab gnp nab cparasitic c=7.7f
-XCW_nb_pl nb pl cparasitic c=7.0f
-XCW_nb_tail nb tail cparasitic c=5.1f
 
 .ends

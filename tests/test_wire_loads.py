@@ -31,38 +31,28 @@ def test_loads_of_the_case():
     }
 
 
-def test_schematic_of_the_case_agrees():
-    found = wire_loads.loads(EXTRACTED, SCHEMATIC)
-    assert wire_loads.compare(found, wire_loads.written(SCHEMATIC)) == []
+def test_junctions_of_the_case_agree():
     assert wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, SCHEMATIC)) == []
 
 
-def test_a_load_twice_the_extraction_is_reported(tmp_path):
-    text = SCHEMATIC[0].read_text().replace("c=12.7f", "c=25.4f")
-    path = tmp_path / "doubled.spice"
-    path.write_text(text)
-    problems = wire_loads.compare(wire_loads.loads(EXTRACTED, [path]), wire_loads.written([path]))
-    assert len(problems) == 1 and "XCW_vgp" in problems[0]
+def test_loaded_copy_holds_each_load_in_its_subcircuit(tmp_path):
+    print("writing the schematic with its wire loads", flush=True)
+    written = wire_loads.write_loaded(wire_loads.loads(EXTRACTED, SCHEMATIC), tmp_path, SCHEMATIC)
+    assert written == [tmp_path / SCHEMATIC[0].name]
+    cells = wire_loads.read_schematics(written)
+    loads = {cell: {(nodes[0], nodes[1]): params["c"] for name, nodes, model, params in elements
+                    if model == "cparasitic"} for cell, (_, elements) in cells.items()}
+    assert loads["sulcus_int1"] == {("vgp", "vss"): "12.7f", ("out", "vgp"): "6.0f", ("mid", "vss"): "1.5f",
+                                    ("out", "vss"): "4.0f"}
+    assert loads["amp"] == {("bias", "vss"): "2.0f", ("bias", "outp"): "5.5f"}
+    devices = [name for name, _, model, _ in cells["amp"][1] if model != "cparasitic"]
+    assert devices == ["XM1", "XM2", "XM3"]
 
 
-def test_a_load_half_the_extraction_is_reported(tmp_path):
-    text = SCHEMATIC[0].read_text().replace("c=6.0f", "c=3.0f")
-    path = tmp_path / "halved.spice"
-    path.write_text(text)
-    problems = wire_loads.compare(wire_loads.loads(EXTRACTED, [path]), wire_loads.written([path]))
-    assert len(problems) == 1 and "XCW_out_vgp" in problems[0]
-
-
-def test_missing_and_extra_loads_are_reported():
-    expected = {("sulcus_int1", "vgp", "vss"): 10e-15}
-    actual = {("sulcus_int1", "out", "vss"): 10e-15}
-    assert len(wire_loads.compare(expected, actual)) == 2
-
-
-def test_small_differences_pass():
-    expected = {("sulcus_int1", "vgp", "vss"): 100e-15, ("sulcus_int1", "out", "vss"): 1.0e-15}
-    actual = {("sulcus_int1", "vgp", "vss"): 104e-15, ("sulcus_int1", "out", "vss"): 1.4e-15}
-    assert wire_loads.compare(expected, actual) == []
+def test_loads_without_their_subcircuit_fail(tmp_path):
+    found = {("other", "a", "vss"): 1e-15}
+    with pytest.raises(wire_loads.LoadError, match="other"):
+        wire_loads.write_loaded(found, tmp_path, SCHEMATIC)
 
 
 def test_halved_perimeter_is_reported(tmp_path):

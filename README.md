@@ -123,7 +123,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 | Cell | File | Contents |
 |---|---|---|
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
-| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py`, with the wire loads of its extraction in the three schematics |
+| sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py`; its schematic is simulated with the wire loads of its extraction |
 | sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
 | sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.53 um halves in slice 1 and 2 x 8.92 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
@@ -197,11 +197,13 @@ signals through a source impedance with real edges and loads each block with its
 
 `signoff/sulcus_schematic.toml` (kind models, the same corners) simulates sulcus_int1 as its
 schematic, in the rows convert_tt_schematic and power_tt_schematic at typical. The schematics of
-sulcus_int1, sulcus_ota1 and sulcus_dac carry the wire loads of the drawn block, its transistors'
-junction areas and perimeters, and the kit's post-layout device setting (pre_layout=0), all taken
-from its extraction by `scripts/wire_loads.py`. `make layout` runs that script with `--check`,
-which fails when the schematics and the extraction differ by more than 5 %, so the two views
-stay in step after a change to either.
+sulcus_int1, sulcus_ota1 and sulcus_dac give each transistor the junction areas and perimeters of
+its drawn device and the kit's post-layout setting (pre_layout=0), as the extraction does. After
+the extraction, `make layout` runs `scripts/wire_loads.py`, which fails when a junction or that
+setting differs from the extracted device by more than 5 %, and writes copies of the three
+schematics with the drawn block's wire loads (`cparasitic`, couplings of 5 fF or more kept between
+their nets, the rest to ground) into `build/schematic/`, which that configuration simulates. LVS
+takes the files in `ip/`, which hold no wire loads.
 
 `signoff/sulcus_int1.toml` (kind analog) includes the locked `signoff/sulcus_int1.limits.toml` and
 holds the drawn first integrator to the kit's KLayout DRC, an LVS match (Magic and netgen),

@@ -34,13 +34,19 @@ The convert_tt_schematic row (signoff/sulcus_schematic.toml) is met on the circu
 
 ## Fix
 
-`scripts/wire_loads.py` reads the extraction and writes the wire loads of each of the three
-schematics as cparasitic lines (couplings of 5 fF or more between their two nets, the rest to
-ground), and lists each drawn transistor's junctions. The schematics carry those loads, the
-drawn junctions and pre_layout=0. `make layout` runs the script with `--check`, which fails when
-a load, a junction or the pre_layout setting differs from the extraction by more than 5 % (or
-0.5 fF, 0.05 um2, 0.5 um). C_D is unchanged.
+The schematics give each transistor the junctions of its drawn device and pre_layout=0. After the
+extraction, `make layout` runs `scripts/wire_loads.py`, which fails when a junction or the
+pre_layout setting differs from the extracted device by more than 5 % (or 0.05 um2, 0.5 um), and
+writes copies of the three schematics with the extraction's wire loads as cparasitic lines
+(couplings of 5 fF or more between their two nets, the rest to ground) into `build/schematic/`,
+which signoff/sulcus_schematic.toml simulates. The files in `ip/` hold no wire loads, because the
+sign-off's LVS refuses a drawn block's schematic with cparasitic elements in it. C_D is unchanged.
 
 The extracted view includes only what Magic extracts. Whether the contact capacitance that the
 kit's pre-layout overlap stands for is in that extraction was not established, so a chip could
 dump up to about 2.5 % more charge than both views show.
+
+The first form of the fix (commits 8079969 and d6a1884) wrote the wire loads into the files in
+`ip/`. The clean-clone run of commit d6a1884 failed LVS of sulcus_int1, which refuses cparasitic
+elements in a drawn block's schematic as ideal elements, and with it the planted layout fault,
+so the loads moved to the generated copies. The simulated netlist is the same.
