@@ -364,6 +364,47 @@ clock stopped the typical narrow run.
 The whole sign-off run
 ----------------------
 
+The ``.ci/run`` on a clean clone of commit e698911 with an empty HOME, the first with
+``signoff/sulcus_schematic.toml`` (the convert bench in both ranges and the power bench at
+tt_1p20V_27C on the schematic first integrator), took 17.6 minutes of wall time and 87.7 CPU
+minutes (86.6 user, 1.1 system) on this 8-core machine, alone on it, against 60 minutes and 200
+CPU minutes; a 2-core machine would need about 44 minutes. Every figure of
+``signoff/sulcus.toml`` equalled that of the run of commit b85d60d below, yet its runs took about
+half the time, so the machine was faster than on that day. Each figure below is the time of one
+run from its first to its last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert, extracted first integrator
+     - 4 corners x 2 ranges
+     - 5.5 to 6.8 min
+     - 49.2 min
+   * - convert, schematic first integrator (``signoff/sulcus_schematic.toml``)
+     - tt_1p20V_27C x 2 ranges
+     - 5.5 and 6.2 min
+     - 11.7 min
+   * - power, each configuration
+     - 1
+     - 46 and 48 s
+     - 1.6 min
+   * - agree
+     - 4 corners
+     - 2.3 to 2.5 min
+     - 9.5 min
+   * - model
+     - 4 corners
+     - 35 to 40 s
+     - 2.5 min
+
+``make convert-schematic`` (eight runs, outside CI) took about 10 minutes of wall time on 8 cores.
+
+The earlier runs follow.
+
 The ``.ci/run`` on a clean clone of commit b85d60d with an empty HOME, with every part built and
 every row met, took 22.8 minutes of wall time and 147.2 CPU minutes (145.5 user, 1.7 system) on
 this 8-core machine, alone on it, against 60 minutes and 200 CPU minutes; a 2-core machine would

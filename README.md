@@ -29,36 +29,40 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit b85d60d with an empty
-HOME, the first with every part of the specification built and every row met. It took 22.8 minutes
-on 8 cores and 147.2 CPU minutes (doc/cpu_time.rst), and ended SIGNOFF PASS for sulcus_int1 and
-SIGNOFF PASS for sulcus, with the stretch row dr_narrow_stretch printed and on the pending list.
-The clean-clone run of commit ea76943, which changed only documents, gave every figure and both
-verdicts again in 19.8 minutes and 128.8 CPU minutes.
-The planted faults of both configurations were caught: the crossed Miller capacitors of OTA2 by
+Every figure below comes from the `.ci/run` made on a clean clone of commit e698911 with an empty
+HOME. It took 17.6 minutes on 8 cores and 87.7 CPU minutes (doc/cpu_time.rst), and ended SIGNOFF
+PASS for sulcus_int1, sulcus and sulcus_schematic, with the stretch row dr_narrow_stretch printed
+and on the pending list. The planted faults were caught: the crossed Miller capacitors of OTA2 by
 pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
-decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. sulcus_int1 is drawn,
-and every bench that holds it simulates its extracted netlist with the fingers merged; the other
-blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row at every corner, the
-model's block parameters and the curves.
+decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. Every figure of
+`signoff/sulcus.toml` equals that of the clean-clone run of commit b85d60d.
 
-| Row | Limit | Figure | Worst case | Source | Status |
+The View column names the first integrator's view in the run. sulcus_int1 is drawn, and
+`signoff/sulcus.toml` simulates its extracted netlist with the fingers merged, while
+`signoff/sulcus_schematic.toml` simulates its schematic with the wire loads of its extraction.
+The other blocks are schematics in both. The datasheet (`doc/datasheet.md`) gives every row at
+every corner, the model's block parameters and the curves.
+
+| Row | Limit | Figure | Worst case | View | Status |
 |---|---|---|---|---|---|
 | convert_tt | at most 1.5 % FS | 0.17 % FS wide, 0.75 % FS narrow | tt_1p20V_27C, narrow | extracted int1 | met |
+| convert_tt_schematic (project row) | at most 1.5 % FS | 0.96 % FS wide, 0.53 % FS narrow | tt_1p20V_27C, wide | schematic int1 | met |
 | convert_corners | at most 3 % FS | 0.17 to 1.86 % FS | ss_1p08V_85C, narrow | extracted int1 | met |
+| convert_corners on the schematic (`make convert-schematic`, doc/bench_records.rst) | at most 3 % FS | 0.53 to 2.27 % FS | ss_1p08V_85C, narrow | schematic int1 | met, recorded outside CI |
 | pm_ota1_dm | at least 55 deg | 58.63 to 77.18 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
 | pm_ota1_cm | at least 55 deg | 55.75 to 67.11 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota2_dm | at least 55 deg | 64.59 to 82.66 deg | ff_1p32V_m20C, narrow | schematic | met |
-| pm_ota2_cm | at least 55 deg | 60.45 to 66.71 deg | ff_1p32V_m20C, wide | schematic | met |
+| pm_ota2_dm | at least 55 deg | 64.59 to 82.66 deg | ff_1p32V_m20C, narrow | schematic OTA2, extracted int1 as its load | met |
+| pm_ota2_cm | at least 55 deg | 60.45 to 66.71 deg | ff_1p32V_m20C, wide | schematic OTA2, extracted int1 as its load | met |
 | noise (estimate) | at most 35 nV/rtHz | 20.2 to 26.64 nV/rtHz | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
 | power_tt | at most 2.0 mW | 0.967 mW | tt_1p20V_27C, wide | extracted int1 | met |
+| power_tt_schematic (project row) | at most 2.0 mW | 0.968 mW | tt_1p20V_27C, wide | schematic int1 | met |
 | dr_wide | at least 60 dB | 60.36 to 64.88 dB | ss_1p08V_85C | model, extracted int1 | met |
 | dr_narrow | at least 66 dB | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met |
 | dr_narrow_stretch | at least 72 dB (stretch) | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met at tt_1p20V_27C and ss_1p08V_m20C |
 | model_agree | at most 10 % | 4.52 to 7.74 % | ss_1p08V_85C | model and extracted int1 | met |
 | mismatch (project row) | at most 0.7 % FS each sample | 0.25 to 0.56 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
-| comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic | reported |
+| comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic comparator | reported |
 | dec_bench, dec_reset | 0 failed tests, 0 unknown bits | 0, 0 | | RTL in Icarus | met |
 | dec_period, dec_setup, dec_hold, dec_route | 10.417 ns, slack at least 0, 0 markers | 10.417 ns, 4.906 ns, 0.156 ns, 0 | slow and fast Liberty with 5 % derate | routed sg13g2_stdcell | met |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
@@ -67,7 +71,10 @@ The model takes every parameter from block simulations at the same corner (bench
 dr_wide keeps only 0.36 dB at ss_1p08V_85C (doc/design_review.rst, M2), and the agreement figure
 moves by up to 3.55 points when the model starts 1 mV away from the circuit's state (R9). OTA1's
 common-mode loop keeps 0.75 deg over the specification's 55 deg and misses the 58 deg of the plan.
-Each noise figure is an estimate for a clocked circuit.
+Each noise figure is an estimate for a clocked circuit. The schematic first integrator takes the
+kit's post-layout device setting, as its extraction does. With the kit's pre-layout overlap
+estimate in its place it converted with 2.54 and 2.19 % FS at typical (wide, narrow), because the
+dump switches' overlap is charged with C_D (doc/failures/schematic_first_integrator.md).
 
 ![Averaged bitstream against the input at typical, both ranges (extracted first integrator, convert bench)](doc/convert_tt.png)
 
