@@ -8,6 +8,9 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+from int1 import read_subcircuits  # noqa: E402
+
 TOP = "sulcus_int1"
 SCHEMATICS = [ROOT / "ip" / "sulcus_int1.spice", ROOT / "ip" / "sulcus_ota1.spice", ROOT / "ip" / "sulcus_dac.spice"]
 GROUNDS = ("vss", "vdd")
@@ -35,21 +38,12 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def logical_lines(path):
-    """Lines of a SPICE file, comments dropped and continuations joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoadError(f"{path} is missing")
-    lines = []
-    for raw in path.read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    return lines
+def subcircuits(paths):
+    """Subcircuit name to (ports, element fields) of SPICE files."""
+    for path in paths:
+        if not Path(path).is_file():
+            raise LoadError(f"{path} is missing")
+    return read_subcircuits(paths)
 
 
 def element(fields):
@@ -63,19 +57,15 @@ def element(fields):
 
 def read_extracted(path):
     """Coupling capacitors by net pair, devices, and the nets tied only through Rfloat."""
+    found = subcircuits([path])
+    if TOP not in found:
+        raise LoadError(f"{path} holds no subcircuit {TOP}")
     couplings = defaultdict(float)
     devices, floating = [], set()
-    inside = False
-    for line in logical_lines(path):
-        fields = line.split()
+    for fields in found[TOP][1]:
         keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif not inside:
-            continue
-        elif keyword.startswith("c"):
+        line = " ".join(fields)
+        if keyword.startswith("c"):
             if len(fields) != 4:
                 raise LoadError(f"garbled capacitor: {line}")
             pair = tuple(sorted(fields[1:3]))
@@ -95,18 +85,8 @@ def read_extracted(path):
 
 def read_schematics(paths):
     """Subcircuit name to (ports, elements)."""
-    cells, current = {}, None
-    for path in paths:
-        for line in logical_lines(path):
-            fields = line.split()
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                current = fields[1]
-                cells[current] = (fields[2:], [])
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                cells[current][1].append(element(fields))
+    cells = {name: (ports, [element(fields) for fields in elements])
+             for name, (ports, elements) in subcircuits(paths).items()}
     if TOP not in cells:
         raise LoadError(f"no subcircuit {TOP} in the schematics")
     return cells
@@ -251,13 +231,11 @@ def terminals(nodes, params, where):
 
 def junctions(extracted, paths=SCHEMATICS):
     """(instance, net, schematic area and perimeter, drawn area and perimeter) of every diffusion."""
+    _, devices, _ = read_extracted(extracted)
     drawn = {}
-    for line in logical_lines(extracted):
-        fields = line.split()
-        if fields[0][0] in "Xx":
-            name, nodes, model, params = element(fields)
-            if model in MOS_MODELS:
-                drawn.setdefault(device_key(nodes, model), []).append((name, nodes, params))
+    for name, nodes, model, params in devices:
+        if model in MOS_MODELS:
+            drawn.setdefault(device_key(nodes, model), []).append((name, nodes, params))
     found = []
     for name, nodes, model, params in schematic_mos(read_schematics(paths)):
         matches = drawn.get(device_key(nodes, model), [])
