@@ -401,6 +401,8 @@ run from its first to its last file:
      - 35 to 40 s
      - 2.5 min
 
+The clean-clone run of commit 56c6815 after it (the wire-load script's reader only) gave every
+figure and verdict again in 18.1 minutes and 87.6 CPU minutes (86.6 user, 1.1 system).
 ``make convert-schematic`` (eight runs, outside CI) took about 10 minutes of wall time on 8 cores.
 
 The earlier runs follow.

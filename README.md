@@ -35,7 +35,9 @@ PASS for sulcus_int1, sulcus and sulcus_schematic, with the stretch row dr_narro
 and on the pending list. The planted faults were caught: the crossed Miller capacitors of OTA2 by
 pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
 decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. Every figure of
-`signoff/sulcus.toml` equals that of the clean-clone run of commit b85d60d.
+`signoff/sulcus.toml` equals that of the clean-clone run of commit b85d60d. The clean-clone run of
+commit 56c6815, which changed only how the wire-load script reads its netlists, gave every figure
+and all three verdicts again in 18.1 minutes and 87.6 CPU minutes.
 
 The View column names the first integrator's view in the run. sulcus_int1 is drawn, and
 `signoff/sulcus.toml` simulates its extracted netlist with the fingers merged, while
