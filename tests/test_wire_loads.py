@@ -14,6 +14,21 @@ SCHEMATIC = [CASES / "wire_loads_schematic.spice"]
 EXTRACTED = CASES / "wire_loads_extracted.spice"
 
 
+def variant(source, tmp_path, old, new):
+    """A copy of a case file with one text replaced."""
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def schematic_problems(tmp_path, old, new):
+    """Junction problems of the case schematic with one text replaced."""
+    path = variant(SCHEMATIC[0], tmp_path, old, new)
+    return wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+
+
 def femto(found):
     return {key: round(value * 1e15, 3) for key, value in found.items()}
 
@@ -56,24 +71,17 @@ def test_loads_without_their_subcircuit_fail(tmp_path):
 
 
 def test_halved_perimeter_is_reported(tmp_path):
-    text = SCHEMATIC[0].read_text().replace("pd=4.76u ps=9.36u", "pd=4.76u ps=4.68u")
-    path = tmp_path / "perimeter.spice"
-    path.write_text(text)
-    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    problems = schematic_problems(tmp_path, "pd=4.76u ps=9.36u", "pd=4.76u ps=4.68u")
     assert len(problems) == 1 and "perimeter on vdd" in problems[0]
 
 
 def test_swapped_drain_and_source_areas_are_reported(tmp_path):
-    text = SCHEMATIC[0].read_text().replace("ad=0.76p as=1.36p", "ad=1.36p as=0.76p")
-    path = tmp_path / "swapped.spice"
-    path.write_text(text)
-    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    problems = schematic_problems(tmp_path, "ad=0.76p as=1.36p", "ad=1.36p as=0.76p")
     assert len(problems) == 2
 
 
 def test_garbled_capacitor_fails(tmp_path):
-    path = tmp_path / "garbled.spice"
-    path.write_text(EXTRACTED.read_text().replace("C0 vgp vss 10f", "C0 vgp vss ten"))
+    path = variant(EXTRACTED, tmp_path, "C0 vgp vss 10f", "C0 vgp vss ten")
     with pytest.raises(wire_loads.LoadError):
         wire_loads.loads(path, SCHEMATIC)
 
@@ -86,8 +94,7 @@ def test_extraction_without_capacitance_fails(tmp_path):
 
 
 def test_unmatched_transistor_fails(tmp_path):
-    path = tmp_path / "unmatched.spice"
-    path.write_text(EXTRACTED.read_text().replace("X2 out vgp vss vss", "X2 out in vss vss"))
+    path = variant(EXTRACTED, tmp_path, "X2 out vgp vss vss", "X2 out in vss vss")
     with pytest.raises(wire_loads.LoadError, match="matches 0"):
         wire_loads.junctions(path, SCHEMATIC)
 
@@ -99,8 +106,5 @@ def test_check_of_a_missing_extraction_fails(tmp_path):
 
 
 def test_pre_layout_setting_unlike_the_extraction_is_reported(tmp_path):
-    text = SCHEMATIC[0].read_text().replace("ng=1 pre_layout=0 ad=0.68p", "ng=1 ad=0.68p")
-    path = tmp_path / "pre_layout.spice"
-    path.write_text(text)
-    problems = wire_loads.junction_problems(wire_loads.junctions(EXTRACTED, [path]))
+    problems = schematic_problems(tmp_path, "ng=1 pre_layout=0 ad=0.68p", "ng=1 ad=0.68p")
     assert len(problems) == 1 and "xamp_xm1: pre_layout=1" in problems[0]
