@@ -6,7 +6,7 @@ CONFIG_SCHEMATIC := signoff/sulcus_schematic.toml
 TYPICAL := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all setup convert convert-schematic test pytest layout signoff pending coefficients power dump ron overload range-change crossed clean decimator flow model agree agree-start
+.PHONY: all setup convert convert-schematic test pytest layout signoff pending coefficients power dump ron overload range-change crossed crossed-ota1 clean decimator flow model agree agree-start
 
 all: convert
 
@@ -77,6 +77,12 @@ range-change:
 # each block's shortest bench at corners that cross process, supply and passives
 crossed: layout
 	$(PYTHON) scripts/crossed_corners.py | tee build/crossed.log
+
+# OTA1's loop margins in both ranges and both clock phases at the twelve crossings of tt, ss and ff
+# with 1.08 and 1.32 V and -20 and 85 C, on the schematic and the extracted first integrator
+crossed-ota1: layout
+	mkdir -p build
+	$(PYTHON) scripts/ota1_crossings.py > build/ota1_crossings.log; status=$$?; cat build/ota1_crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -58,11 +58,11 @@ Bgate_an gate_an 0 V=v(xint1.xota.an)
 Bgate_gnp gate_gnp 0 V=v(xint1.xota.gnp)
 Bgate_gnn gate_gnn 0 V=v(xint1.xota.gnn)
 Vmop out_p mop_d 0
-XREPLICA_MOP mop_d gate_ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u
+XREPLICA_MOP mop_d gate_ap vdd vdd sg13_lv_pmos w=48u l=0.25u ng=4 pre_layout=0 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 Vmon out_p mon_d 0
 XREPLICA_MON mon_d gate_gnp 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 Vmopn out_n mopn_d 0
-XREPLICA_MOPN mopn_d gate_an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u
+XREPLICA_MOPN mopn_d gate_an vdd vdd sg13_lv_pmos w=48u l=0.25u ng=4 pre_layout=0 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 Vmonn out_n monn_d 0
 XREPLICA_MONN monn_d gate_gnn 0 0 sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u
 

@@ -1,8 +1,9 @@
 * pm_ota1 loop margins of the first integrator
-.param wide=1
+.param wide=1 phase=2
 .include ip/sulcus_int2.spice
 .include ip/sulcus_bias.spice
 .csparam range_wide={wide}
+.csparam clock_phase={phase}
 
 * supply, references and common mode
 Vdd vdd 0 {vdd}
@@ -19,14 +20,16 @@ Rwide wide_source wide 1k
 Vwideb_source wideb_source 0 {(1-wide)*vdd}
 Rwideb wideb_source wideb 1k
 
-* DAC held in phi2, straight dump
-Vp1_source p1_source 0 0
+* DAC held in one clock phase: phase=1 is phi1 (clock high, the C_D banks charging at the
+* references and off the virtual grounds), phase=2 is phi2 with the bit set for a straight dump
+* (the C_D banks on the virtual grounds)
+Vp1_source p1_source 0 {(2-phase)*vdd}
 Rp1 p1_source p1 100
-Vp1b_source p1b_source 0 {vdd}
+Vp1b_source p1b_source 0 {(phase-1)*vdd}
 Rp1b p1b_source p1b 100
-Vp2s_source p2s_source 0 {vdd}
+Vp2s_source p2s_source 0 {(phase-1)*vdd}
 Rp2s p2s_source p2s 100
-Vp2sb_source p2sb_source 0 0
+Vp2sb_source p2sb_source 0 {(2-phase)*vdd}
 Rp2sb p2sb_source p2sb 100
 Vp2c_source p2c_source 0 0
 Rp2c p2c_source p2c 100
@@ -60,19 +63,27 @@ Iprobe_c 0 cmi1 dc 0 ac 0
 
 * Start Newton at the resting state of every corner and range, so that no operating point
 * needs gmin or source stepping or the transient fallback. Nodes that hang from vdd follow it,
-* and the DAC's slice-2 gates take their logic levels in phi2.
+* and the DAC's slice-2 gates take their logic levels in the phase held.
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(ox1p)=0.6 v(ox1n)=0.6
 .nodeset v(cmo1)=0.42 v(cmi1)=0.42 v(cm2)={vdd-0.58}
 .nodeset v(ibias)=0.59 v(ib1)={vdd-0.55} v(ib2)={vdd-0.45}
 .nodeset v(xint1.xota.ap)={vdd-0.55} v(xint1.xota.an)={vdd-0.55}
 .nodeset v(xint1.xota.ccp)={vdd-0.55} v(xint1.xota.ccn)={vdd-0.55}
 .nodeset v(xint1.xota.gnp)=0.42 v(xint1.xota.gnn)=0.42 v(xint1.xota.nb)=0.33 v(xint1.xota.tail)=0.32
-.nodeset v(xint1.xota.pl)={vdd-0.65} v(xint1.xota.spl)={vdd-0.13}
+.nodeset v(xint1.xota.pl)={vdd-0.65} v(xint1.xota.spl)={vdd-0.13} v(xint1.xota.nab2)={vdd}
 .nodeset v(xint2.xota.ap)={vdd-0.55} v(xint2.xota.an)={vdd-0.55}
 .nodeset v(xint2.xota.ccp)={vdd-0.55} v(xint2.xota.ccn)={vdd-0.55}
 .nodeset v(xint2.xota.nb)=0.35 v(xint2.xota.tail)=0.28
-.nodeset v(xint1.xdac.wideb)={(1-wide)*vdd} v(xint1.xdac.g1n2)={wide*vdd} v(xint1.xdac.g1p2)={(1-wide)*vdd}
-.nodeset v(xint1.xdac.g2s2)={wide*vdd} v(xint1.xdac.g2s2n)={(1-wide)*vdd} v(xint1.xdac.g2c2)={vdd} v(xint1.xdac.g2c2n)=0
+.nodeset v(xint1.xdac.wideb)={(1-wide)*vdd}
+.nodeset v(xint1.xdac.g1n2)={(phase-1)*wide*vdd+(2-phase)*vdd} v(xint1.xdac.g1p2)={(phase-1)*(1-wide)*vdd}
+.nodeset v(xint1.xdac.g2s2)={(phase-1)*wide*vdd+(2-phase)*vdd} v(xint1.xdac.g2s2n)={(phase-1)*(1-wide)*vdd}
+.nodeset v(xint1.xdac.g2c2)={vdd} v(xint1.xdac.g2c2n)=0
+* plates: at the references in phi1, at the virtual grounds in a phi2 dump; slice 2 stays at the
+* references in the wide range
+.nodeset v(xint1.xdac.a1)={1.0-0.4*(phase-1)} v(xint1.xdac.a1s)={1.0-0.4*(phase-1)}
+.nodeset v(xint1.xdac.b1)={0.2+0.4*(phase-1)} v(xint1.xdac.b1s)={0.2+0.4*(phase-1)}
+.nodeset v(xint1.xdac.a2)={1.0-0.4*(phase-1)*(1-wide)} v(xint1.xdac.a2s)={1.0-0.4*(phase-1)*(1-wide)}
+.nodeset v(xint1.xdac.b2)={0.2+0.4*(phase-1)*(1-wide)} v(xint1.xdac.b2s)={0.2+0.4*(phase-1)*(1-wide)}
 
 * tail replicas
 * Each replica copies the geometry of its tail in sulcus_ota1 and takes the tail's gate and
@@ -99,8 +110,15 @@ let ib2_ua = 1e6 * i(vib2)
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 
+* a phase other than the two clock phases is a broken run
+if (clock_phase ne 1) & (clock_phase ne 2)
+  echo "phase $&clock_phase is neither 1 nor 2"
+  quit 1
+end
+
 * range of this run, for the post
 echo "wide $&range_wide" > pm_range.txt
+echo "phase = $&clock_phase"
 
 * tail headroom, VDS minus VDSAT
 let tail_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tail.nsg13_lv_nmos[vdss])

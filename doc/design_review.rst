@@ -7,7 +7,7 @@ reading of the plan. L1 to L12 came from the review of the first whole circuit, 
 review of the revised plan, D1, D2 and D5 from the extracted first integrator, D3, D4 and D6 from
 the work on the CPU time and the long transients, and X1 from the crossed corners. V1 to V15 came
 from the review of the drawn first integrator, Q1 to Q6 from the review of the plan revised for
-it, M1 to M8 from the work on the model, the decimator and their benches, and W1 from the schematic runs of the first integrator. Each row names the case that fails, how serious it is, the fix, and the test or run in this
+it, M1 to M8 from the work on the model, the decimator and their benches, W1 from the schematic runs of the first integrator, and W2 from OTA1's margins in phi1 and at crossed corners. Each row names the case that fails, how serious it is, the fix, and the test or run in this
 repository that covers it. "Done" means the fix is in the circuit or bench and the named run has
 been made. "Open" means the fix is not made yet, and a row of the specification that it leaves
 unmet stays on the pending list (``signoff/pending``).
@@ -332,3 +332,8 @@ unmet stays on the pending list (``signoff/pending``).
      - serious
      - Junctions and pre_layout as extracted, checked by ``make layout``, which adds the extraction's wire loads to the simulated schematic.
      - convert_tt_schematic; doc/failures/schematic_first_integrator.md. Done.
+   * - W2
+     - OTA1 kept 51.8 deg in phi1 (wide, slow, cold), 53.7 deg common mode (narrow, fast, hot); bench held phi2, locked corners.
+     - serious
+     - XMOP halved; class-AB reference doubled in narrow range.
+     - Both-phase pm_ota1 rows, both views; ``make crossed-ota1``; doc/failures/ota1_phase1_margin.md. Done.

@@ -8,6 +8,8 @@
 XMB ib ib vdd vdd sg13_lv_pmos w=18u l=2u ng=2 pre_layout=0 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ ib diode at gm/ID 8, keeps ib near 0.45 V at ss_1p08V_m20C for the sink's cascode
 XMBN nb ib vdd vdd sg13_lv_pmos w=9u l=2u ng=1 pre_layout=0 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ ib/2 into the NMOS unit
 XMBA nab ib vdd vdd sg13_lv_pmos w=4.5u l=2u ng=1 pre_layout=0 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ ib/4 into the class-AB reference
+XMBA2 nab2 ib vdd vdd sg13_lv_pmos w=4.5u l=2u ng=1 pre_layout=0 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ a second ib/4 in the narrow range, where ib halves, so the output stage keeps its wide-range current and gm2
+XMSA nab wide nab2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 pre_layout=0 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on while wide is low; off, it leaves nab2 at vdd through XMBA2
 XMNB nb nb vss vss sg13_lv_nmos w=6u l=1u ng=1 pre_layout=0 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ NMOS unit at gm/ID 15, so every tail keeps a low VDSAT
 XMNL pl nb vss vss sg13_lv_nmos w=3u l=1u ng=1 pre_layout=0 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half unit into the load reference
 XMPL pl pl spl vdd sg13_lv_pmos w=4u l=1u ng=1 pre_layout=0 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1/20 of XM3 with its degeneration
@@ -35,9 +37,9 @@ XRS3 vdd s3 vdd rppd w=2u l=15.4u b=0 $ 2 kohm, gm3 R about 2
 XRS4 vdd s4 vdd rppd w=2u l=15.4u b=0 $ matched to XRS3
 
 * class-AB outputs
-XMOP outp ap vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u $ 90 uA at gm/ID 18 carries the in-band gain; its low VSG raises ap, which lifts the pair's gm/gds
-XMON outp gnp vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u $ 90 uA quiescent; the dump drives its gate through XCBP
-XMOPN outn an vdd vdd sg13_lv_pmos w=96u l=0.25u ng=4 pre_layout=0 as=25.44p ad=18.24p ps=146.1u pd=97.52u $ as XMOP
+XMOP outp ap vdd vdd sg13_lv_pmos w=48u l=0.25u ng=4 pre_layout=0 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ 90 uA at gm/ID 14.5 in both ranges; its gate is most of ap's capacitance, which with Rz sets the third pole above the wide range's phi1 crossing
+XMON outp gnp vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u $ 90 uA quiescent in both ranges; the dump drives its gate through XCBP
+XMOPN outn an vdd vdd sg13_lv_pmos w=48u l=0.25u ng=4 pre_layout=0 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ as XMOP
 XMONN outn gnn vss vss sg13_lv_nmos w=10.8u l=0.5u ng=2 pre_layout=0 as=3.672p ad=2.052p ps=22.96u pd=11.56u $ as XMON
 
 * class-AB gate coupling

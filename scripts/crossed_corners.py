@@ -63,6 +63,8 @@ def main():
                        "-j", "1", "--out", str((OUT / f"{bench}_{corner['name']}").relative_to(ROOT))]
             if bench not in ("noise", "comp"):
                 command += ["--at", "wide=0,1"]
+            if bench == "pm_ota1":
+                command += ["--at", "phase=1,2"]
             if bench == "comp":
                 command += ["--samples", "2"]
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -314,6 +314,8 @@ def figure(value):
 
 
 def place(where):
+    """Corner, then the clock phase and the range in words."""
+    where = where.replace(" phase=1", ", phi1").replace(" phase=2", ", phi2")
     return where.replace(" wide=1", ", wide").replace(" wide=0", ", narrow")
 
 

@@ -269,3 +269,9 @@ def test_model_log_with_a_negative_virtual_ground_fails(tmp_path, name):
     log = write(tmp_path / "command.log", model_log(dict(MODEL_FIGURES, **{name: -0.05})))
     with pytest.raises(InputError, match=name):
         plots.blocks_from_figures(tables.read_figures(log), "wide")
+
+
+def test_place_names_phase_and_range():
+    assert tables.place("ss_1p32V_m20C phase=1 wide=1") == "ss_1p32V_m20C, phi1, wide"
+    assert tables.place("ff_1p08V_85C phase=2 wide=0") == "ff_1p08V_85C, phi2, narrow"
+    assert tables.place("tt_1p20V_27C wide=0") == "tt_1p20V_27C, narrow"

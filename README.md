@@ -133,7 +133,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list
 |---|---|---|
 | sulcus_mod | `ip/sulcus_mod.spice` | top level |
 | sulcus_int1 | `ip/sulcus_int1.spice` | R1 (2 x 3.75 kOhm a side), C1 bank (4 pF, 8 pF narrow) with a 240 Ohm range switch, OTA1, DAC; drawn by `layout/int1.py`; its schematic is simulated with the wire loads of its extraction |
-| sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias, resistive-sensing CMFB acting on the tail |
+| sulcus_ota1 | `ip/sulcus_ota1.spice` | two-stage Miller OTA, NMOS input pair of 168 um2 a device, degenerated loads, class-AB output with a 100 kOhm, 1 pF gate bias and 90 uA in both ranges (its reference doubles while wide is low), Miller 1 pF with 1.5 kOhm, resistive-sensing CMFB acting on the tail |
 | sulcus_dac | `ip/sulcus_dac.spice` | C_D = 2 x 8.53 um halves in slice 1 and 2 x 8.92 um in slice 2 (narrow only), trimmed on the converting loop with the extracted plate wiring, charge switches, dump switches with each PMOS well on its higher terminal, a series rppd on the plate side of each switch |
 | sulcus_int2 | `ip/sulcus_int2.spice` | R2, C2 bank (2 pF, 4 pF narrow), OTA2, resonator R_g per range |
 | sulcus_ota2 | `ip/sulcus_ota2.spice` | two-stage Miller OTA, NMOS input pair, class-A output |
@@ -224,7 +224,7 @@ must fail LVS.
 |---|---|---|
 | convert | `benches/convert.sp` (extracted first integrator) or `benches/convert_schematic.sp` (its schematic), with `benches/convert_run.spice`, `benches/modulator_fixture.spice` and `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, twice the charge of a dump times R1 over the clock period, both read in the same run: R1 on a replica of one side as drawn, and the charge from a fit of each clock's step of x1 to the input charge through R1, x2 and the bit, so that C1 drops out. The charge taken from the references (held_charge_fc) is printed beside it. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 and trtol 5.5 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst, doc/failures/convert_timestep.md); the decimator's flip-flop on dout is its D pin capacitance. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 32 clocks in the wide range, after 64 settling clocks |
-| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the DAC in phi2 and the next stage connected. The OTAs are biased through sulcus_bias fed by 10 uA. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Every falling unity crossing is judged and the worst is reported, except inside a band around the resonator's own crossing, the intended noise-transfer resonance (670 kHz wide, 223 kHz narrow), widened by the RC corners and printed with the figures. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
+| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the next stage connected. pm_ota1 holds the DAC in phi1 (phase=1, clock high) or in a straight phi2 dump (phase=2); pm_ota2 holds it in phi2. The OTAs are biased through sulcus_bias fed by 10 uA. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Every falling unity crossing is judged and the worst is reported, except inside a band around the resonator's own crossing, the intended noise-transfer resonance (670 kHz wide, 223 kHz narrow), widened by the RC corners and printed with the figures. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. C_D follows the specified full scale and the R1 of the run. The devices of the extracted block are grouped by their whole instance names and the nets they touch, and a transistor outside every group fails the run. |
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV, kickback. The comparator is driven and loaded as in the modulator, with the clock generator cut down to its clock buffer and the loads on ck and q. |
 | mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample, held to 0.7 % FS: OTA1's offset from the first point, the charge of a dump (fitted as in the convert bench, with the input stepped to +0.25 and -0.25 FS), the asymmetry of the two states from their reference charges and the comparator threshold from 20 clocks of the whole modulator, R1 from an operating point, referred to the conversion error through the loop's DC relations against the design charge of the specified full scale |
@@ -246,7 +246,9 @@ Make targets record what no row holds, in `doc/bench_records.rst`: `make dump` (
 residue and virtual-ground excursion at every corner in both ranges), `make ron` (switch
 on-resistance at ss_1p08V_m20C), `make overload`, `make range-change` and `make convert-schematic`
 (the convert bench on the schematic first integrator at every locked corner). `make crossed` runs each
-block's shortest bench at three crossed corners, recorded in `doc/crossed_corners.rst`.
+block's shortest bench at three crossed corners, and `make crossed-ota1` OTA1's margins in both
+phases and ranges at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -20 and 85 C
+on both views of the first integrator, both recorded in `doc/crossed_corners.rst`.
 `make model` and `make agree` run the model and the agreement bench by
 themselves, `make agree-start` reruns the model of a typical agreement run from starting states
 1 mV away (recorded in `doc/bench_records.rst`), and `make decimator` and `make flow` run the
@@ -261,6 +263,6 @@ decimator's testbench and flow. `doc/cpu_time.rst` gives the CPU time of each be
 | `doc/design_review.rst` | the review table: each finding, its severity, the fix and the run that covers it |
 | `doc/failures/` | one short note for each design failure met, with its cause and fix |
 | `doc/bench_records.rst` | results of the make targets |
-| `doc/crossed_corners.rst` | each block's shortest bench at crossed corners |
+| `doc/crossed_corners.rst` | each block's shortest bench at crossed corners, and OTA1's margins at the twelve crossings |
 | `doc/cpu_time.rst` | CPU time of each bench |
 | `signoff/pending` | every row not met and every part not built yet, with the reason |
