@@ -1,9 +1,104 @@
 Crossed corners
 ===============
 
-The locked corners move process, supply, temperature and the passives together. ``make crossed``
-(``scripts/crossed_corners.py``) writes a configuration with three corners that cross them, and
-runs each block's shortest bench once at each, outside CI:
+The locked corners move process, supply, temperature and the passives together. Two make targets
+run outside CI at corners that cross them.
+
+OTA1's loops at the twelve crossings
+------------------------------------
+
+``make crossed-ota1`` (``scripts/ota1_crossings.py``) runs the pm_ota1 bench in both ranges and
+both clock phases (phi1: clock high, the C_D banks off the virtual grounds; phi2: a straight dump)
+at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -20 and 85 C, with the passives
+that the locked corners pair with each process (typical at tt, wcs at ss, bcs at ff). It runs them
+on the schematic first integrator with the wire loads of its extraction
+(``signoff/sulcus_schematic.toml``) and on the extracted one with its fingers merged
+(``signoff/sulcus.toml``), judged by the rows pm_ota1_dm_schematic, pm_ota1_cm_schematic,
+pm_ota1_dm_phases and pm_ota1_cm_phases, whose limit is 55 deg.
+
+Every figure below was read by ``make crossed-ota1`` on the circuit of commit be2e865; each is the
+worst of the four runs (two ranges, two phases) at its crossing, in degrees, with the case that
+gave it. Figures of earlier circuits are in doc/failures/ota1_phase1_margin.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dm, schematic
+     - dm, extracted
+     - cm, schematic
+     - cm, extracted
+   * - tt_1p08V_m20C
+     - 65.55 (phi1, wide)
+     - 65.94 (phi1, wide)
+     - 63.05 (phi2, narrow)
+     - 62.62 (phi2, narrow)
+   * - tt_1p08V_85C
+     - 70.19 (phi2, narrow)
+     - 70.43 (phi2, narrow)
+     - 60.74 (phi2, narrow)
+     - 60.33 (phi2, narrow)
+   * - tt_1p32V_m20C
+     - 61.66 (phi1, wide)
+     - 62.05 (phi1, wide)
+     - 63.79 (phi2, narrow)
+     - 63.36 (phi2, narrow)
+   * - tt_1p32V_85C
+     - 68.46 (phi1, wide)
+     - 68.66 (phi1, wide)
+     - 61.11 (phi2, narrow)
+     - 60.70 (phi2, narrow)
+   * - ss_1p08V_m20C
+     - 64.61 (phi1, wide)
+     - 65.21 (phi1, wide)
+     - 65.89 (phi2, narrow)
+     - 66.16 (phi2, narrow)
+   * - ss_1p08V_85C
+     - 74.01 (phi1, wide)
+     - 74.87 (phi1, wide)
+     - 63.09 (phi2, narrow)
+     - 63.34 (phi2, narrow)
+   * - ss_1p32V_m20C
+     - 59.10 (phi1, wide)
+     - 59.55 (phi1, wide)
+     - 66.44 (phi2, narrow)
+     - 66.66 (phi2, narrow)
+   * - ss_1p32V_85C
+     - 71.74 (phi1, wide)
+     - 72.58 (phi1, wide)
+     - 63.33 (phi2, narrow)
+     - 63.55 (phi2, narrow)
+   * - ff_1p08V_m20C
+     - 64.54 (phi1, wide)
+     - 64.34 (phi1, wide)
+     - 59.60 (phi2, narrow)
+     - 58.32 (phi2, narrow)
+   * - ff_1p08V_85C
+     - 65.24 (phi2, narrow)
+     - 64.95 (phi2, narrow)
+     - 57.94 (phi2, narrow)
+     - 56.74 (phi2, narrow)
+   * - ff_1p32V_m20C
+     - 61.72 (phi1, wide)
+     - 61.60 (phi1, wide)
+     - 60.45 (phi2, narrow)
+     - 59.20 (phi2, narrow)
+   * - ff_1p32V_85C
+     - 63.87 (phi1, wide)
+     - 63.46 (phi1, wide)
+     - 58.42 (phi2, narrow)
+     - 57.25 (phi2, narrow)
+
+The worst differential margin is 59.10 deg on the schematic and 59.55 deg extracted, both at
+ss_1p32V_m20C in phi1 in the wide range; the worst common-mode margin is 57.94 deg on the
+schematic and 56.74 deg extracted, both at ff_1p08V_85C in phi2 in the narrow range. Every loop
+meets 55 deg at every crossing in both views.
+
+Each block's shortest bench at three crossed corners
+----------------------------------------------------
+
+``make crossed`` (``scripts/crossed_corners.py``) writes a configuration with three corners that
+cross process, supply and the passives, and runs each block's shortest bench once at each:
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +131,10 @@ comparator and the clock generator, one mismatch sample) and dump (the DAC).
 Results
 -------
 
-Every figure below was read by ``make crossed`` on the circuit of commit 3532fef: the first integrator extracted with its fingers merged into multi-finger devices
-(doc/failures/extracted_fingers.md), C_D halves of 8.53 and 8.92 um and the comparator bench cut
-down to the comparator and its clock buffer. Earlier figures, on the circuits of commits e20196e
-and 09b678c, are in this file's history.
+Every figure below was read by ``make crossed`` on the circuit of commit be2e865 (OTA1 with XMOP
+at 48 um and the narrow-range class-AB reference, doc/failures/ota1_phase1_margin.md). The pm_ota1
+figures are the worst of phi1 and phi2. Earlier figures, on the circuits of commits e20196e,
+09b678c and 3532fef, are in this file's history.
 
 .. list-table::
    :header-rows: 1
@@ -49,57 +144,53 @@ and 09b678c, are in this file's history.
      - ss_1p08V_m20C_bcs
      - ff_1p32V_m20C_wcs
    * - pm_ota1 dm_deg, narrow / wide
-     - 56.9 / 66.8
-     - 65.3 / 72.9
-     - 67.6 / **54.5**
+     - 64.95 / 65.24
+     - 72.08 / 69.33
+     - 66.22 / 55.47
    * - pm_ota1 cm_deg, narrow / wide
-     - **54.0** / 57.0
-     - 57.2 / 59.4
-     - 64.1 / 69.8
+     - 56.74 / 58.16
+     - 59.71 / 59.85
+     - 66.55 / 68.90
    * - pm_ota1 gain at 1 kHz, narrow / wide
-     - 50.8 / 51.9 dB
-     - 53.6 / 54.1 dB
-     - 57.8 / 57.8 dB
+     - 50.1 / 50.0 dB
+     - 52.3 / 52.9 dB
+     - 56.9 / 56.6 dB
    * - pm_ota2 dm_deg, narrow / wide
-     - 64.4 / 72.3
-     - 65.9 / 73.6
-     - 76.0 / 87.6
+     - 64.05 / 70.98
+     - 65.65 / 72.95
+     - 72.31 / 84.48
    * - pm_ota2 cm_deg, narrow / wide
-     - 65.0 / 62.0
-     - 64.4 / 60.9
-     - 65.6 / 64.6
+     - 66.07 / 63.00
+     - 65.02 / 61.35
+     - 66.81 / 64.79
    * - noise vn_nv (estimate)
-     - 21.4 nV/rtHz
-     - 17.8 nV/rtHz
-     - 20.7 nV/rtHz
+     - 24.9 nV/rtHz
+     - 20.85 nV/rtHz
+     - 21.29 nV/rtHz
    * - comp decision at 1 mV, two mismatch samples
-     - 0.64 to 0.66 ns
-     - 1.21 to 1.24 ns
-     - 0.53 to 0.55 ns
+     - 0.65 to 0.67 ns
+     - 1.24 to 1.27 ns
+     - 0.54 to 0.56 ns
    * - comp offset, two mismatch samples
-     - -3.6 and 6.1 mV
+     - -3.7 and 6.0 mV
      - -4.9 and 5.2 mV
-     - -5.4 and 7.2 mV
+     - -5.4 and 7.1 mV
    * - dump excursion, narrow / wide
-     - **202** / 136 mV
-     - **152** / operating point failed
-     - **235** / 140 mV
+     - **207.7** / 141.1 mV
+     - **156.3** / 102.9 mV
+     - **201.5** / 132.9 mV
    * - dump residue, narrow / wide
-     - -0.39 / 0.44 %
-     - -0.41 % / operating point failed
-     - **-4.7** / **-0.79** %
+     - -0.59 / **-1.56** %
+     - -0.41 / -0.30 %
+     - 0.60 / 0.36 %
 
 What failed
 -----------
 
-- OTA1's common-mode margin misses 55 deg at ff_1p08V_85C narrow (54.0 deg). With the merged
-  netlist the locked corners meet pm_ota1_cm (56.4 deg at ff_1p32V_m20C narrow), so this crossing
-  is the one case left below the limit.
-- OTA1's differential margin misses at ff_1p32V_m20C_wcs wide (54.5 deg), where the larger
-  capacitors load the output.
-- The dump bench's operating point fails at ss_1p08V_m20C_bcs in the wide range ("Transient op
-  failed"), while it converged at the locked corner ss_1p08V_m20C in both ranges.
+- Every OTA1 and OTA2 loop meets 55 deg. The least is OTA1's differential margin at
+  ff_1p32V_m20C_wcs in the wide range in phi1 (55.47 deg), with the wcs passives.
 - The narrow-range dump excursion exceeds the 150 mV design target at all three crossings, and
-  the residue at ff_1p32V_m20C_wcs is beyond the 0.7 % target in both ranges.
-
-None of these is mended. They stay listed here and in the review table (X1).
+  the wide-range residue at ff_1p08V_85C exceeds the 0.7 % target (-1.56 %). These stay open in the
+  review table (X1).
+- Every operating point converged, the dump bench's at ss_1p08V_m20C_bcs in the wide range, which
+  failed on commit 3532fef, included. Which change made it converge was not traced.

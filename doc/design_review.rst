@@ -180,8 +180,8 @@ unmet stays on the pending list (``signoff/pending``).
    * - X1
      - At the crossed corners OTA1's common-mode margin is 54.0 deg at ff, 1.08 V, 85 C narrow and its differential margin 54.5 deg at ff, 1.32 V, -20 C with wcs passives, wide; the dump bench's operating point fails at ss, -20 C with bcs passives, wide (circuit of commit 3532fef).
      - moderate
-     - None yet.
-     - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open.
+     - OTA1's margins as W2 (55.47 deg at the least); the dump's operating point converges on commit be2e865. The dump's design targets (150 mV, 0.7 %) are still missed there.
+     - ``make crossed``, recorded in ``doc/crossed_corners.rst``. Open for the dump targets.
    * - D3
      - Trapezoidal integration in the convert runs stopped three of eight sign-off runs at the ss corners with timestep too small, with the phase lines ringing after each crossed dump.
      - moderate

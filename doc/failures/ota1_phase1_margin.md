@@ -60,6 +60,30 @@ through the transient fallback (on commit 137bd8d it already needed true gmin st
 300 plain Newton iterations before stepping (`itl1=300` in the `[spice]` options of every
 configuration) it converges by plain Newton. Exact nodesets for OTA1 alone did not help.
 
-dr_narrow at ss_1p08V_85C rose from 68.11 to 71.42 dB, so the listed miss of dr_narrow_stretch
-is smaller, not larger. The figures of the locked corners are those of the clean-clone run named in
-the README.
+## Other rows
+
+In the clean-clone run of commit be2e865, against that of commit 56c6815 (same figures as
+137bd8d): dr_narrow at ss_1p08V_85C rose from 68.11 to 71.42 dB, so the listed miss of
+dr_narrow_stretch is smaller, not larger; dr_wide there fell from 60.36 to 60.08 dB; convert_corners
+fell from 1.86 to 0.96 % FS at its worst; model_agree rose from 7.74 to 9.85 % at its worst
+(ss_1p08V_m20C, limit 10 %). The README gives every row.
+
+## Mismatch row missed
+
+The mismatch row failed in that run: 3 of its 8 fixed-seed samples exceed 0.7 % FS, at most
+1.31 % FS (sample 5), where commit 137bd8d gave 0.25 to 0.56 % FS. Thirty samples of the same bench
+(`signoff sim signoff/sulcus.toml mismatch --corner tt_1p20V_27C --samples 30`) read:
+
+| Circuit | Above 0.7 % FS | Largest | Dump charge, sigma | State asymmetry, mean |
+|---|---|---|---|---|
+| commit 137bd8d (with itl1=300, which left its 8 samples unchanged) | 4 of 30 | 1.42 % FS | 2.00 fC (0.72 %) | 0.02 % |
+| commit be2e865 | 12 of 30 | 1.31 % FS | 2.00 fC (0.72 %) | 0.20 % |
+
+The spread of the delivered dump charge, which sets most of each sample's error, is the same on
+both circuits, and the circuit before passed its 8 fixed seeds by their draws. XMBA2 and XMSA come
+before the DAC in the extracted netlist, so every later device draws other values. The new mean
+asymmetry of 0.2 % between the two states came with the two devices whatever XMOP's width (0.20 %
+with XMOP at 96 um as well, 8 samples), and the extracted wire capacitances show the channel's
+tracks reassigned: x1n now couples 9.4 fF to the slice-2 plate a2 (at vrefp in the wide range),
+where x1p coupled 9.2 fF before. The row stays on the pending list; the spread of the dump charge
+is not mended.
