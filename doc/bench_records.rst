@@ -218,8 +218,8 @@ Conversion on the schematic first integrator (``make convert-schematic``)
 ``signoff/sulcus_schematic.toml``, where sulcus_int1 is its schematic with the wire loads,
 junctions and pre_layout setting of its extraction, at the four locked corners in both ranges.
 Its sign-off run holds only the typical corner (convert_tt_schematic). The figures below were
-read on the circuit of commit 8079969. The limit of convert_corners is 3 % FS and that of
-convert_tt 1.5 % FS.
+read on the circuit of commit be2e865 (OTA1 with XMOP at 48 um and the narrow-range class-AB
+reference). The limit of convert_corners is 3 % FS and that of convert_tt 1.5 % FS.
 
 .. list-table::
    :header-rows: 1
@@ -229,25 +229,26 @@ convert_tt 1.5 % FS.
      - err_pct, narrow
      - DAC charge fitted on x1, wide / narrow
    * - tt_1p20V_27C
-     - 0.96 % FS
-     - 0.53 % FS
-     - 277.9 / 553.9 fC
+     - 1.08 % FS
+     - 0.84 % FS
+     - 277.5 / 555.1 fC
    * - ss_1p08V_85C
-     - 1.19 % FS
-     - 2.27 % FS
-     - 303.9 / 596.6 fC
+     - 0.98 % FS
+     - 0.73 % FS
+     - 306.2 / 617.9 fC
    * - ss_1p08V_m20C
-     - 2.23 % FS
-     - 0.83 % FS
-     - 291.1 / 611.6 fC
+     - 1.73 % FS
+     - 0.68 % FS
+     - 293.1 / 607.4 fC
    * - ff_1p32V_m20C
-     - 1.27 % FS
-     - 1.37 % FS
-     - 249.1 / 500.2 fC
+     - 1.08 % FS
+     - 1.03 % FS
+     - 249.0 / 502.3 fC
 
 Every run ran through, with no clock where the phase 2 switches disagreed with dout. The
-extracted block gave 0.17 to 1.86 % FS at the same corners in the clean-clone run of commit
-b85d60d. The eight runs took about 10 minutes together on 8 cores.
+extracted block gave 0.28 to 0.96 % FS at the same corners in the clean-clone run of commit
+be2e865. The eight runs took about 10 minutes together on 8 cores. On the circuit of commit
+8079969, before OTA1's change, this target read 0.53 to 2.27 % FS (this file's history).
 
 Switch on-resistance at ss_1p08V_m20C (``make ron``)
 ----------------------------------------------------

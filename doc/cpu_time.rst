@@ -364,6 +364,50 @@ clock stopped the typical narrow run.
 The whole sign-off run
 ----------------------
 
+The ``.ci/run`` on a clean clone of commit 3abc671 with an empty HOME, the first with OTA1's
+margin rows in both clock phases (``pm_ota1`` at 24 runs in ``signoff/sulcus.toml`` and 16 in
+``signoff/sulcus_schematic.toml``), took 18.1 minutes of wall time and 93.4 CPU minutes (92.1 user,
+1.2 system) on this 8-core machine, alone on it, against 60 minutes and 200 CPU minutes; a 2-core
+machine would need about 47 minutes. Each figure below is the time of one run from its first to
+its last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - convert, extracted first integrator
+     - 4 corners x 2 ranges
+     - 6.0 to 7.4 min
+     - 54.2 min
+   * - convert, schematic first integrator (``signoff/sulcus_schematic.toml``)
+     - tt_1p20V_27C x 2 ranges
+     - 5.4 and 6.2 min
+     - 11.5 min
+   * - agree
+     - 4 corners
+     - 2.2 to 2.5 min
+     - 9.2 min
+   * - mismatch, model, flow, comp, power (each configuration)
+     - 8, 4, 1, 30, 1 and 1
+     - under 2 min each
+     - 10.4 min
+   * - pm_ota1
+     - 24 extracted, 16 schematic
+     - 3 to 5 s
+     - 2.3 min
+   * - pm_ota2, noise (both configurations), decimator
+     - 8, 4 and 4, 1
+     - under 5 s
+     - 0.8 min
+
+``make crossed-ota1`` (96 pm_ota1 runs, outside CI) took about 1.5 minutes of wall time and about
+6 CPU minutes with four runs at a time, and ``make crossed`` about 6 minutes, one run at a time.
+
+The earlier runs follow.
+
 The ``.ci/run`` on a clean clone of commit e698911 with an empty HOME, the first with
 ``signoff/sulcus_schematic.toml`` (the convert bench in both ranges and the power bench at
 tt_1p20V_27C on the schematic first integrator), took 17.6 minutes of wall time and 87.7 CPU

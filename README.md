@@ -29,15 +29,15 @@ function" (ISSCC 2005).
 
 ## Results
 
-Every figure below comes from the `.ci/run` made on a clean clone of commit e698911 with an empty
-HOME. It took 17.6 minutes on 8 cores and 87.7 CPU minutes (doc/cpu_time.rst), and ended SIGNOFF
-PASS for sulcus_int1, sulcus and sulcus_schematic, with the stretch row dr_narrow_stretch printed
-and on the pending list. The planted faults were caught: the crossed Miller capacitors of OTA2 by
+Every figure below comes from the `.ci/run` made on a clean clone of commit 3abc671 with an empty
+HOME, unless its row names a make target. It took 18.1 minutes on 8 cores and 93.4 CPU minutes
+(doc/cpu_time.rst), and ended SIGNOFF PASS for sulcus_int1 and sulcus_schematic and SIGNOFF OPEN
+for sulcus: the mismatch row failed and is on the pending list, as is the stretch row
+dr_narrow_stretch. The planted faults were caught: the crossed Miller capacitors of OTA2 by
 pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
 decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. Every figure of
-`signoff/sulcus.toml` equals that of the clean-clone run of commit b85d60d. The clean-clone run of
-commit 56c6815, which changed only how the wire-load script reads its netlists, gave every figure
-and all three verdicts again in 18.1 minutes and 87.6 CPU minutes.
+`signoff/sulcus.toml` equals that of the clean-clone run of commit be2e865, the circuit's last
+change.
 
 The View column names the first integrator's view in the run. sulcus_int1 is drawn, and
 `signoff/sulcus.toml` simulates its extracted netlist with the fingers merged, while
@@ -47,32 +47,42 @@ every corner, the model's block parameters and the curves.
 
 | Row | Limit | Figure | Worst case | View | Status |
 |---|---|---|---|---|---|
-| convert_tt | at most 1.5 % FS | 0.17 % FS wide, 0.75 % FS narrow | tt_1p20V_27C, narrow | extracted int1 | met |
-| convert_tt_schematic (project row) | at most 1.5 % FS | 0.96 % FS wide, 0.53 % FS narrow | tt_1p20V_27C, wide | schematic int1 | met |
-| convert_corners | at most 3 % FS | 0.17 to 1.86 % FS | ss_1p08V_85C, narrow | extracted int1 | met |
-| convert_corners on the schematic (`make convert-schematic`, doc/bench_records.rst) | at most 3 % FS | 0.53 to 2.27 % FS | ss_1p08V_85C, narrow | schematic int1 | met, recorded outside CI |
-| pm_ota1_dm | at least 55 deg | 58.63 to 77.18 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota1_cm | at least 55 deg | 55.75 to 67.11 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
-| pm_ota2_dm | at least 55 deg | 64.59 to 82.66 deg | ff_1p32V_m20C, narrow | schematic OTA2, extracted int1 as its load | met |
-| pm_ota2_cm | at least 55 deg | 60.45 to 66.71 deg | ff_1p32V_m20C, wide | schematic OTA2, extracted int1 as its load | met |
-| noise (estimate) | at most 35 nV/rtHz | 20.2 to 26.64 nV/rtHz | ss_1p08V_85C | extracted int1 | met |
+| convert_tt | at most 1.5 % FS | 0.28 % FS wide, 0.38 % FS narrow | tt_1p20V_27C, narrow | extracted int1 | met |
+| convert_tt_schematic (project row) | at most 1.5 % FS | 1.08 % FS wide, 0.84 % FS narrow | tt_1p20V_27C, wide | schematic int1 | met |
+| convert_corners | at most 3 % FS | 0.28 to 0.96 % FS | ss_1p08V_m20C, wide | extracted int1 | met |
+| convert_corners on the schematic (`make convert-schematic` on commit be2e865, doc/bench_records.rst) | at most 3 % FS | 0.68 to 1.73 % FS | ss_1p08V_m20C, wide | schematic int1 | met, recorded outside CI |
+| pm_ota1_dm (DAC in a phi2 dump) | at least 55 deg | 66.99 to 82.26 deg | ff_1p32V_m20C, wide | extracted int1 | met |
+| pm_ota1_cm (DAC in a phi2 dump) | at least 55 deg | 59.20 to 67.52 deg | ff_1p32V_m20C, narrow | extracted int1 | met |
+| pm_ota1_dm_phases (project row, phi1 and phi2) | at least 55 deg | 61.60 to 82.26 deg | ff_1p32V_m20C, phi1, wide | extracted int1 | met |
+| pm_ota1_cm_phases (project row, phi1 and phi2) | at least 55 deg | 59.20 to 67.56 deg | ff_1p32V_m20C, phi2, narrow | extracted int1 | met |
+| pm_ota1_dm_schematic (project row, phi1 and phi2) | at least 55 deg | 61.72 to 81.38 deg | ff_1p32V_m20C, phi1, wide | schematic int1 | met |
+| pm_ota1_cm_schematic (project row, phi1 and phi2) | at least 55 deg | 60.45 to 67.25 deg | ff_1p32V_m20C, phi2, narrow | schematic int1 | met |
+| OTA1 dm at the twelve crossings (`make crossed-ota1` on commit be2e865, doc/crossed_corners.rst) | at least 55 deg | 59.10 deg schematic, 59.55 deg extracted, at the least | ss_1p32V_m20C, phi1, wide | both | met, recorded outside CI |
+| OTA1 cm at the twelve crossings (same run) | at least 55 deg | 57.94 deg schematic, 56.74 deg extracted, at the least | ff_1p08V_85C, phi2, narrow | both | met, recorded outside CI |
+| pm_ota2_dm | at least 55 deg | 64.64 to 82.65 deg | ff_1p32V_m20C, narrow | schematic OTA2, extracted int1 as its load | met |
+| pm_ota2_cm | at least 55 deg | 60.47 to 66.69 deg | ff_1p32V_m20C, wide | schematic OTA2, extracted int1 as its load | met |
+| noise (estimate) | at most 35 nV/rtHz | 20.16 to 26.64 nV/rtHz | ss_1p08V_85C | extracted int1 | met |
 | noise_int1 (estimate) | at most 35 nV/rtHz | as noise, in `signoff/sulcus_int1.toml` | ss_1p08V_85C | extracted int1 | met |
-| power_tt | at most 2.0 mW | 0.967 mW | tt_1p20V_27C, wide | extracted int1 | met |
-| power_tt_schematic (project row) | at most 2.0 mW | 0.968 mW | tt_1p20V_27C, wide | schematic int1 | met |
-| dr_wide | at least 60 dB | 60.36 to 64.88 dB | ss_1p08V_85C | model, extracted int1 | met |
-| dr_narrow | at least 66 dB | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met |
-| dr_narrow_stretch | at least 72 dB (stretch) | 68.11 to 73.50 dB | ss_1p08V_85C | model, extracted int1 | met at tt_1p20V_27C and ss_1p08V_m20C |
-| model_agree | at most 10 % | 4.52 to 7.74 % | ss_1p08V_85C | model and extracted int1 | met |
-| mismatch (project row) | at most 0.7 % FS each sample | 0.25 to 0.56 % FS, 8 samples | tt_1p20V_27C, wide | extracted int1 | met |
+| power_tt | at most 2.0 mW | 0.973 mW | tt_1p20V_27C, wide | extracted int1 | met |
+| power_tt_schematic (project row) | at most 2.0 mW | 0.973 mW | tt_1p20V_27C, wide | schematic int1 | met |
+| dr_wide | at least 60 dB | 60.08 to 65.02 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow | at least 66 dB | 71.42 to 73.64 dB | ss_1p08V_85C | model, extracted int1 | met |
+| dr_narrow_stretch | at least 72 dB (stretch) | 71.42 to 73.64 dB | ss_1p08V_85C | model, extracted int1 | met at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_m20C |
+| model_agree | at most 10 % | 5.30 to 9.85 % | ss_1p08V_m20C | model and extracted int1 | met |
+| mismatch (project row) | at most 0.7 % FS each sample | 0.53 to 1.31 % FS, 8 samples, 3 above the limit | tt_1p20V_27C, wide, sample 5 | extracted int1 | missed, pending |
 | comp_offset (reported) | none | sigma 6.97 mV, 30 samples | tt_1p20V_27C | schematic comparator | reported |
 | dec_bench, dec_reset | 0 failed tests, 0 unknown bits | 0, 0 | | RTL in Icarus | met |
 | dec_period, dec_setup, dec_hold, dec_route | 10.417 ns, slack at least 0, 0 markers | 10.417 ns, 4.906 ns, 0.156 ns, 0 | slow and fast Liberty with 5 % derate | routed sg13g2_stdcell | met |
 | drc, lvs, pex of sulcus_int1 | zero errors, a match | pass | | layout | met |
 
 The model takes every parameter from block simulations at the same corner (benches/model_bench.py).
-dr_wide keeps only 0.36 dB at ss_1p08V_85C (doc/design_review.rst, M2), and the agreement figure
-moves by up to 3.55 points when the model starts 1 mV away from the circuit's state (R9). OTA1's
-common-mode loop keeps 0.75 deg over the specification's 55 deg and misses the 58 deg of the plan.
+dr_wide keeps only 0.08 dB at ss_1p08V_85C (doc/design_review.rst, M2), model_agree only 0.15
+points at ss_1p08V_m20C, and the agreement figure moved by up to 3.55 points when the model started
+1 mV away from the circuit's state (R9, on an earlier circuit). OTA1's common-mode loop keeps 4.2
+deg over the specification's 55 deg at the locked corners and 1.74 deg at the crossings (extracted),
+short of the 58 deg of the plan there (doc/failures/ota1_phase1_margin.md). The mismatch row fails
+with these fixed seeds: the delivered dump charge varies by 0.7 % between samples, as it did on the
+circuit before, whose 8 seeds happened to pass (signoff/pending).
 Each noise figure is an estimate for a clocked circuit. The schematic first integrator takes the
 kit's post-layout device setting, as its extraction does. With the kit's pre-layout overlap
 estimate in its place it converted with 2.54 and 2.19 % FS at typical (wide, narrow), because the
@@ -192,8 +202,9 @@ The ideal dynamic range of these loops, from the loop equations (`make coefficie
 ## Verification
 
 `signoff/sulcus.toml` (kind models) includes the locked limits `signoff/sulcus.limits.toml` and
-lists the leaf cells, the benches, the planted fault of the circuits and one row of the project's
-own, mismatch. The rows run at the four locked corners (tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C,
+lists the leaf cells, the benches, the planted fault of the circuits and rows of the project's
+own: mismatch, and pm_ota1_dm_phases and pm_ota1_cm_phases, which hold OTA1's loops in both clock
+phases. The rows run at the four locked corners (tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C,
 ff_1p32V_m20C), and those with `wide` at both ranges. sulcus_int1 has its layout key there with
 `parasitics = "c"` and `extracted`, so every bench that holds it simulates the extracted block.
 `make layout` draws it, extracts it with `signoff extract layout/extract.toml sulcus_int1` (Magic),
@@ -205,7 +216,8 @@ are schematics, simulated with junction areas and `cparasitic` wire loads. Every
 signals through a source impedance with real edges and loads each block with its next stage.
 
 `signoff/sulcus_schematic.toml` (kind models, the same corners) simulates sulcus_int1 as its
-schematic, in the rows convert_tt_schematic and power_tt_schematic at typical. The schematics of
+schematic, in the rows convert_tt_schematic and power_tt_schematic at typical and
+pm_ota1_dm_schematic and pm_ota1_cm_schematic at every corner in both ranges and both phases. The schematics of
 sulcus_int1, sulcus_ota1 and sulcus_dac give each transistor the junction areas and perimeters of
 its drawn device and the kit's post-layout setting (pre_layout=0), as the extraction does. After
 the extraction, `make layout` runs `scripts/wire_loads.py`, which fails when a junction or that
