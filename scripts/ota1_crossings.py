@@ -17,6 +17,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossed_corners import table
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "ota1_crossings"
 BENCH = "pm_ota1"
@@ -41,22 +43,6 @@ def crossings():
     return [dict(name=corner_name(process, vdd, temp), process=process, vdd=vdd, temp=temp,
                  **PASSIVES[process])
             for process in ("tt", "ss", "ff") for vdd in (1.08, 1.32) for temp in (-20, 85)]
-
-
-def value(item):
-    if isinstance(item, str):
-        return '"' + item + '"'
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, list):
-        return "[" + ", ".join(value(entry) for entry in item) + "]"
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return repr(item)
-
-
-def table(name, entries):
-    return "\n".join([f"[{name}]"] + [f"{key} = {value(entry)}" for key, entry in entries.items()])
 
 
 def rows_of(project):
