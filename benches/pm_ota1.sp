@@ -119,6 +119,7 @@ end
 * range of this run, for the post
 echo "wide $&range_wide" > pm_range.txt
 echo "phase = $&clock_phase"
+echo "phase $&clock_phase" > pm_phase.txt
 
 * tail headroom, VDS minus VDSAT
 let tail_margin_mv = 1e3 * (v(replica_tail) - @n.xreplica_tail.nsg13_lv_nmos[vdss])

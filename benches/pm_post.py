@@ -13,6 +13,7 @@ from design.coefficients import RC_SCALES, design  # noqa: E402
 
 PROBES = {"dm": "pm_dm", "cm_out": "pm_cm", "cmfb": "pm_cmfb"}
 RANGE_FILE = "pm_range.txt"
+PHASE_FILE = "pm_phase.txt"
 
 # Resonance band. Every loop that holds both integrators dips through unity in a notch at the
 # NTF resonance of R_g with the two integrators, which is intended and is no amplifier margin.
@@ -75,6 +76,30 @@ def read_range(folder):
         if abs(value - wide) < 1e-6:
             return wide
     raise MarginError(f"{path} gives wide = {value}, neither 0 nor 1")
+
+
+def check_phase(folder, expected):
+    """The clock phase that the deck held, which must be the one signoff asked for (SIGNOFF_PHASE).
+
+    A run given no phase keeps the deck's own (pm_ota1 holds phi2 then), and a deck without a
+    phase (pm_ota2) writes no phase line.
+    """
+    path = Path(folder) / PHASE_FILE
+    if not path.is_file():
+        if expected is not None:
+            raise MarginError(f"{path} is missing, but the run was given phase {expected}")
+        return None
+    words = path.read_text().split()
+    try:
+        held = float(words[1])
+        asked = held if expected is None else float(expected)
+    except (IndexError, ValueError) as error:
+        raise MarginError(f"{path} or the phase {expected!r} is garbled") from error
+    if len(words) != 2 or words[0] != "phase" or held not in (1.0, 2.0):
+        raise MarginError(f"{path} is garbled: {' '.join(words)!r}")
+    if held != asked:
+        raise MarginError(f"the deck held phase {held:g}, the run asked for phase {asked:g}")
+    return int(held)
 
 
 def loop_gain(load_side, driver_side, into_driver):
@@ -156,6 +181,7 @@ def worst(margins):
 
 def evaluate(folder):
     """Figures of one run folder as (name, value) pairs."""
+    check_phase(folder, os.environ.get("SIGNOFF_PHASE"))
     band = resonance_band(read_range(folder))
     figures = [("band_low_mhz", band[0] / 1e6), ("band_high_mhz", band[1] / 1e6)]
 

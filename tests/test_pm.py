@@ -245,3 +245,38 @@ def test_script_exit_status(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["dm_deg"]) == pytest.approx(expected_margin(100e6, 300e6)[0], abs=0.3)
     assert float(lines["cm_deg"]) == pytest.approx(expected_margin(100e6, 100e6)[0], abs=0.3)
+
+
+@pytest.mark.parametrize("held, asked", [(1, "2"), (2, "1.0")])
+def test_phase_held_must_be_the_phase_asked(tmp_path, held, asked):
+    print(f"checking a deck that held phase {held} in a run that asked for {asked}")
+    (tmp_path / "pm_phase.txt").write_text(f"phase {held}\n")
+    with pytest.raises(pm_post.MarginError, match="asked for"):
+        pm_post.check_phase(tmp_path, asked)
+    assert pm_post.check_phase(tmp_path, str(held)) == held
+    assert pm_post.check_phase(tmp_path, None) == held
+
+
+def test_phase_missing_or_garbled(tmp_path):
+    print("checking missing and garbled phase lines")
+    assert pm_post.check_phase(tmp_path, None) is None
+    with pytest.raises(pm_post.MarginError, match="missing"):
+        pm_post.check_phase(tmp_path, "1")
+    for text in ("phase\n", "phase one\n", "phase 3\n", "wide 1\n", "phase 1 2\n"):
+        (tmp_path / "pm_phase.txt").write_text(text)
+        with pytest.raises(pm_post.MarginError):
+            pm_post.check_phase(tmp_path, "1")
+    (tmp_path / "pm_phase.txt").write_text("phase 1\n")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.check_phase(tmp_path, "first")
+
+
+def test_evaluate_checks_the_phase(tmp_path, monkeypatch):
+    print("checking that evaluate reads the phase against SIGNOFF_PHASE")
+    write_run(tmp_path, two_pole(100e6, 300e6), two_pole(100e6, 300e6), two_pole(1e3, 1e9))
+    (tmp_path / "pm_phase.txt").write_text("phase 2\n")
+    monkeypatch.setenv("SIGNOFF_PHASE", "1")
+    with pytest.raises(pm_post.MarginError):
+        pm_post.evaluate(tmp_path)
+    monkeypatch.setenv("SIGNOFF_PHASE", "2")
+    assert dict(pm_post.evaluate(tmp_path))["dm_deg"] > 0

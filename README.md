@@ -236,7 +236,7 @@ must fail LVS.
 |---|---|---|
 | convert | `benches/convert.sp` (extracted first integrator) or `benches/convert_schematic.sp` (its schematic), with `benches/convert_run.spice`, `benches/modulator_fixture.spice` and `benches/convert_post.py` | err_pct: the largest error of three 256-clock records at -0.5, 0 and +0.5 FS, each averaged with a triangular weight, against the full scale. The full scale is 0.8 V at typical and, at other corners, twice the charge of a dump times R1 over the clock period, both read in the same run: R1 on a replica of one side as drawn, and the charge from a fit of each clock's step of x1 to the input charge through R1, x2 and the bit, so that C1 drops out. The charge taken from the references (held_charge_fc) is printed beside it. Also the settle time, x1 at the record edges, the largest swing of either side of x1 and x2 from vcm, the offset of the bias lines and of OTA1's class-AB gates at the first record from their value at the end of that record, and the clocks where the phi2 switch state disagrees with dout. The long transients run gear at reltol 1e-3 and trtol 5.5 with a 200 ps step and rshunt = 1e12 (doc/cpu_time.rst, doc/failures/convert_timestep.md); the decimator's flip-flop on dout is its D pin capacitance. |
 | power | `benches/power.sp` | analog_mw: supply and reference power over 32 clocks in the wide range, after 64 settling clocks |
-| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the next stage connected. pm_ota1 holds the DAC in phi1 (phase=1, clock high) or in a straight phi2 dump (phase=2); pm_ota2 holds it in phi2. The OTAs are biased through sulcus_bias fed by 10 uA. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Every falling unity crossing is judged and the worst is reported, except inside a band around the resonator's own crossing, the intended noise-transfer resonance (670 kHz wide, 223 kHz narrow), widened by the RC corners and printed with the figures. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
+| pm_ota1, pm_ota2 | `benches/pm_ota1.sp`, `benches/pm_ota2.sp`, `benches/pm_post.py` | dm_deg and cm_deg from Tian probes inside the integrator, with the next stage connected. pm_ota1 holds the DAC in phi1 (phase=1, clock high) or in a straight phi2 dump (phase=2, also its default), and the post fails a run whose deck held another phase than the one asked for; pm_ota2 holds it in phi2. The OTAs are biased through sulcus_bias fed by 10 uA. cm_deg is the lower of the probe at the outputs and the probe between cmo and cmi. Every falling unity crossing is judged and the worst is reported, except inside a band around the resonator's own crossing, the intended noise-transfer resonance (670 kHz wide, 223 kHz narrow), widened by the RC corners and printed with the figures. The output probe leaves the CMFB loop closed and often stays below unity, and is then left out. Also the OTA's gain at 1 kHz with its load and VDS minus VDSAT of each tail, from replica devices biased from the inner nets. |
 | noise | `benches/noise.sp`, `benches/noise_post.py` | vn_nv: `.noise` at the comparator input in the band 10 kHz to 1296 kHz, referred to the input, plus the DAC's kT/C, its sampling of OTA1 noise and its noise gain on OTA1 by calculation. It is an estimate for a clocked circuit, because ngspice has no periodic noise analysis. C_D follows the specified full scale and the R1 of the run. The devices of the extracted block are grouped by their whole instance names and the nets they touch, and a transistor outside every group fails the run. |
 | comp | `benches/comp.sp`, `benches/comp_post.py` | offset_mv (untrimmed, one bisection a mismatch sample), decision times at 1 mV and 10 uV, kickback. The comparator is driven and loaded as in the modulator, with the clock generator cut down to its clock buffer and the loads on ck and q. |
 | mismatch | `benches/mismatch.sp`, `benches/mismatch_post.py` | err_pct of one fixed-seed sample, held to 0.7 % FS: OTA1's offset from the first point, the charge of a dump (fitted as in the convert bench, with the input stepped to +0.25 and -0.25 FS), the asymmetry of the two states from their reference charges and the comparator threshold from 20 clocks of the whole modulator, R1 from an operating point, referred to the conversion error through the loop's DC relations against the design charge of the specified full scale |
