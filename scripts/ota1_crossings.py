@@ -69,19 +69,20 @@ def config(project_path):
     return "\n\n".join(parts) + "\n", [row["name"] for row in rows_of(project)]
 
 
-def read_values(path, rows, corners):
-    """Worst (lowest) value of each row with where it fell, from signoff's values.csv.
+def read_runs(path, rows, corners):
+    """Value of each row at each (corner, wide, phase), from signoff's values.csv.
 
-    Every row must hold a number for each corner, range and phase.
+    Every row must hold one finite number for each corner, range and phase, and no other.
     """
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"{path} is missing")
+    expected = {(corner, wide, phase) for corner in corners for wide in AT["wide"] for phase in AT["phase"]}
+    found = {row: {} for row in rows}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise CrossingError(f"{path} lacks the row, where and value columns")
-        found = {row: {} for row in rows}
         for line in reader:
             if line["row"] not in found:
                 continue
@@ -91,31 +92,38 @@ def read_values(path, rows, corners):
                 raise CrossingError(f"{path}: {line['row']} at {line['where']} is not a number") from error
             if not math.isfinite(number):
                 raise CrossingError(f"{path}: {line['row']} at {line['where']} is not a number")
-            found[line["row"]][line["where"]] = number
-    expected = len(corners) * len(AT["wide"]) * len(AT["phase"])
-    worst = {}
+            key = run_key(line["where"], path)
+            if key in found[line["row"]]:
+                raise CrossingError(f"{path}: {line['row']} holds {line['where']} twice")
+            found[line["row"]][key] = (number, line["where"])
     for row, values in found.items():
-        if len(values) != expected:
-            raise CrossingError(f"{path}: {row} has {len(values)} of {expected} runs")
-        missing = [corner for corner in corners if not any(where.split()[0] == corner for where in values)]
-        if missing:
-            raise CrossingError(f"{path}: {row} has no run at {', '.join(missing)}")
-        where = min(values, key=values.get)
-        worst[row] = (values[where], where)
-    return worst
+        missing = sorted(expected - set(values))
+        if missing or set(values) - expected:
+            raise CrossingError(f"{path}: {row} has {len(values)} of {len(expected)} runs"
+                                + (f", none at {missing[0]}" if missing else ", and runs of other corners"))
+    return found
 
 
-def worst_by_corner(path, rows, corners):
-    """Lowest value of each row at each corner over ranges and phases: {row: {corner: (value, where)}}."""
-    read_values(path, rows, corners)
-    with Path(path).open(newline="") as handle:
-        lines = [line for line in csv.DictReader(handle) if line["row"] in rows]
-    table = {row: {} for row in rows}
-    for line in lines:
-        corner, number = line["where"].split()[0], float(line["value"])
-        if corner in corners and (corner not in table[line["row"]] or number < table[line["row"]][corner][0]):
-            table[line["row"]][corner] = (number, line["where"])
-    return table
+def run_key(where, path):
+    """(corner, wide, phase) of a values.csv place such as 'ss_1p08V_m20C phase=1.0 wide=0.0'."""
+    words = where.split()
+    try:
+        settings = dict(word.split("=") for word in words[1:])
+        return words[0], int(float(settings["wide"])), int(float(settings["phase"]))
+    except (IndexError, KeyError, ValueError) as error:
+        raise CrossingError(f"{path}: the place {where!r} lacks its range or phase") from error
+
+
+def worst_by_corner(runs, corners):
+    """Lowest (value, where) of each row at each corner over ranges and phases."""
+    return {row: {corner: min(found for key, found in values.items() if key[0] == corner)
+                  for corner in corners}
+            for row, values in runs.items()}
+
+
+def worst_overall(runs):
+    """Lowest (value, where) of each row over every run."""
+    return {row: min(values.values()) for row, values in runs.items()}
 
 
 def main(argv=None):
@@ -129,9 +137,9 @@ def main(argv=None):
         text, rows = config(project_path)
         path = OUT / f"{view}.toml"
         path.write_text(text)
-        runs = OUT / view
+        folder = OUT / view
         command = ["signoff", "sim", str(path.relative_to(ROOT)), BENCH, "--corner", ",".join(corners),
-                   "--at", "wide=0,1", "--at", "phase=1,2", "-j", str(args.j), "--out", str(runs.relative_to(ROOT))]
+                   "--at", "wide=0,1", "--at", "phase=1,2", "-j", str(args.j), "--out", str(folder.relative_to(ROOT))]
         print(f"running {BENCH} on the {view} first integrator at {len(corners)} crossings", flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (OUT / f"{view}.log").write_text(result.stdout + result.stderr)
@@ -141,16 +149,16 @@ def main(argv=None):
                   f"(a missed row or a failed run; log in {OUT / (view + '.log')})", flush=True)
             failed = True
         try:
-            worst = read_values(runs / "spec" / "values.csv", rows, corners)
+            found = read_runs(folder / "spec" / "values.csv", rows, corners)
         except CrossingError as error:
             print(f"ota1_crossings: {error}", flush=True)
             failed = True
             continue
-        for row, by_corner in worst_by_corner(runs / "spec" / "values.csv", rows, corners).items():
+        for row, by_corner in worst_by_corner(found, corners).items():
             for corner in corners:
                 number, where = by_corner[corner]
                 print(f"{row} ({view}) at {corner} = {number:.2f} deg, worst at {where}", flush=True)
-        for row, (number, where) in worst.items():
+        for row, (number, where) in worst_overall(found).items():
             print(f"worst {row} ({view}) = {number:.2f} deg at {where}", flush=True)
     return 1 if failed else 0
 

@@ -41,7 +41,7 @@ def test_corner_names_follow_the_locked_names():
 def test_worst_is_the_lowest_in_either_order(tmp_path, low, high):
     special = {(ROWS[0], CORNERS[0], 1, 1): low, (ROWS[0], CORNERS[1], 0, 2): high}
     path = write_values(tmp_path / "values.csv", full(special))
-    worst = ota1_crossings.read_values(path, ROWS, CORNERS)
+    worst = ota1_crossings.worst_overall(ota1_crossings.read_runs(path, ROWS, CORNERS))
     number, where = worst[ROWS[0]]
     assert number == pytest.approx(51.5)
     expected = "tt_1p08V_m20C phase=1.0 wide=1.0" if low < high else "ss_1p32V_m20C phase=2.0 wide=0.0"
@@ -53,14 +53,14 @@ def test_missing_run_fails(tmp_path):
     values = full()[1:]
     path = write_values(tmp_path / "values.csv", values)
     with pytest.raises(ota1_crossings.CrossingError, match="of 8 runs"):
-        ota1_crossings.read_values(path, ROWS, CORNERS)
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
 
 
 def test_missing_corner_fails(tmp_path):
     values = [(row, CORNERS[0], wide, phase, value) for row, _, wide, phase, value in full()]
     path = write_values(tmp_path / "values.csv", values)
     with pytest.raises(ota1_crossings.CrossingError):
-        ota1_crossings.read_values(path, ROWS, CORNERS)
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
 
 
 @pytest.mark.parametrize("garbled", ["nan deg?", "nan", ""])
@@ -69,16 +69,16 @@ def test_garbled_value_fails(tmp_path, garbled):
     values[3] = values[3][:4] + (garbled,)
     path = write_values(tmp_path / "values.csv", values)
     with pytest.raises(ota1_crossings.CrossingError, match="not a number"):
-        ota1_crossings.read_values(path, ROWS, CORNERS)
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
 
 
 def test_missing_or_headless_file_fails(tmp_path):
     with pytest.raises(ota1_crossings.CrossingError, match="missing"):
-        ota1_crossings.read_values(tmp_path / "values.csv", ROWS, CORNERS)
+        ota1_crossings.read_runs(tmp_path / "values.csv", ROWS, CORNERS)
     path = tmp_path / "headless.csv"
     path.write_text("pm_ota1_dm_schematic;tt_1p08V_m20C;60\n")
     with pytest.raises(ota1_crossings.CrossingError, match="columns"):
-        ota1_crossings.read_values(path, ROWS, CORNERS)
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
 
 
 @pytest.mark.parametrize("low, high", [(52.0, 58.0), (58.0, 52.0)])
@@ -86,7 +86,7 @@ def test_worst_by_corner_keeps_each_corners_lowest(tmp_path, low, high):
     special = {(ROWS[1], CORNERS[0], 0, 1): low, (ROWS[1], CORNERS[0], 1, 2): high,
                (ROWS[1], CORNERS[1], 1, 1): 57.0}
     path = write_values(tmp_path / "values.csv", full(special))
-    table = ota1_crossings.worst_by_corner(path, ROWS, CORNERS)
+    table = ota1_crossings.worst_by_corner(ota1_crossings.read_runs(path, ROWS, CORNERS), CORNERS)
     assert table[ROWS[1]][CORNERS[0]][0] == pytest.approx(52.0)
     expected = "phase=1.0 wide=0.0" if low < high else "phase=2.0 wide=1.0"
     assert table[ROWS[1]][CORNERS[0]][1].endswith(expected)
@@ -97,4 +97,21 @@ def test_worst_by_corner_keeps_each_corners_lowest(tmp_path, low, high):
 def test_worst_by_corner_fails_on_a_missing_run(tmp_path):
     path = write_values(tmp_path / "values.csv", full()[:-1])
     with pytest.raises(ota1_crossings.CrossingError):
-        ota1_crossings.worst_by_corner(path, ROWS, CORNERS)
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
+
+
+def test_a_missing_phase_or_a_repeated_run_fails(tmp_path):
+    # runs without a phase in their place, as if the parameter never reached the deck
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{corner} wide={wide}.0,60,deg,schematic" for row in ROWS for corner in CORNERS
+              for wide in (0, 1) for _ in (1, 2)]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ota1_crossings.CrossingError, match="range or phase"):
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
+    # one run written twice in place of another
+    values = full()
+    values[1] = values[0]
+    path = write_values(tmp_path / "repeated.csv", values)
+    with pytest.raises(ota1_crossings.CrossingError, match="twice"):
+        ota1_crossings.read_runs(path, ROWS, CORNERS)
