@@ -405,6 +405,8 @@ its last file:
 
 The clean-clone run of commit 830faa5 after it (the phase check of the margin post only) gave every
 figure and verdict again in 17.4 minutes and 87.1 CPU minutes (85.9 user, 1.2 system).
+The clean-clone run of commit 767d163 (the crossing script's reader only) gave them again in 18.0
+minutes and 89.7 CPU minutes (88.5 user, 1.2 system).
 
 ``make crossed-ota1`` (96 pm_ota1 runs, outside CI) took about 1.5 minutes of wall time and about
 6 CPU minutes with four runs at a time, and ``make crossed`` about 6 minutes, one run at a time.

@@ -37,8 +37,9 @@ dr_narrow_stretch. The planted faults were caught: the crossed Miller capacitors
 pm_ota2_dm, the summing capacitors ten times too large by the model's dr_wide, a comb of the
 decimator without its delay by dec_bench, and the misplaced TopVia1 by LVS. Every figure of
 `signoff/sulcus.toml` equals that of the clean-clone run of commit be2e865, the circuit's last
-change. The clean-clone run of commit 830faa5, which added the phase check to the margin post, gave
-every figure and all three verdicts again in 17.4 minutes and 87.1 CPU minutes.
+change. The clean-clone runs of commit 830faa5 (the phase check of the margin post) and of commit
+767d163 (the crossing script's reader) gave every figure and all three verdicts again, the last in
+18.0 minutes and 89.7 CPU minutes.
 
 The View column names the first integrator's view in the run. sulcus_int1 is drawn, and
 `signoff/sulcus.toml` simulates its extracted netlist with the fingers merged, while
